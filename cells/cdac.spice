@@ -1,0 +1,96 @@
+* UNIT GROUPS
+* One unit is a 2.25 x 2.25 um cap_cmim, about 7.95 fF, so 64 units put 510 fF on x
+* (kT/C of 0.12 mV at 125 C). Groups nest instances, never m, so that every unit
+* draws its own mismatch.
+.subckt cdac_u1 top bot
+xc top bot cap_cmim w=2.25u l=2.25u
+.ends cdac_u1
+
+.subckt cdac_u2 top bot
+x0 top bot cdac_u1
+x1 top bot cdac_u1
+.ends cdac_u2
+
+.subckt cdac_u4 top bot
+x0 top bot cdac_u2
+x1 top bot cdac_u2
+.ends cdac_u4
+
+.subckt cdac_u8 top bot
+x0 top bot cdac_u4
+x1 top bot cdac_u4
+.ends cdac_u8
+
+.subckt cdac_u16 top bot
+x0 top bot cdac_u8
+x1 top bot cdac_u8
+.ends cdac_u16
+
+.subckt cdac_u32 top bot
+x0 top bot cdac_u16
+x1 top bot cdac_u16
+.ends cdac_u32
+
+* TRANSMISSION GATE
+* Both devices at the same length. Bodies at the rails, so that an off gate sits
+* below or above both terminals, which keeps leakage on the floating x low.
+.subckt cdac_tg t1 t2 on onb vdd vss wn=1u wp=2u l=0.4u
+xn t1 on t2 vss sg13_lv_nmos w={wn} l={l}
+xp t1 onb t2 vdd sg13_lv_pmos w={wp} l={l}
+.ends cdac_tg
+
+.subckt cdac b9 b8 b7 b6 b5 b4 b3 b2 b1 b0 bref x a vg vcm vcmh sx sxb sa sab rx rxb ra rab pk pkb vdd vss
+
+* MSB SEGMENT
+xm9 x b9 cdac_u32
+xm8 x b8 cdac_u16
+xm7 x b7 cdac_u8
+xm6 x b6 cdac_u4
+xm5 x b5 cdac_u2
+xm4 x b4 cdac_u1
+
+* LSB SEGMENT
+xl3 a b3 cdac_u8
+xl2 a b2 cdac_u4
+xl1 a b1 cdac_u2
+xl0 a b0 cdac_u1
+xldum a vss cdac_u1
+
+* BRIDGE
+* 16/15 Cu corrected for about 6 fF at a (wire and the S_A, S_RA junctions):
+* Cb = (16 Cu + 6 fF) / 15 = 8.88 fF, so the LSB segment weighs one unit on x.
+xcb x a cap_cmim w=2.38u l=2.38u
+
+* REFERENCE CAPACITOR
+* C_sR = 1.38 Cu (11.0 fF): xi = 1.25 with 3 sigma of 63 units, about 46 of 64 counts.
+xcsr vg bref cap_cmim w=2.655u l=2.655u
+
+* HOLD CAPACITOR ON VCMH
+* 80 um2 of inverted NMOS gate, about 1.2 pF, for 0.07 mV of kT/C at 125 C.
+xch vss vcmh vss vss sg13_lv_nmos w=10u l=4u m=2
+
+* TEST SWITCHES
+* S_X and S_A carry the MCT charge into the integrator. 0.4 um keeps 0.55 V of drive
+* at ss_cold and holds off-leakage of the floating x near 30 pA at ff_hot. S_X is
+* 3/6 um because its resistance against x (5 to 7 ns at 2/4 um) left 1.45 mV on the
+* integrator output at the ss_cold strobe.
+xsx x vg sx sxb vdd vss cdac_tg wn=3u wp=6u l=0.4u
+xsa a vg sa sab vdd vss cdac_tg wn=1u wp=2u l=0.4u
+
+* RESET SWITCHES
+* S_R defines the sampling instant, so x and vcmh open at once from one control.
+xrx x vcm rx rxb vdd vss cdac_tg wn=2u wp=4u l=0.4u
+xrh vcmh vcm rx rxb vdd vss cdac_tg wn=0.5u wp=1u l=0.4u
+xra a vcm ra rab vdd vss cdac_tg wn=1u wp=2u l=0.4u
+
+* PARKING SWITCH
+* Holds vg at vcm while the OTA is off.
+xsp vg vcm pk pkb vdd vss cdac_tg wn=0.5u wp=1u l=0.4u
+
+* ESTIMATED WIRE LOADS
+cwx x vss 30f
+cwa a vss 4f
+cwg vg vss 15f
+cwh vcmh vss 5f
+
+.ends cdac

@@ -1,0 +1,135 @@
+Design review findings
+======================
+
+The plan was reviewed before design by reading it against the specification, and a
+second set of cases came from a later reading of the plan. Each finding below is kept
+with its failing case, its severity, the fix and the run or test that covers it. Where
+the covering part is not built yet, the table says so and the part stands in
+``signoff/pending``.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - Node a left the rails because the LSB segment sampled vin (a at -0.32 V for
+       vin = 0.95 V, +1.47 V for 15 mV).
+     - serious
+     - Only the MSB plates sample vin. The LSB plates sit at code 1000 while tracking
+       and are cleared with the MSB trial (``phase_gen`` holds them until the drivers
+       take over), so the input gain is 63/64 and raw codes run from 8 to 1016.
+     - ``dc8`` at every corner with 0.015, 0.90 and 0.98 V among its inputs, printing
+       ``x_min_v``, ``x_max_v``, ``a_min_v`` and ``a_max_v``.
+   * - 2
+     - The count-to-width offset had the wrong sign, k(n + 1/2), and clipped every
+       input above 0.97 V.
+     - serious
+     - k(n - 1/2), one convention in the controller and in ``thusar.isd.width``.
+     - Unit test ``test_width_subtracts_half``; the controller testbench checks that
+       six equal counts give the nominal weights.
+   * - 3
+     - The calibrated full scale clipped in almost half of the draws.
+     - serious
+     - The weights are scaled to sum to 1008 LSB in the controller.
+     - Controller testbench (weight sum). The model bench is not built yet.
+   * - 4
+     - ISD switch charge injection exceeded the one-count budget with a 4 fF unit.
+     - serious
+     - Cu of about 8 fF, complementary switches with half-size dummies, the autozero
+       replica on vp.
+     - ``isd0`` (zero step, charge per cycle) and ``mct`` at every corner.
+   * - 5
+     - The modulator comparator's kickback was frozen into C_f.
+     - serious
+     - The strobe is cut by ``phase_gen`` to about 8 ns from the middle of phase 2, so
+       the comparator is back in reset about 25 ns before C_f opens.
+     - ``mct`` at tt, which prints the integrator output swing.
+   * - 6
+     - About 200 clocked flip-flops broke the power row.
+     - serious
+     - Clock gating of the registers that hold still in conversion.
+     - ``power`` prints ``ctrl_uw`` apart. The gating is not built yet.
+   * - 7
+     - The noise budget was referred to x at typical capacitance.
+     - serious
+     - Cu of about 8 fF, C_h of at least 1 pF (1.2 pF is used), budget referred to the
+       input at cap_bcs.
+     - The model bench is not built yet.
+   * - 8
+     - Conversion timing did not close at ss_cold (15 + 25 ns against 35.7 ns).
+     - serious
+     - 10 ns from clock to driver and 20 ns for the DAC.
+     - ``dc8`` at ss_cold. The run with inputs 0.2 LSB either side of codes 256, 512
+       and 768 is not built yet.
+   * - 9
+     - The first ISD decision came from the reset cycle.
+     - minor
+     - The first counted cycle uses decision 0.
+     - Controller testbench, with mod forced to 1 during the reset cycle.
+   * - 10
+     - The longest runs did not fit the CI aim.
+     - minor
+     - A test entry runs one MCT; each bench's run time is recorded.
+     - ``doc/benches.md``.
+   * - 11
+     - Nothing showed the OTA's bias coming up.
+     - minor
+     - Resistor-referenced bias without a self-biased loop.
+     - ``ota`` prints ``wake_ns`` at every corner.
+   * - 12
+     - vg floated while the OTA was off.
+     - minor
+     - S_P ties vg to vcm whenever the OTA is off.
+     - ``dc8`` prints ``vg_min_v`` and ``vg_max_v`` at every corner.
+   * - 13
+     - A common count bias still moves the self-test's DNL.
+     - minor
+     - The error model takes the measured bias as a parameter.
+     - The model bench is not built yet.
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - With vin = 0 V the sampled value sits on the edge between raw codes 7 and 8,
+       and raw 7 less the pedestal wrapped to 1023.
+     - serious
+     - The controller limits the corrected code to 0 at the bottom and to 1023.75 at
+       the top.
+     - Controller testbench, raw codes 0 to 7 and 1016 to 1023.
+   * - 2
+     - The OTA's phase margin was only checked with the x load, while the LSB setting
+       loads it about three times less.
+     - serious
+     - A switched load on the OTA output during autozero (``isd_sw``), and the
+       ``ota`` bench reports the lowest margin of four loops.
+     - ``ota`` at every corner: ``pm_az_x``, ``pm_az_a``, ``pm_int_x``, ``pm_int_a``.
+   * - 3
+     - SNDR at 125 C was judged only at 1.32 V, where the sampling gate is strongest.
+     - serious
+     - The model bench must also run Ron(vin) at ss, 1.08 V and 125 C and use the
+       worst tracking error at 125 C in ``sndr_cal``.
+     - Not built yet (the model).
+   * - 4
+     - The ten counts cannot see the bridge capacitor, so a bad bridge reads as linear.
+     - serious
+     - One more self-test measurement with S_X closed and S_RA open in phase 2,
+       stepping b3, so that its charge passes through Cb, used for the LSB-to-MSB ratio.
+     - Not built yet (``bridge-self-test`` in ``signoff/pending``).

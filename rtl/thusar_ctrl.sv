@@ -1,0 +1,466 @@
+// Sequencer, MCT self-calibration and code correction of the Thusar SAR ADC.
+`timescale 1ns/1ps
+
+module thusar_ctrl (
+  input  logic        clk,
+  input  logic        rst_n,
+  input  logic        cal_en,
+  input  logic        test_req,
+  input  logic [3:0]  mct_index,
+  input  logic        cmp,
+  input  logic        mod,
+  output logic [11:0] dout,
+  output logic [9:0]  raw,
+  output logic        valid,
+  output logic        cal_ready,
+  output logic        cal_err,
+  output logic        test_done,
+  output logic [6:0]  count,
+  output logic        track,
+  output logic        rx,
+  output logic        ra,
+  output logic        sx,
+  output logic        sa,
+  output logic        sp,
+  output logic        ota_en,
+  output logic        isd_p2,
+  output logic        int_rst,
+  output logic        mstb,
+  output logic        cstb,
+  output logic [10:0] code_a,
+  output logic [10:0] code_b
+);
+
+  localparam logic [10:0] TRACK_CODE   = 11'b000_0000_1000;
+  localparam logic [6:0]  COUNT_MIN    = 7'd30;
+  localparam logic [6:0]  COUNT_MAX    = 7'd62;
+  localparam logic [11:0] FULL_SCALE   = 12'd4032;  // 1008 LSB in quarters
+  localparam logic [13:0] PEDESTAL     = 14'd32;    // 8 LSB in quarters
+
+  typedef enum logic [2:0] {
+    START,
+    CONVERT,
+    WAKE,
+    MEASURE,
+    SUM,
+    DIVIDE
+  } mode_t;
+
+  // SEQUENCER STATE
+  mode_t       mode, mode_next;
+  logic [7:0]  timer, timer_next;       // frame clock, wake-up clock, MCT clock or divider step
+  logic [3:0]  mct, mct_next;           // MCT in progress, or weight index in SUM and DIVIDE
+  logic [3:0]  mct_last, mct_last_next;
+  logic        in_test;
+
+  // ISD COUNT
+  logic        decision;                // d_prev, drives bref in phase 2
+  logic        decision_next;
+  logic        phase_two_end;
+  logic [6:0]  count_run;
+  logic [6:0]  count_final;
+  logic [6:0]  counts [0:10];
+  logic        count_outside;
+
+  // CONVERSION
+  logic [9:0]  trial;
+  logic [9:0]  sar_next;
+  logic [11:0] accumulator;
+  logic [11:0] weight_trial;
+  logic [13:0] corrected;
+
+  // WEIGHTS, 10.2 FIXED POINT
+  // The widths hold every weight that counts inside the window can give, so
+  // they must be checked again if the window is widened.
+  logic [6:0]  weight0;
+  logic [7:0]  weight1;
+  logic [8:0]  weight2;
+  logic [9:0]  weight3;
+  logic [10:0] weight4;
+  logic [11:0] weight5;
+
+  // DIVIDER
+  logic [11:0] partial;                 // T_k = 2 (W_0 + ... + W_k), built from 2 n_k - 1
+  logic [12:0] partial_next;
+  logic [12:0] divisor;                 // T_5
+  logic [12:0] remainder;
+  logic [12:0] quotient;                // low dividend bits shift out, quotient bits shift in
+  logic [11:0] cumulative;
+  logic [18:0] scaled;
+  logic [13:0] shifted;
+  logic        fits;
+  logic [12:0] difference;
+  logic [11:0] rounded;
+  logic [10:0] weight_new;
+  logic [6:0]  count_selected;
+
+  // TEST ENTRY
+  logic        frame_end;
+  logic        test_accept;
+  logic        mct_end;
+
+  // NEXT ANALOG STATE
+  logic        testing_next;
+  logic        counted_next;
+  logic        lsb_setting_next;
+  logic        track_next;
+  logic [9:0]  precharge_next;
+  logic [9:0]  step_next;
+  logic [10:0] code_a_next;
+
+  // STROBE HALVES
+  logic        cstb_fall, cstb_rise;
+  logic        mstb_fall, mstb_rise;
+  logic        cstb_arm, mstb_arm;
+
+  // MCT CODES
+  function automatic logic [9:0] precharge_code(input logic [3:0] index);
+    if (index <= 4'd5)
+      precharge_code = 10'd16 << index;
+    else if (index <= 4'd9)
+      precharge_code = 10'd1 << (index - 4'd6);
+    else
+      precharge_code = '0;
+  endfunction
+
+  // The MCT code is the precharge code less one unit of its own segment.
+  function automatic logic [9:0] step_code(input logic [3:0] index);
+    if (index <= 4'd5)
+      step_code = precharge_code(index) - 10'd16;
+    else if (index <= 4'd9)
+      step_code = precharge_code(index) - 10'd1;
+    else
+      step_code = '0;
+  endfunction
+
+  // EVENTS
+  assign frame_end     = (mode == CONVERT) && (timer == 8'd13);
+  assign test_accept   = frame_end && test_req && (mct_index <= 4'd10 || mct_index == 4'd15);
+  assign mct_end       = (mode == MEASURE) && (timer == 8'd129);
+  assign count_final   = count_run + {6'd0, mod};
+  assign count_outside = (count_final < COUNT_MIN) || (count_final > COUNT_MAX);
+
+  // NEXT SEQUENCER STATE
+  always_comb begin
+    mode_next     = mode;
+    timer_next    = timer + 8'd1;
+    mct_next      = mct;
+    mct_last_next = mct_last;
+
+    case (mode)
+      START: begin
+        timer_next = '0;
+        if (cal_en) begin
+          mode_next     = WAKE;
+          mct_next      = 4'd0;
+          mct_last_next = 4'd5;
+        end else begin
+          mode_next = CONVERT;
+        end
+      end
+
+      CONVERT:
+        if (frame_end) begin
+          timer_next = '0;
+          if (test_accept) begin
+            mode_next     = WAKE;
+            mct_next      = (mct_index == 4'd15) ? 4'd0 : mct_index;
+            mct_last_next = (mct_index == 4'd15) ? 4'd9 : mct_index;
+          end
+        end
+
+      WAKE:
+        if (timer == 8'd15) begin
+          mode_next  = MEASURE;
+          timer_next = '0;
+        end
+
+      MEASURE:
+        if (mct_end) begin
+          timer_next = '0;
+          if (mct != mct_last)
+            mct_next = mct + 4'd1;
+          else if (in_test || cal_err || count_outside)
+            mode_next = CONVERT;
+          else begin
+            mode_next = SUM;
+            mct_next  = 4'd0;
+          end
+        end
+
+      SUM: begin
+        timer_next = '0;
+        mct_next   = mct + 4'd1;
+        if (mct == 4'd5) begin
+          mode_next = DIVIDE;
+          mct_next  = 4'd0;
+        end
+      end
+
+      DIVIDE:
+        if (timer == 8'd14) begin
+          timer_next = '0;
+          mct_next   = mct + 4'd1;
+          if (mct == 4'd4)
+            mode_next = CONVERT;
+        end
+
+      default: begin
+        mode_next  = START;
+        timer_next = '0;
+      end
+    endcase
+  end
+
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) begin
+      mode      <= START;
+      timer     <= '0;
+      mct       <= '0;
+      mct_last  <= '0;
+      in_test   <= 1'b0;
+      test_done <= 1'b0;
+      cal_ready <= 1'b0;
+      cal_err   <= 1'b0;
+    end else begin
+      mode     <= mode_next;
+      timer    <= timer_next;
+      mct      <= mct_next;
+      mct_last <= mct_last_next;
+
+      if (test_accept) begin
+        in_test   <= 1'b1;
+        test_done <= 1'b0;
+      end else if (mct_end && in_test && mct == mct_last) begin
+        in_test   <= 1'b0;
+        test_done <= 1'b1;
+      end
+
+      if (mode_next == CONVERT)
+        cal_ready <= 1'b1;
+
+      if (mct_end && !in_test && count_outside)
+        cal_err <= 1'b1;
+    end
+
+  // ISD COUNT AND DECISION
+  assign phase_two_end = (mode == MEASURE) && timer[0] && (timer >= 8'd3);
+  assign decision_next = (mode == MEASURE && timer == 8'd1) ? 1'b0 :
+                         phase_two_end                      ? mod  : decision;
+
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) begin
+      decision  <= 1'b0;
+      count_run <= '0;
+      for (int i = 0; i <= 10; i++)
+        counts[i] <= '0;
+    end else begin
+      decision <= decision_next;
+
+      if (mode == MEASURE && timer == 8'd1)
+        count_run <= '0;
+      else if (phase_two_end)
+        count_run <= count_final;
+
+      if (mct_end)
+        counts[mct] <= count_final;
+    end
+
+  always_comb begin
+    count_selected = '0;
+    for (int i = 0; i <= 5; i++)
+      if (mct == 4'(i))
+        count_selected = counts[i];
+  end
+
+  always_comb begin
+    count = '0;
+    for (int i = 0; i <= 10; i++)
+      if (mct_index == 4'(i))
+        count = counts[i];
+  end
+
+  // SAR STEP
+  // Bit 12 - timer is on trial in frame clocks 3 to 12.
+  always_comb begin
+    trial = '0;
+    for (int i = 3; i <= 12; i++)
+      if (timer == 8'(i))
+        trial[12 - i] = 1'b1;
+  end
+
+  assign sar_next = (cmp ? code_a[9:0] : code_a[9:0] & ~trial) | (trial >> 1);
+
+  always_comb
+    case (timer)
+      8'd3:    weight_trial = weight5;
+      8'd4:    weight_trial = {1'b0, weight4};
+      8'd5:    weight_trial = {2'b0, weight3};
+      8'd6:    weight_trial = {3'b0, weight2};
+      8'd7:    weight_trial = {4'b0, weight1};
+      8'd8:    weight_trial = {5'b0, weight0};
+      default: weight_trial = '0;
+    endcase
+
+  // The LSB bits enter at their nominal weight and the pedestal comes off last.
+  assign corrected = {2'b0, accumulator} + {8'd0, sar_next[3:0], 2'b00} - PEDESTAL;
+
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) begin
+      accumulator <= '0;
+      raw         <= '0;
+      dout        <= '0;
+      valid       <= 1'b0;
+    end else begin
+      if (mode == CONVERT && timer == 8'd2)
+        accumulator <= '0;
+      else if (mode == CONVERT && cmp)
+        accumulator <= accumulator + weight_trial;
+
+      valid <= (mode == CONVERT) && (timer == 8'd12);
+
+      if (mode == CONVERT && timer == 8'd12) begin
+        raw <= sar_next;
+        if (corrected[13])
+          dout <= '0;
+        else if (corrected > 14'd4095)
+          dout <= 12'd4095;
+        else
+          dout <= corrected[11:0];
+      end
+    end
+
+  // WEIGHT ARITHMETIC
+  // C_k = round(4032 T_k / T_5) is (q + 1) / 2 with q = floor(8064 T_k / T_5).
+  // Each weight is the difference of successive C_k, so the six sum to 1008 LSB exactly.
+  assign partial_next = {partial, 1'b0} + {5'd0, count_selected, 1'b0} - 13'd1;
+  assign scaled       = {partial_next, 6'd0} - {6'd0, partial_next};
+  assign shifted      = {remainder, quotient[12]};
+  assign fits         = shifted >= {1'b0, divisor};
+  assign difference   = shifted[12:0] - divisor;
+  assign rounded      = 12'((14'(quotient) + 14'd1) >> 1);
+  assign weight_new   = 11'(rounded - cumulative);
+
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) begin
+      partial    <= '0;
+      divisor    <= '0;
+      remainder  <= '0;
+      quotient   <= '0;
+      cumulative <= '0;
+      weight0    <= 7'd64;
+      weight1    <= 8'd128;
+      weight2    <= 9'd256;
+      weight3    <= 10'd512;
+      weight4    <= 11'd1024;
+      weight5    <= 12'd2048;
+    end else if (mode == SUM) begin
+      partial    <= partial_next[11:0];
+      cumulative <= '0;
+      if (mct == 4'd5) begin
+        divisor <= partial_next;
+        partial <= '0;
+      end
+    end else if (mode == DIVIDE) begin
+      if (timer == 8'd0) begin
+        partial   <= partial_next[11:0];
+        remainder <= scaled[18:6];
+        quotient  <= {scaled[5:0], 7'd0};
+      end else if (timer <= 8'd13) begin
+        if (fits) begin
+          remainder <= difference;
+          quotient  <= {quotient[11:0], 1'b1};
+        end else begin
+          remainder <= shifted[12:0];
+          quotient  <= {quotient[11:0], 1'b0};
+        end
+      end else begin
+        cumulative <= rounded;
+        case (mct)
+          4'd0: weight0 <= weight_new[6:0];
+          4'd1: weight1 <= weight_new[7:0];
+          4'd2: weight2 <= weight_new[8:0];
+          4'd3: weight3 <= weight_new[9:0];
+          default: begin
+            weight4 <= weight_new;
+            weight5 <= FULL_SCALE - rounded;
+          end
+        endcase
+      end
+    end
+
+  // NEXT ANALOG STATE
+  always_comb begin
+    testing_next     = (mode_next == WAKE) || (mode_next == MEASURE);
+    counted_next     = (mode_next == MEASURE) && (timer_next >= 8'd2);
+    lsb_setting_next = (mct_next >= 4'd6) && (mct_next <= 4'd9);
+    track_next       = (mode_next == CONVERT) ? (timer_next <= 8'd2) : !testing_next;
+    precharge_next   = precharge_code(mct_next);
+    step_next        = step_code(mct_next);
+
+    if (testing_next)
+      code_a_next = {1'b0, precharge_next};
+    else if (track_next)
+      code_a_next = TRACK_CODE;
+    else if (timer == 8'd2)
+      code_a_next = 11'b010_0000_0000;
+    else
+      code_a_next = {1'b0, sar_next};
+  end
+
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) begin
+      track   <= 1'b1;
+      rx      <= 1'b1;
+      ra      <= 1'b1;
+      sx      <= 1'b0;
+      sa      <= 1'b0;
+      sp      <= 1'b1;
+      ota_en  <= 1'b0;
+      isd_p2  <= 1'b0;
+      int_rst <= 1'b1;
+      code_a  <= TRACK_CODE;
+      code_b  <= TRACK_CODE;
+    end else begin
+      track   <= track_next;
+      rx      <= track_next || (testing_next && lsb_setting_next);
+      ra      <= track_next || (testing_next && !lsb_setting_next);
+      sx      <= testing_next && !lsb_setting_next;
+      sa      <= testing_next && lsb_setting_next;
+      sp      <= !testing_next;
+      ota_en  <= testing_next;
+      isd_p2  <= (mode_next == MEASURE) && timer_next[0];
+      int_rst <= !counted_next;
+      code_a  <= code_a_next;
+      code_b  <= counted_next ? {decision_next, step_next} : code_a_next;
+    end
+
+  // STROBES
+  // A strobe is the XOR of a falling-edge toggle and its rising-edge copy, so
+  // it is set by the falling edge and cleared by the next rising edge, and each
+  // of its edges comes straight from one flip-flop.
+  assign cstb_arm = (mode == CONVERT) && (timer >= 8'd3) && (timer <= 8'd12);
+  assign mstb_arm = (mode == MEASURE) && timer[0] && (timer >= 8'd3);
+
+  always_ff @(negedge clk or negedge rst_n)
+    if (!rst_n) begin
+      cstb_fall <= 1'b0;
+      mstb_fall <= 1'b0;
+    end else begin
+      cstb_fall <= cstb_fall ^ cstb_arm;
+      mstb_fall <= mstb_fall ^ mstb_arm;
+    end
+
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) begin
+      cstb_rise <= 1'b0;
+      mstb_rise <= 1'b0;
+    end else begin
+      cstb_rise <= cstb_fall;
+      mstb_rise <= mstb_fall;
+    end
+
+  assign cstb = cstb_fall ^ cstb_rise;
+  assign mstb = mstb_fall ^ mstb_rise;
+
+endmodule

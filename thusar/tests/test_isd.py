@@ -1,0 +1,68 @@
+import pytest
+
+from thusar import isd, mct
+
+
+def test_known_ratio():
+    # 46/64 of the reference: the count lands on 46 or 47 and never twice that
+    assert isd.count(46.0, 64.0) in (46, 47)
+    assert isd.count(0.7188 * 11.0, 11.0) in (46, 47)
+
+
+def test_count_follows_the_ratio_within_one():
+    for step in range(1, 64):
+        ones = isd.count(step / 64 + 0.001, 1.0)
+        assert abs(ones - (step + 0.064)) <= 1
+
+
+def test_zero_and_negative_steps_never_fire():
+    assert isd.count(0.0, 1.0) == 0
+    assert isd.count(-0.3, 1.0) == 0
+
+
+def test_full_scale_saturates():
+    assert isd.count(1.5, 1.0) == 64
+
+
+def test_reference_sign_is_checked():
+    with pytest.raises(ValueError):
+        isd.count(0.5, -1.0)
+
+
+def test_width_subtracts_half():
+    assert isd.width(46, 2.0) == 91.0
+
+
+def test_compare_picks_the_difference_in_both_orders():
+    ideal, error = mct.compare(8.0, -11.0, 48)
+    assert ideal in (46, 47) and error == abs(48 - ideal)
+    ideal, error = mct.compare(8.0, -11.0, 44)
+    assert error == abs(44 - ideal) and error >= 2
+
+
+def test_compare_rejects_swapped_signs():
+    with pytest.raises(ValueError):
+        mct.compare(-8.0, 11.0, 46)
+    with pytest.raises(ValueError):
+        mct.compare(8.0, 11.0, 46)
+
+
+def test_main_reads_the_log(tmp_path, capsys):
+    (tmp_path / "run.log").write_text("q_mct_fc = 8.0\nq_ref_fc = -11.04\ncount = 47\n")
+    assert mct.main(["mct", str(tmp_path)]) == 0
+    out = capsys.readouterr().out
+    assert "count_err = " in out
+
+
+def test_main_fails_on_missing_figure(tmp_path):
+    (tmp_path / "run.log").write_text("q_mct_fc = 8.0\ncount = 47\n")
+    assert mct.main(["mct", str(tmp_path)]) == 1
+
+
+def test_main_fails_on_garbled_figure(tmp_path):
+    (tmp_path / "run.log").write_text("q_mct_fc = 8.0\nq_ref_fc = abc\ncount = 47\n")
+    assert mct.main(["mct", str(tmp_path)]) == 1
+
+
+def test_main_fails_without_log(tmp_path):
+    assert mct.main(["mct", str(tmp_path)]) == 1
