@@ -6,7 +6,7 @@ RTL := rtl/thusar_ctrl.sv
 CONFIGS := $(wildcard signoff/*.toml)
 export TMPDIR ?= /tmp
 
-.PHONY: all rtl synth tb lint unit dc8 signoff test deps clean
+.PHONY: all rtl synth tb rtl-bench unit dc8 signoff test deps clean
 
 all: rtl synth
 
@@ -17,10 +17,10 @@ $(BUILD)/rtl/thusar_ctrl.vvp: $(RTL)
 	mkdir -p $(@D)
 	iverilog -g2012 -s thusar_ctrl -o $@ $(RTL)
 
-# MCT 5: precharge b9, step b8 to b4
+# MCT 5: precharge b9, step b8 to b4, b3 held at the track code
 $(BUILD)/rtl/mct_static.vvp: $(RTL) benches/mct_static.sv
 	mkdir -p $(@D)
-	iverilog -g2012 -s mct_static -Pmct_static.PRECHARGE=512 -Pmct_static.STEP=496 -o $@ $(RTL) benches/mct_static.sv
+	iverilog -g2012 -s mct_static -Pmct_static.PRECHARGE=520 -Pmct_static.STEP=504 -o $@ $(RTL) benches/mct_static.sv
 
 # SYNTHESIS TO KIT CELLS
 synth: $(BUILD)/synth/thusar_ctrl.spice
@@ -28,6 +28,17 @@ synth: $(BUILD)/synth/thusar_ctrl.spice
 $(BUILD)/synth/thusar_ctrl.spice: $(RTL) flow/synth.ys
 	mkdir -p $(@D)
 	yosys -q -s flow/synth.ys -l $(BUILD)/synth/yosys.log
+
+# CONTROLLER TESTBENCH
+# Lint, the RTL in Icarus and Verilator, and the synthesised netlist in Icarus.
+tb:
+	$(MAKE) -C tb all
+
+# Figures of the rtl sign-off bench: failed checks of both simulators, the rest from Icarus.
+rtl-bench:
+	@mkdir -p $(BUILD)
+	@$(MAKE) -s -C tb sim verilator > $(BUILD)/rtl-bench.log 2>&1 || { cat $(BUILD)/rtl-bench.log; exit 1; }
+	@$(PYTHON) -m thusar.rtlsum $(BUILD)/rtl/sim.log $(BUILD)/verilator/sim.log
 
 # CHECKS
 deps:

@@ -1,21 +1,22 @@
 isd0: zero-step self-test (index 10), the charge that reaches C_f in each cycle with the plates still
 
 * SUPPLIES AND SOURCES
+* vin, vref and clk come through their source impedances with 1 ns edges.
 vdd vdd 0 {vdd}
 vrefs vref_s 0 {vref}
 rref vref_s vref 50
 vclks clk_s 0 pulse(0 {vdd} 20n 1n 1n 34.7n 71.428n)
 rclk clk_s clk 50
 vrst rst_s 0 pwl(0 0 150n 0 151n {vdd})
-vtreq treq_s 0 pwl(0 0 1.1u 0 1.101u {vdd} 2.3u {vdd} 2.301u 0)
 vins vin_s 0 0.5
+vtreq treq_s 0 pwl(0 0 0.3u 0 0.301u {vdd} 1.5u {vdd} 1.501u 0)
+vhi hi 0 {vdd}
 rin vin_s vin 1k
 vlo lo 0 0
-vhi hi 0 {vdd}
 
 * CONTROLLER
-* The static window gives the reference charge of this run. Then the test entry runs
-* the zero step (index 1010): only the reference plate moves.
+* Inputs: clk rst_n cal_en test_req mct_index[3:0] cmp mod, vector bits MSB first.
+* The test entry runs the zero step (index 1010): only the reference plate moves.
 ain [clk rst_s lo treq_s hi lo hi lo cmp mod]
 + [d_clk d_rst d_cal d_treq d_mi3 d_mi2 d_mi1 d_mi0 d_cmp d_mod] to_digital
 actl [d_clk d_rst d_cal d_treq d_mi3 d_mi2 d_mi1 d_mi0 d_cmp d_mod]
@@ -33,61 +34,57 @@ aout [d_tdone d_n6 d_n5 d_n4 d_n3 d_n2 d_n1 d_n0
 +  track rx ra sx sa sp ota p2 irst mstb cstb
 +  ca10 ca9 ca8 ca7 ca6 ca5 ca4 ca3 ca2 ca1 ca0
 +  cb10 cb9 cb8 cb7 cb6 cb5 cb4 cb3 cb2 cb1 cb0] to_analog
-.model ctrl d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/mct_static.vvp"]
+.model ctrl d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/thusar_ctrl.vvp"]
 .model to_digital adc_bridge(in_low={vdd/2} in_high={vdd/2})
 .model to_analog dac_bridge(out_low=0 out_high={vdd} t_rise=1n t_fall=1n)
 
 * CONVERTER
-* vam is the ammeter of the static window, in series with the vcm generator's output.
-xvcm vdd vcm_g 0 vcm_gen
-vam vcm_g vcm 0
+xvcm vdd vcm 0 vcm_gen
 xcore vin vref vcm track rx ra sx sa sp ota p2 irst mstb cstb
 + ca10 ca9 ca8 ca7 ca6 ca5 ca4 ca3 ca2 ca1 ca0
 + cb10 cb9 cb8 cb7 cb6 cb5 cb4 cb3 cb2 cb1 cb0
 + cmp mod vdd 0 thusar_core
 .include cells/thusar_core.spice
 
-* C_F ESTIMATE, fF
+* CAPACITOR ESTIMATES, fF
+* C_f (eight units) and C_sR at this corner's MIM density, for the charge figures.
 .param cf_est = {8e15 * (cap_carea * 2.25 * 2.25 + 40e-18 * 9)}
+.param csr_est = {1e15 * (cap_carea * 2.655 * 2.655 + 40e-18 * 4 * 2.655)}
 vcf cfv 0 {cf_est}
+vcs csv 0 {csr_est}
 
 .control
-save vdd vam#branch tdone n6 n5 n4 n3 n2 n1 n0 xcore.out xcore.vg xcore.mclk vcm cfv
-tran 2n 13.6u
-
-* STATIC WINDOW
-* Clock edges after reset release at 162.9 ns plus 71.43 ns steps: the step code
-* lands after edge 4 (377.1 ns), the reference plate after edge 8 (662.9 ns).
-meas tran q_base integ vam#branch from=234.3n to=377.1n
-meas tran q_step integ vam#branch from=377.1n to=662.9n
-meas tran q_refs integ vam#branch from=662.9n to=948.6n
-let q_mct_fc = (q_step - q_base*4/2) * 1e15
-let q_ref_fc = (q_refs - q_base*4/2) * 1e15
-echo "q_mct_fc = $&q_mct_fc"
-echo "q_ref_fc = $&q_ref_fc"
+save vdd vref_s tdone n6 n5 n4 n3 n2 n1 n0 xcore.out xcore.vg xcore.mclk vcm cfv csv
+tran 2n 12u
 
 * CHARGE PER CYCLE
 * The integrator state C_f (out - vg) at the first and the last strobe, plus the
 * reference charge that the decisions in between took out, over the 63 cycles between.
-* C_f is eight units at this corner's MIM density, so this figure is an estimate.
+* Both capacitors are estimates, so this figure is an estimate too.
 let hv = 0.5 * v(vdd)[0]
 meas tran t_first when v(xcore.mclk)=$&hv rise=1
 meas tran t_last when v(xcore.mclk)=$&hv rise=64
-meas tran s_first find v(xcore.out,xcore.vg) at=$&t_first
-meas tran s_last find v(xcore.out,xcore.vg) at=$&t_last
-meas tran out_last find v(xcore.out,vcm) at=$&t_last
-meas tran cf_f find v(cfv) at=1u
-meas tran b6 find v(n6) at=13.5u
-meas tran b5 find v(n5) at=13.5u
-meas tran b4 find v(n4) at=13.5u
-meas tran b3 find v(n3) at=13.5u
-meas tran b2 find v(n2) at=13.5u
-meas tran b1 find v(n1) at=13.5u
-meas tran b0 find v(n0) at=13.5u
+let state = v(xcore.out) - v(xcore.vg)
+let above = v(xcore.out) - v(vcm)
+meas tran s_first find state at=$&t_first
+meas tran s_last find state at=$&t_last
+meas tran out_last find above at=$&t_last
+meas tran cf_ff find v(cfv) at=1u
+meas tran csr_ff find v(csv) at=1u
+meas tran b6 find v(n6) at=11.9u
+meas tran b5 find v(n5) at=11.9u
+meas tran b4 find v(n4) at=11.9u
+meas tran b3 find v(n3) at=11.9u
+meas tran b2 find v(n2) at=11.9u
+meas tran b1 find v(n1) at=11.9u
+meas tran b0 find v(n0) at=11.9u
 let count = 64*(b6 gt hv) + 32*(b5 gt hv) + 16*(b4 gt hv) + 8*(b3 gt hv) + 4*(b2 gt hv) + 2*(b1 gt hv) + (b0 gt hv)
 let taken = count - (out_last gt 0)
-let q_cycle_ac = (cf_f * 1e-15 * (s_last - s_first) - taken * q_ref_fc * 1e-15) / 63 * 1e18
+let q_ref_ac = csr_ff * 1e3 * v(vref_s)[0]
+let q_cycle_ac = (cf_ff * 1e3 * (s_last - s_first) + taken * q_ref_ac) / 63
+let q_cycle_counts = q_cycle_ac / (q_ref_ac / 64)
 echo "count = $&count"
 echo "q_cycle_ac = $&q_cycle_ac"
+echo "q_cycle_counts = $&q_cycle_counts"
 .endc
 .end

@@ -6,8 +6,8 @@ vrefs vref_s 0 {vref}
 rref vref_s vref 50
 vclks clk_s 0 pulse(0 {vdd} 20n 1n 1n 34.7n 71.428n)
 rclk clk_s clk 50
-vrst rst_s 0 pwl(0 0 150n 0 151n {vdd})
-vtreq treq_s 0 pwl(0 0 1.1u 0 1.101u {vdd} 2.3u {vdd} 2.301u 0)
+vrst rst_s 0 pwl(0 0 1000n 0 1001n {vdd})
+vtreq treq_s 0 pwl(0 0 2.2u 0 2.201u {vdd} 3.4u {vdd} 3.401u 0)
 vins vin_s 0 0.5
 rin vin_s vin 1k
 vlo lo 0 0
@@ -15,8 +15,9 @@ vhi hi 0 {vdd}
 
 * CONTROLLER
 * The bench's controller first holds the controller in reset for a static window:
-* x, a and vg at vcm, plates stepped from the precharge code of MCT 5 (b9) to its step
-* code, then the reference plate raised. Then the test entry runs MCT 5 (index 0101).
+* the x-vg node is set to vcm and left floating, the plates step from the precharge
+* code of MCT 5 (b9) to its step code, then the reference plate rises. Then the test
+* entry runs MCT 5 (index 0101).
 ain [clk rst_s lo treq_s lo hi lo hi cmp mod]
 + [d_clk d_rst d_cal d_treq d_mi3 d_mi2 d_mi1 d_mi0 d_cmp d_mod] to_digital
 actl [d_clk d_rst d_cal d_treq d_mi3 d_mi2 d_mi1 d_mi0 d_cmp d_mod]
@@ -39,9 +40,7 @@ aout [d_tdone d_n6 d_n5 d_n4 d_n3 d_n2 d_n1 d_n0
 .model to_analog dac_bridge(out_low=0 out_high={vdd} t_rise=1n t_fall=1n)
 
 * CONVERTER
-* vam is the ammeter of the static window, in series with the vcm generator's output.
-xvcm vdd vcm_g 0 vcm_gen
-vam vcm_g vcm 0
+xvcm vdd vcm 0 vcm_gen
 xcore vin vref vcm track rx ra sx sa sp ota p2 irst mstb cstb
 + ca10 ca9 ca8 ca7 ca6 ca5 ca4 ca3 ca2 ca1 ca0
 + cb10 cb9 cb8 cb7 cb6 cb5 cb4 cb3 cb2 cb1 cb0
@@ -49,33 +48,37 @@ xcore vin vref vcm track rx ra sx sa sp ota p2 irst mstb cstb
 .include cells/thusar_core.spice
 
 .control
-save vdd vam#branch tdone n6 n5 n4 n3 n2 n1 n0 xcore.out xcore.vg
-tran 2n 13.6u
+save vdd tdone n6 n5 n4 n3 n2 n1 n0 xcore.out xcore.x
+tran 2n 14.2u
 
 * STATIC WINDOW
-* Clock edges after reset release at 162.9 ns plus 71.43 ns steps: the step code
-* lands after edge 4 (377.1 ns), the reference plate after edge 8 (662.9 ns).
-meas tran q_base integ vam#branch from=234.3n to=377.1n
-meas tran q_step integ vam#branch from=377.1n to=662.9n
-meas tran q_refs integ vam#branch from=662.9n to=948.6n
-let q_mct_fc = (q_step - q_base*4/2) * 1e15
-let q_ref_fc = (q_refs - q_base*4/2) * 1e15
-echo "q_mct_fc = $&q_mct_fc"
-echo "q_ref_fc = $&q_ref_fc"
+* Reset is held for 1 us, so vcm has recovered from the power-up charge of x, a and
+* vcmh. Clock edges after the release: E1 at 1020.5 ns, then 71.43 ns apart. The node
+* floats from E4, the step code lands after E8, the reference plate after E12. Each
+* level is read 5 ns before the next edge, less the leakage drift of E6 to E8.
+meas tran v_e6 find v(xcore.x) at=1372.6n
+meas tran v_e8 find v(xcore.x) at=1515.5n
+meas tran v_e12 find v(xcore.x) at=1801.2n
+meas tran v_e16 find v(xcore.x) at=2086.9n
+let drift = (v_e8 - v_e6) / 2
+let dv_step_mv = (v_e12 - v_e8 - 4 * drift) * 1e3
+let dv_ref_mv = (v_e16 - v_e12 - 4 * drift) * 1e3
+echo "dv_step_mv = $&dv_step_mv"
+echo "dv_ref_mv = $&dv_ref_mv"
 
 * COUNT
 let hv = 0.5 * v(vdd)[0]
 meas tran t_done when v(tdone)=$&hv rise=1
-meas tran b6 find v(n6) at=13.5u
-meas tran b5 find v(n5) at=13.5u
-meas tran b4 find v(n4) at=13.5u
-meas tran b3 find v(n3) at=13.5u
-meas tran b2 find v(n2) at=13.5u
-meas tran b1 find v(n1) at=13.5u
-meas tran b0 find v(n0) at=13.5u
+meas tran b6 find v(n6) at=14.1u
+meas tran b5 find v(n5) at=14.1u
+meas tran b4 find v(n4) at=14.1u
+meas tran b3 find v(n3) at=14.1u
+meas tran b2 find v(n2) at=14.1u
+meas tran b1 find v(n1) at=14.1u
+meas tran b0 find v(n0) at=14.1u
 let count = 64*(b6 gt hv) + 32*(b5 gt hv) + 16*(b4 gt hv) + 8*(b3 gt hv) + 4*(b2 gt hv) + 2*(b1 gt hv) + (b0 gt hv)
 echo "count = $&count"
-meas tran out_max max v(xcore.out) from=2.3u to=t_done
-meas tran out_min min v(xcore.out) from=2.3u to=t_done
+meas tran out_max max v(xcore.out) from=3.4u to=$&t_done
+meas tran out_min min v(xcore.out) from=3.4u to=$&t_done
 .endc
 .end

@@ -35,12 +35,14 @@ module mct_static #(
 );
 
   // STATIC WINDOW
-  // Four clocks each: precharge code, step code, step code with the reference plate
-  // raised. x, a and vg sit at vcm through S_R, S_RA and S_P, so every charge that
-  // the steps move flows through the bench's vcm ammeter. The controller is held in
-  // reset until the window ends.
+  // Four clocks each. First x and vg are set to vcm through S_X and S_P with the
+  // precharge code on the plates, then S_P opens and the x-vg node floats (OTA off,
+  // a held at vcm by S_RA as in the MSB setting). Then the step code, then the
+  // reference plate raised. The two voltage steps of the floating node give the ratio
+  // of the MCT charge to the reference charge, whatever the node's capacitance. The
+  // controller is held in reset until the window ends.
   localparam int PHASE_CLOCKS = 4;
-  localparam int WINDOW_CLOCKS = 3 * PHASE_CLOCKS;
+  localparam int WINDOW_CLOCKS = 4 * PHASE_CLOCKS;
 
   logic [4:0] clocks;
   logic       static_on;
@@ -67,17 +69,17 @@ module mct_static #(
   logic [10:0] static_code;
 
   always_comb begin
-    if (clocks < PHASE_CLOCKS) static_code = PRECHARGE;
-    else if (clocks < 2 * PHASE_CLOCKS) static_code = STEP;
+    if (clocks < 2 * PHASE_CLOCKS) static_code = PRECHARGE;
+    else if (clocks < 3 * PHASE_CLOCKS) static_code = STEP;
     else static_code = STEP | 11'b100_0000_0000;
   end
 
   assign track   = static_on ? 1'b0 : c_track;
-  assign rx      = static_on ? 1'b1 : c_rx;
+  assign rx      = static_on ? 1'b0 : c_rx;
   assign ra      = static_on ? 1'b1 : c_ra;
-  assign sx      = static_on ? 1'b0 : c_sx;
+  assign sx      = static_on ? 1'b1 : c_sx;
   assign sa      = static_on ? 1'b0 : c_sa;
-  assign sp      = static_on ? 1'b1 : c_sp;
+  assign sp      = static_on ? clocks < PHASE_CLOCKS : c_sp;
   assign ota_en  = static_on ? 1'b0 : c_ota_en;
   assign isd_p2  = static_on ? 1'b0 : c_isd_p2;
   assign int_rst = static_on ? 1'b1 : c_int_rst;

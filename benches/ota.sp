@@ -50,23 +50,23 @@ vra ra 0 {selx*vvdd}
 vrab rab 0 {(1-selx)*vvdd}
 
 * BOTTOM PLATES
-* 500 Ohm stands for the plate driver (estimate). In the settling run b4 (one unit)
-* falls in every phase 2, which moves out up by one step, and the reference plate
-* rises in the third phase 2.
-vplate plate 0 0
-vb4 b4s 0 pulse({stepping*plates*vref} 0 {tclk+2*tgap} 0.5n 0.5n {tclk-0.5n} {2*tclk})
-vbref brefs 0 pwl(0 0 {5*tclk+2*tgap} 0 {5*tclk+2*tgap+0.5n} {stepping*plates*vref})
-rb9 b9 plate 500
-rb8 b8 plate 500
-rb7 b7 plate 500
-rb6 b6 plate 500
-rb5 b5 plate 500
-rb4 b4 b4s 500
-rb3 b3 plate 500
-rb2 b2 plate 500
-rb1 b1 plate 500
-rb0 b0 plate 500
-rbref bref brefs 500
+* Every plate has its kit driver, held at 0 by its NMOS. In the settling run b4 (one
+* unit) falls in every phase 2, which moves out up by one step, and the reference
+* plate rises in the third phase 2.
+vpl pl 0 {vvdd}
+vb4g b4g 0 pulse({(1-stepping*plates)*vvdd} {vvdd} {tclk+2*tgap} 0.5n 0.5n {tclk-0.5n} {2*tclk})
+vbrg brefg 0 pwl(0 {vvdd} {5*tclk+2*tgap} {vvdd} {5*tclk+2*tgap+0.5n} {(1-stepping*plates)*vvdd})
+xd9 pl pl b9 vref vdd 0 plate_drv wn=2u wp=4u
+xd8 pl pl b8 vref vdd 0 plate_drv wn=1u wp=2u
+xd7 pl pl b7 vref vdd 0 plate_drv wn=0.5u wp=1u
+xd6 pl pl b6 vref vdd 0 plate_drv wn=0.3u wp=0.5u
+xd5 pl pl b5 vref vdd 0 plate_drv wn=0.15u wp=0.3u
+xd4 b4g b4g b4 vref vdd 0 plate_drv wn=0.15u wp=0.3u
+xd3 pl pl b3 vref vdd 0 plate_drv wn=0.15u wp=0.3u
+xd2 pl pl b2 vref vdd 0 plate_drv wn=0.15u wp=0.3u
+xd1 pl pl b1 vref vdd 0 plate_drv wn=0.15u wp=0.3u
+xd0 pl pl b0 vref vdd 0 plate_drv wn=0.15u wp=0.3u
+xdr brefg brefg bref vref vdd 0 plate_drv wn=0.15u wp=0.3u
 
 * INTEGRATOR
 * The loop is broken at the OTA's inverting input (vgi) by vinj and iinj.
@@ -78,9 +78,8 @@ xota vp vgi out en enb vdda 0 ota_fc
 vinj vgi vg dc 0 ac {avi}
 iinj 0 vg dc 0 ac {aii}
 
-* MODULATOR COMPARATOR INPUT
-* 10 fF MIM stands in for the sa_mod input until that cell exists.
-xcmod out 0 cap_cmim w=2.5u l=2.5u
+* MODULATOR COMPARATOR, IN RESET
+xcmod out vcm 0 modp modn vdd 0 sa_mod
 
 * ESTIMATED WIRE LOADS
 cwo out 0 10f

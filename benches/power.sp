@@ -31,14 +31,17 @@ xcore vin vref vcm track rx ra sx sa sp ota p2 irst mstb cstb
 + cmp mod vdd 0 thusar_core
 .include cells/thusar_core.spice
 
+* A supply average needs no 1e-4 tolerance, and this bench simulates 1330 kit cells.
+.options reltol=1e-3
+
 .control
 save vdd vref_s vdd#branch vddd#branch vrefs#branch valid
-tran 1n 3.3u
+tran 2n 2.2u
 
-* Two whole frames, from the first valid after the start-up frame.
+* One whole frame, from the first valid on.
 let hv = 0.5 * v(vdd)[0]
 meas tran t_start when v(valid)=$&hv rise=1
-let t_stop = t_start + 2u
+let t_stop = t_start + 1u
 meas tran i_core avg vdd#branch from=$&t_start to=$&t_stop
 meas tran i_ctrl avg vddd#branch from=$&t_start to=$&t_stop
 meas tran i_ref avg vrefs#branch from=$&t_start to=$&t_stop

@@ -71,15 +71,17 @@ xch vss vcmh vss vss sg13_lv_nmos w=10u l=4u m=2
 
 * TEST SWITCHES
 * S_X and S_A carry the MCT charge into the integrator. 0.4 um keeps 0.55 V of drive
-* at ss_cold and holds off-leakage of the floating x near 30 pA at ff_hot. S_X is
-* 3/6 um because its resistance against x (5 to 7 ns at 2/4 um) left 1.45 mV on the
-* integrator output at the ss_cold strobe.
-xsx x vg sx sxb vdd vss cdac_tg wn=3u wp=6u l=0.4u
+* at ss_cold. Widths are the least that settle: the junction and gate-induced leakage
+* of every device on x scales with width (0.77 nA at ff_hot with S_X at 3/6 um and S_R
+* at 2/4 um, 0.3 nA at 1/2 and 1/2), and a longer channel does not reduce it.
+xsx x vg sx sxb vdd vss cdac_tg wn=2u wp=4u l=0.4u
 xsa a vg sa sab vdd vss cdac_tg wn=1u wp=2u l=0.4u
 
 * RESET SWITCHES
 * S_R defines the sampling instant, so x and vcmh open at once from one control.
-xrx x vcm rx rxb vdd vss cdac_tg wn=2u wp=4u l=0.4u
+* 1/2 um holds x within 4 mV of vcm while a full-scale input near Nyquist tracks,
+* and that error is linear because x stays at vcm.
+xrx x vcm rx rxb vdd vss cdac_tg wn=1u wp=2u l=0.4u
 xrh vcmh vcm rx rxb vdd vss cdac_tg wn=0.5u wp=1u l=0.4u
 xra a vcm ra rab vdd vss cdac_tg wn=1u wp=2u l=0.4u
 

@@ -244,6 +244,8 @@ module thusar_ctrl (
     end
 
   // ISD COUNT AND DECISION
+  // The end of the reset cycle clears the decision instead of sampling mod, so
+  // the first counted cycle never carries what the modulator latched in reset.
   assign phase_two_end = (mode == MEASURE) && timer[0] && (timer >= 8'd3);
   assign decision_next = (mode == MEASURE && timer == 8'd1) ? 1'b0 :
                          phase_two_end                      ? mod  : decision;

@@ -8,12 +8,18 @@ BENCH   := tb_thusar_ctrl.sv
 NETLIST := $(BUILD)/synth/thusar_ctrl.v
 CELLS   := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog
 
-.PHONY: all sim lint synth gatesim clean
+.PHONY: all sim verilator lint synth gatesim clean
 
-all: lint sim gatesim
+all: lint sim verilator gatesim
 
 sim: $(BUILD)/rtl/tb.vvp
 	vvp -n $< | tee $(BUILD)/rtl/sim.log
+
+# The same bench compiled by Verilator, built with its default flags.
+verilator: $(RTL) $(BENCH)
+	mkdir -p $(BUILD)/verilator
+	verilator --binary --timing -j 2 --top-module tb_thusar_ctrl -Mdir $(BUILD)/verilator $(RTL) $(BENCH) > $(BUILD)/verilator/build.log
+	$(BUILD)/verilator/Vtb_thusar_ctrl | tee $(BUILD)/verilator/sim.log
 
 lint:
 	verilator --lint-only -Wall --timing --top-module tb_thusar_ctrl $(RTL) $(BENCH)

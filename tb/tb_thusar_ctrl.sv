@@ -533,6 +533,7 @@ module tb_thusar_ctrl;
 
     check(unknown_seen == '0, "no unknown output after the first reset");
     $display("reset_unknowns = %0d", $countones(unknown_seen));
+    $display("failures = %0d", failed);
     $display("%0d passed, %0d failed", passed, failed);
     if (failed != 0)
       $fatal(1, "controller bench failed");

@@ -34,33 +34,44 @@ def test_width_subtracts_half():
 
 
 def test_compare_picks_the_difference_in_both_orders():
-    ideal, error = mct.compare(8.0, -11.0, 48)
+    ratio, ideal, error = mct.compare(-8.0, 11.0, 48)
+    assert ratio == 8.0 / 11.0
     assert ideal in (46, 47) and error == abs(48 - ideal)
-    ideal, error = mct.compare(8.0, -11.0, 44)
+    ratio, ideal, error = mct.compare(-8.0, 11.0, 44)
     assert error == abs(44 - ideal) and error >= 2
+
+
+def test_compare_is_not_off_by_a_factor_of_two():
+    _, ideal, _ = mct.compare(-4.0, 11.0, 23)
+    assert ideal in (23, 24)
 
 
 def test_compare_rejects_swapped_signs():
     with pytest.raises(ValueError):
-        mct.compare(-8.0, 11.0, 46)
+        mct.compare(8.0, -11.0, 46)
     with pytest.raises(ValueError):
-        mct.compare(8.0, 11.0, 46)
+        mct.compare(-8.0, -11.0, 46)
+
+
+def test_compare_rejects_a_count_out_of_range():
+    with pytest.raises(ValueError):
+        mct.compare(-8.0, 11.0, 65)
 
 
 def test_main_reads_the_log(tmp_path, capsys):
-    (tmp_path / "run.log").write_text("q_mct_fc = 8.0\nq_ref_fc = -11.04\ncount = 47\n")
+    (tmp_path / "run.log").write_text("dv_step_mv = -8.0\ndv_ref_mv = 11.04\ncount = 47\n")
     assert mct.main(["mct", str(tmp_path)]) == 0
     out = capsys.readouterr().out
-    assert "count_err = " in out
+    assert "count_err = 0" in out
 
 
 def test_main_fails_on_missing_figure(tmp_path):
-    (tmp_path / "run.log").write_text("q_mct_fc = 8.0\ncount = 47\n")
+    (tmp_path / "run.log").write_text("dv_step_mv = -8.0\ncount = 47\n")
     assert mct.main(["mct", str(tmp_path)]) == 1
 
 
 def test_main_fails_on_garbled_figure(tmp_path):
-    (tmp_path / "run.log").write_text("q_mct_fc = 8.0\nq_ref_fc = abc\ncount = 47\n")
+    (tmp_path / "run.log").write_text("dv_step_mv = -8.0\ndv_ref_mv = abc\ncount = 47\n")
     assert mct.main(["mct", str(tmp_path)]) == 1
 
 
