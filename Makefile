@@ -6,7 +6,7 @@ RTL := rtl/thusar_ctrl.sv
 CONFIGS := $(wildcard signoff/*.toml)
 export TMPDIR ?= /tmp
 
-.PHONY: all rtl synth tb rtl-bench unit dc8 signoff test deps clean
+.PHONY: all rtl synth tb rtl-bench unit dc8 records signoff test deps clean
 
 all: rtl synth
 
@@ -49,6 +49,12 @@ unit: deps
 
 dc8: rtl
 	signoff sim signoff/thusar.toml dc8 --corner tt
+
+# Benches with no row of their own, run at every corner and recorded in doc/benches.md.
+records: rtl
+	signoff sim signoff/thusar.toml isd0
+	signoff sim signoff/thusar.toml comp
+	signoff sim signoff/thusar.toml edges --corner ss_cold
 
 signoff: rtl synth
 	@for config in $(CONFIGS); do \

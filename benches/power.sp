@@ -31,9 +31,6 @@ xcore vin vref vcm track rx ra sx sa sp ota p2 irst mstb cstb
 + cmp mod vdd 0 thusar_core
 .include cells/thusar_core.spice
 
-* A supply average needs no 1e-4 tolerance, and this bench simulates 1330 kit cells.
-.options reltol=1e-3
-
 .control
 save vdd vref_s vdd#branch vddd#branch vrefs#branch valid
 tran 2n 2.2u

@@ -27,7 +27,8 @@ First review
        and are cleared with the MSB trial (``phase_gen`` holds them until the drivers
        take over), so the input gain is 63/64 and raw codes run from 8 to 1016.
      - ``dc8`` at every corner with 0.015, 0.90 and 0.98 V among its inputs, printing
-       ``x_min_v``, ``x_max_v``, ``a_min_v`` and ``a_max_v``.
+       ``x_min_v``, ``x_max_v``, ``a_min_v`` and ``a_max_v``. a stays within 0.07 to
+       1.02 V and x within 0.03 to 1.17 V over the corners.
    * - 2
      - The count-to-width offset had the wrong sign, k(n + 1/2), and clipped every
        input above 0.97 V.
@@ -45,18 +46,23 @@ First review
      - serious
      - Cu of about 8 fF, complementary switches with half-size dummies, the autozero
        replica on vp.
-     - ``isd0`` (zero step, charge per cycle) and ``mct`` at every corner.
+     - ``isd0`` (zero step, charge per cycle) and ``mct`` at every corner. Not met:
+       the integrator loses 314 to 427 aC a cycle (ss_cold to tt), against 68 aC for
+       the two switch lines of the budget, and ``mct`` counts 2 to 4 low.
    * - 5
      - The modulator comparator's kickback was frozen into C_f.
      - serious
      - The strobe is cut by ``phase_gen`` to about 8 ns from the middle of phase 2, so
        the comparator is back in reset about 25 ns before C_f opens.
-     - ``mct`` at tt, which prints the integrator output swing.
+     - ``mct`` at tt, which prints the integrator output swing (0.44 to 0.77 V).
+       The zero-step runs with the modulator comparator clocked and not clocked gave
+       the same charge a cycle within 2 aC.
    * - 6
      - About 200 clocked flip-flops broke the power row.
      - serious
      - Clock gating of the registers that hold still in conversion.
-     - ``power`` prints ``ctrl_uw`` apart. The gating is not built yet.
+     - ``power`` prints ``ctrl_uw`` apart. The gating is done in synthesis (24
+       sg13g2_lgcp_1 cells), CTRL_FIG.
    * - 7
      - The noise budget was referred to x at typical capacitance.
      - serious
@@ -67,8 +73,13 @@ First review
      - Conversion timing did not close at ss_cold (15 + 25 ns against 35.7 ns).
      - serious
      - 10 ns from clock to driver and 20 ns for the DAC.
-     - ``dc8`` at ss_cold. The run with inputs 0.2 LSB either side of codes 256, 512
-       and 768 is not built yet.
+     - ``edges`` at ss_cold (``make records``): inputs 0.2 LSB either side of raw codes
+       256, 512 and 768, printing x - vcmh at every strobe. The trials settle (every
+       residue is within 0.5 mV of its trial's nominal step), but the decisions are
+       not clean: 255 and 256 are right, 768 is read on both sides, and around 512 the
+       lower input reads 513 and the higher 512, because bit 0 was kept with x 0.98 mV
+       above vcmh. The comparator's threshold in the converter moves by about 1 mV
+       from strobe to strobe at ss_cold. Open (``dc_linearity``).
    * - 9
      - The first ISD decision came from the reset cycle.
      - minor
@@ -83,12 +94,14 @@ First review
      - Nothing showed the OTA's bias coming up.
      - minor
      - Resistor-referenced bias without a self-biased loop.
-     - ``ota`` prints ``wake_ns`` at every corner.
+     - ``ota`` prints ``wake_ns`` at every corner: 233 to 370 ns, against 16 clocks
+       (1.14 us).
    * - 12
      - vg floated while the OTA was off.
      - minor
      - S_P ties vg to vcm whenever the OTA is off.
-     - ``dc8`` prints ``vg_min_v`` and ``vg_max_v`` at every corner.
+     - ``dc8`` prints ``vg_min_v`` and ``vg_max_v`` at every corner: within 25 mV of
+       vcm at ff_hot (0.649 to 0.674 V).
    * - 13
      - A common count bias still moves the self-test's DNL.
      - minor
@@ -121,6 +134,7 @@ Second review
      - A switched load on the OTA output during autozero (``isd_sw``), and the
        ``ota`` bench reports the lowest margin of four loops.
      - ``ota`` at every corner: ``pm_az_x``, ``pm_az_a``, ``pm_int_x``, ``pm_int_a``.
+       The lowest is 62.0 degrees at ss_cold.
    * - 3
      - SNDR at 125 C was judged only at 1.32 V, where the sampling gate is strongest.
      - serious

@@ -39,6 +39,23 @@ def frames(time, data, vdd):
     return result
 
 
+def strobe_residues(time, data, vdd):
+    """x - vcmh in mV at each of the ten comparator strobes of every conversion.
+
+    The strobes are the falling clock edges of clocks 3 to 12, half a clock after the
+    rising edges that set each trial; valid rises on the rising edge of clock 13.
+    """
+    period = CLOCK_NS * 1e-9
+    frames = []
+    for edge in rising_edges(time, data["valid"], vdd / 2):
+        strobes = [edge - (10 - bit) * period + 0.5 * period for bit in range(10)]
+        if strobes[0] < time[0]:
+            continue
+        frames.append([1e3 * (value_at(time, data["x"], when) - value_at(time, data["vcmh"], when))
+                       for when in strobes])
+    return frames
+
+
 def last_per_input(pairs, resolution=1e-3):
     """The last conversion of each distinct input level, in order of appearance."""
     levels = {}
@@ -62,20 +79,33 @@ def max_error_lsb(pairs):
 
 
 def main(argv):
+    """dc8 [FOLDER]: eight inputs and max_err_lsb. edges [FOLDER]: six inputs, their codes
+    and x - vcmh at every strobe."""
+    edges = argv[0].endswith("edges")
     folder = argv[1] if len(argv) > 1 else os.environ.get("SIGNOFF_DIR", ".")
     vdd = float(os.environ.get("SIGNOFF_VDD", "1.2"))
+    names = NAMES + (["x", "vcmh"] if edges else [])
+    record = "edges.dat" if edges else "dc8.dat"
     try:
-        time, data = read_wrdata(os.path.join(folder, "dc8.dat"), NAMES)
+        time, data = read_wrdata(os.path.join(folder, record), names)
     except (OSError, WaveformError) as error:
         print(f"dc8: {error}", file=sys.stderr)
         return 1
-    inputs = last_per_input(frames(time, data, vdd))
-    if len(inputs) != 8:
-        print(f"dc8: {len(inputs)} settled inputs converted, expected 8", file=sys.stderr)
+    # the edges inputs lie 0.4 mV apart, so they are told apart at 10 uV
+    inputs = last_per_input(frames(time, data, vdd), 1e-5 if edges else 1e-3)
+    expected = 6 if edges else 8
+    if len(inputs) != expected:
+        print(f"dc8: {len(inputs)} settled inputs converted, expected {expected}", file=sys.stderr)
         return 1
     for index, (vin, code) in enumerate(inputs, 1):
         print(f"vin_{index} = {vin:.6f}")
         print(f"code_{index} = {code}")
+    if edges:
+        residues = strobe_residues(time, data, vdd)
+        for frame, values in enumerate(residues[-expected:], 1):
+            for bit, value in zip(range(9, -1, -1), values):
+                print(f"strobe_{frame}_b{bit}_mv = {value:.3f}")
+        return 0
     print(f"max_err_lsb = {max_error_lsb(inputs):.4f}")
     return 0
 

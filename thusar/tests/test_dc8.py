@@ -115,3 +115,36 @@ def test_short_row_fails(tmp_path):
 def test_too_few_inputs_fails(tmp_path, capsys):
     write_record(tmp_path / "dc8.dat", INPUTS[:5], [ideal_code(v) for v in INPUTS[:5]])
     assert dc8.main(["dc8", str(tmp_path)]) == 1
+
+
+def test_strobe_residues_read_x_minus_vcmh_at_the_falling_edges():
+    period = CLOCK
+    edge = 20 * period
+    step = period / 20
+    time = [k * step for k in range(int(22 * period / step))]
+    # x - vcmh is the number of the clock it sits in (in mV), vcmh a constant 0.6 V
+    data = {
+        "valid": [VDD if t >= edge else 0.0 for t in time],
+        "x": [0.6 + 1e-3 * int(t // period) for t in time],
+        "vcmh": [0.6 for _ in time],
+    }
+    frames = dc8.strobe_residues(time, data, VDD)
+    assert len(frames) == 1
+    # the strobe of bit 9 is in clock 10 before valid (index 10), bit 0 in index 19
+    assert frames[0] == pytest.approx([float(clock) for clock in range(10, 20)], abs=1e-6)
+
+
+def test_strobe_residues_sign_is_x_minus_vcmh():
+    period = CLOCK
+    time = [k * period / 10 for k in range(250)]
+    data = {
+        "valid": [VDD if t >= 20 * period else 0.0 for t in time],
+        "x": [0.6 for _ in time],
+        "vcmh": [0.605 for _ in time],
+    }
+    assert all(value == pytest.approx(-5.0) for value in dc8.strobe_residues(time, data, VDD)[0])
+
+
+def test_edges_without_its_record_fails(tmp_path):
+    (tmp_path / "dc8.dat").write_text("0 0 0 0\n")
+    assert dc8.main(["edges", str(tmp_path)]) == 1

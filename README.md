@@ -18,7 +18,37 @@ It runs from 1.08 to 1.32 V over -40 to 125 C, with a 14 MHz clock and a 1.0 V r
 
 ## Results
 
-Every figure below comes from the schematic with estimated wire loads (the DAC is not drawn yet) or from the controller's logic simulation. None comes from an extracted layout or from the error model, which are not built yet. `RUN_TABLE`
+The rows below are the specification's, as locked in `signoff/thusar.limits.toml`. Every figure comes from the schematic with estimated wire loads (the DAC is not drawn yet) or from the controller's logic simulation, none from an extracted layout or from the error model, which are not built yet. The figures are those of the whole `signoff run signoff/thusar.toml` on a clean clone of commit cf1ba2f, except `power_conv`, which comes from `signoff sim signoff/thusar.toml power --corner tt` on the bench as committed now.
+
+| row | limit | tt | ss_cold | ff_hot | source | status |
+| --- | --- | --- | --- | --- | --- | --- |
+| `function_tt` (`dc8.max_err_lsb`) | at most 2 LSB | 0.58 | | | schematic | met |
+| `dc_linearity` (`dc8.max_err_lsb`) | at most 2 LSB | 0.58 | 1.39 | 2.37 | schematic | open |
+| `mct_count` (`mct.count_err`) | at most 1 count | 3 | 2 | 4 | schematic | open |
+| `mct_count_mismatch`, three seeded samples at tt | at most 1 count | 2, 3, 3 | | | schematic | open |
+| `ota_pm` (`ota.pm_deg`) | at least 60 deg | 69.2 | 62.0 | 65.1 | schematic | met |
+| `power_conv` (`power.conv_uw`) | at most 150 uW | POWER_FIG | | | schematic | POWER_STATUS |
+| `rtl_bench` (`rtl.failures`) | 0 | 0 | | | RTL, Icarus and Verilator | met |
+| `rtl_reset` (`rtl.reset_unknowns`) | 0 | 0 | | | RTL, Icarus | met |
+| `cal_ready` (`rtl.cal_ready_clocks`) | at most 1000 | 878 | | | RTL | met |
+| `model_agreement`, `inl_cal`, `inl_raw`, `sndr_cal` | | | | | model | not built |
+| `flow_drc`, `flow_slack_slow`, `flow_slack_fast` | | | | | flow | not built |
+
+Other figures of the same runs:
+
+| figure | tt | ss_cold | ff_hot | run |
+| --- | --- | --- | --- | --- |
+| raw code at 0.015 V and 0.98 V | 23, 996 | 21, 997 | 16, 992 | `dc8` |
+| static MCT 5 to reference charge ratio | 0.7207 | 0.7224 | 0.7105 | `mct` |
+| transistor count of MCT 5 (ideal count) | 44 (47) | 45 (47) | 42 (46) | `mct` |
+| integrator charge a cycle with the plates still | -427 aC | -314 aC | -392 aC | `isd0` (`make records`; the integrator saturates near the end, so these are lower bounds in size) |
+| OTA DC gain | 67.5 dB | 65.8 dB | 66.9 dB | `ota` |
+| OTA wake-up | 318 ns | 370 ns | 233 ns | `ota` |
+| conversion comparator, 0.1 mV resolved in | 7.9 ns | 12.0 ns | 6.4 ns | `comp` (`make records`) |
+| conversion comparator noise, estimate from .noise | 147 uV | 108 uV | 200 uV | `comp` |
+| conversion comparator energy a strobe | 229 fJ | 165 fJ | 403 fJ | `comp` |
+
+The self-test count is 2 to 4 low at every corner because the autozero and C_f connect switches leave 300 to 430 aC a cycle on the integrator (`doc/failures.md`). The calibration itself is immune to a bias common to the six MSB counts, because the weights are scaled to sum to 1008 LSB, but the row compares the raw count with the static charge and stays open.
 
 ## Ports
 

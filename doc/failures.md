@@ -6,10 +6,11 @@ Each failure met while designing, with its cause and the fix now in the design.
 
 - **No operating point in the converter benches.** Before the controller's reset reaches the switches, every control input of the core is 0, so S_R, S_RA and S_P are all open and x, a and vg float on capacitors alone. ngspice returned NaN on every node. Fix: `rshunt=1e12` in the sign-off options, 1 TOhm from every node to ground (0.6 pA at x, far below the 30 pA leakage budget).
 - **The self-test bench took over 25 minutes at tt.** The modulator strobe was cut by a chain of 24 kit delay gates, and every stage added an edge to simulate in each cycle (six time points a nanosecond through the whole test). Fix: the cut is an rppd-MIM delay into one kit inverter (7.5, 9.8 and 6.1 ns at tt, ss_cold and ff_hot), and the benches step at 2 ns at most.
+- **Timestep too small in `power` at 377 ns.** With reltol loosened to 1e-3 for this bench alone (1330 kit cells of the controller) ngspice stopped at node vref. Fix: the bench keeps the common 1e-4 and simulates one frame after the first valid code instead of two.
 - **Timestep too small in `dc8` at 4.85 us.** With the transient error tolerance of the XSPICE bridges raised to 7 (xtrtol) and a 2 ns maximum step the run stopped in the fifth conversion. Either setting alone ran. Fix: the default tolerance for XSPICE devices is kept.
 - **Every count read failed in `mct`.** ngspice's control language takes `>` inside `let` as an output redirect. Fix: comparisons use `gt`.
 - **The static charges of `mct` came out ten times too large.** They were first read as the charge through an ammeter in the vcm line with x and vg held at vcm. The vcm generator recovers with a time constant of about 170 ns, longer than the two-clock windows, so most of each step's charge had not yet passed the ammeter and the reset transient was still decaying. Fix: x and vg are joined by S_X and left floating with the OTA off, and the ratio of the two voltage steps (MCT code, then reference plate) gives the charge ratio whatever the node's capacitance. The ammeter is gone. The node's leakage drift (about 1.3 mV/us at tt) is read before the steps and subtracted.
-- **DC error at ff_hot.** `dc8` gives 2.50 LSB at ff_hot (0.73 at tt, 1.52 at ss_cold), worst at 0.25 V (+2.4 LSB) and at 0.9 and 0.98 V. The floating x leaks 0.77 nA at ff_hot even at vcm, mostly junction and gate-induced drain leakage that scales with the width of the devices on x and not with their length. S_X went back from 3/6 um to 2/4 um and the x side of S_R from 2/4 to 1/2 um (0.3 nA at 1/2 and 1/2), which moved the error only to 2.37 LSB. The row stays open; the remaining cause is not found yet.
+- **DC error at ff_hot.** `dc8` gives 2.50 LSB at ff_hot (0.73 at tt, 1.52 at ss_cold), worst at 0.25 V (+2.4 LSB) and at 0.9 and 0.98 V. The floating x leaks 0.77 nA at ff_hot even at vcm, mostly junction and gate-induced drain leakage that scales with the width of the devices on x and not with their length. S_X went back from 3/6 um to 2/4 um and the x side of S_R from 2/4 to 1/2 um (0.3 nA at 1/2 and 1/2), which moved the error only to 2.37 LSB. The row stays open; the remaining cause is not found yet. The `edges` run at ss_cold points at the conversion comparator: around code 512 it kept bit 0 with x 0.98 mV above vcmh in one conversion and cleared bit 1 at 1.08 mV in the same one, so its threshold in the converter moves by about 1 mV from strobe to strobe, where the comparator bench alone gives 0.1 mV resolved in 12 ns.
 
 ## Integrator
 
