@@ -74,9 +74,8 @@ First review
      - serious
      - 10 ns from clock to driver and 20 ns for the DAC.
      - ``edges`` at ss_cold (``make records``): inputs 0.2 LSB either side of raw codes
-       256, 512 and 768, printing x - vcmh at every strobe. The trials settle (every
-       residue is within 0.5 mV of its trial's nominal step), but the decisions are
-       not clean: 255 and 256 are right, 768 is read on both sides, and around 512 the
+       256, 512 and 768, printing x - vcmh at every strobe. The decisions are not
+       clean: 255 and 256 are right, 768 is read on both sides, and around 512 the
        lower input reads 513 and the higher 512, because bit 0 was kept with x 0.98 mV
        above vcmh. The comparator's threshold in the converter moves by about 1 mV
        from strobe to strobe at ss_cold. Open (``dc_linearity``).
