@@ -33,12 +33,15 @@ xcore vin vref vcm track rx ra sx sa sp ota p2 irst mstb cstb
 
 .control
 save vdd vref_s vdd#branch vddd#branch vrefs#branch valid
-tran 2n 2.2u
+tran 2n 1.25u
 
-* One whole frame, from the first valid on.
+* The first frame after reset, from the rising edge of its clock 0 (13 clocks before
+* valid) to that of the next frame. Its tracking starts with the plates already on
+* vin, so one tracking start's plate charge (about 0.5 pF times 1 V) is not counted.
 let hv = 0.5 * v(vdd)[0]
-meas tran t_start when v(valid)=$&hv rise=1
-let t_stop = t_start + 1u
+meas tran t_valid when v(valid)=$&hv rise=1
+let t_start = t_valid - 13 * 71.428e-9
+let t_stop = t_start + 14 * 71.428e-9
 meas tran i_core avg vdd#branch from=$&t_start to=$&t_stop
 meas tran i_ctrl avg vddd#branch from=$&t_start to=$&t_stop
 meas tran i_ref avg vrefs#branch from=$&t_start to=$&t_stop

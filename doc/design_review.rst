@@ -54,7 +54,7 @@ First review
      - serious
      - The strobe is cut by ``phase_gen`` to about 8 ns from the middle of phase 2, so
        the comparator is back in reset about 25 ns before C_f opens.
-     - ``mct`` at tt, which prints the integrator output swing (0.44 to 0.77 V).
+     - ``mct``, which prints the integrator output swing (0.44 to 0.77 V at tt).
        The zero-step runs with the modulator comparator clocked and not clocked gave
        the same charge a cycle within 2 aC.
    * - 6

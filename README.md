@@ -38,7 +38,7 @@ Other figures of the same runs:
 
 | figure | tt | ss_cold | ff_hot | run |
 | --- | --- | --- | --- | --- |
-| raw code at 0.015 V and 0.98 V | 23, 996 | 21, 997 | 16, 992 | `dc8` |
+| raw code at 0.015 V and 0.98 V | 23, 996 | 22, 997 | 16, 992 | `dc8` |
 | static MCT 5 to reference charge ratio | 0.7207 | 0.7224 | 0.7105 | `mct` |
 | transistor count of MCT 5 (ideal count) | 44 (47) | 45 (47) | 42 (46) | `mct` |
 | integrator charge a cycle with the plates still | -427 aC | -314 aC | -392 aC | `isd0` (`make records`; the integrator saturates near the end, so these are lower bounds in size) |

@@ -9,7 +9,7 @@ Every bench is a plain ngspice deck in `benches/` that `signoff` runs at the cor
 | `isd0` | zero-step self-test (index 10) | `q_cycle_ac`, `q_cycle_counts` |
 | `ota` | integrator loop gain in both phases with S_X and with S_A, wake-up, settling | `pm_deg` and its four parts, `gain_db`, `wake_ns` |
 | `comp` | both comparators at 0.1 mV and 2 mV overdrive, energy, noise estimate from .noise, kickback | `tres_ns`, `energy_fj`, `noise_uv`, `mod_tres_ns` |
-| `power` | conversion at 1 MS/s with the controller as kit cells, one frame | `conv_uw`, `ctrl_uw`, `core_uw`, `ref_uw` |
+| `power` | conversion at 1 MS/s with the controller as kit cells, the first frame after reset | `conv_uw`, `ctrl_uw`, `core_uw`, `ref_uw` |
 | `rtl` | controller testbench in Icarus and Verilator (`make rtl-bench`) | `failures`, `reset_unknowns`, `cal_ready_clocks` |
 
 `signoff run` runs the benches that carry a row (`dc8`, `mct`, `ota`, `power`, `rtl`). `isd0` and `comp` carry no row and run with `make records`.
