@@ -6,7 +6,7 @@ RTL := rtl/thusar_ctrl.sv
 CONFIGS := $(wildcard signoff/*.toml)
 export TMPDIR ?= /tmp
 
-.PHONY: all rtl synth tb rtl-bench unit dc8 records signoff test deps clean
+.PHONY: all rtl synth tb rtl-bench unit dc8 records power signoff test deps clean
 
 all: rtl synth
 
@@ -55,6 +55,10 @@ records: rtl
 	signoff sim signoff/thusar.toml isd0
 	signoff sim signoff/thusar.toml comp
 	signoff sim signoff/thusar.toml edges --corner ss_cold
+
+# Over an hour of ngspice for one frame, so kept out of signoff run.
+power: rtl synth
+	signoff sim signoff/thusar.toml power_frame --corner tt
 
 signoff: rtl synth
 	@for config in $(CONFIGS); do \

@@ -62,7 +62,10 @@ First review
      - serious
      - Clock gating of the registers that hold still in conversion.
      - ``power`` prints ``ctrl_uw`` apart. The gating is done in synthesis (24
-       sg13g2_lgcp_1 cells), CTRL_FIG.
+       sg13g2_lgcp_1 cells). The ``power`` bench had not finished one frame after 70
+       minutes of ngspice, so ``ctrl_uw`` is not measured yet. A transistor-level run
+       of the synthesised controller alone at tt, stopped by ngspice after 643 ns,
+       drew 36 uW with the gating and 100 uW without it over its first clocks.
    * - 7
      - The noise budget was referred to x at typical capacitance.
      - serious

@@ -18,7 +18,7 @@ It runs from 1.08 to 1.32 V over -40 to 125 C, with a 14 MHz clock and a 1.0 V r
 
 ## Results
 
-The rows below are the specification's, as locked in `signoff/thusar.limits.toml`. Every figure comes from the schematic with estimated wire loads (the DAC is not drawn yet) or from the controller's logic simulation, none from an extracted layout or from the error model, which are not built yet. The figures are those of the whole `signoff run signoff/thusar.toml` on a clean clone of commit cf1ba2f, except `power_conv`, which comes from `signoff sim signoff/thusar.toml power --corner tt` on the bench as committed now.
+The rows below are the specification's, as locked in `signoff/thusar.limits.toml`. Every figure comes from the schematic with estimated wire loads (the DAC is not drawn yet) or from the controller's logic simulation, none from an extracted layout or from the error model, which are not built yet. The figures are those of the whole `signoff run signoff/thusar.toml` on a clean clone of commit cf1ba2f, repeated on commit 0c2eee5 with the same figures for every bench that finished.
 
 | row | limit | tt | ss_cold | ff_hot | source | status |
 | --- | --- | --- | --- | --- | --- | --- |
@@ -27,7 +27,7 @@ The rows below are the specification's, as locked in `signoff/thusar.limits.toml
 | `mct_count` (`mct.count_err`) | at most 1 count | 3 | 2 | 4 | schematic | open |
 | `mct_count_mismatch`, three seeded samples at tt | at most 1 count | 2, 3, 3 | | | schematic | open |
 | `ota_pm` (`ota.pm_deg`) | at least 60 deg | 69.2 | 62.0 | 65.1 | schematic | met |
-| `power_conv` (`power.conv_uw`) | at most 150 uW | POWER_FIG | | | schematic | POWER_STATUS |
+| `power_conv` (`power.conv_uw`) | at most 150 uW | not measured | | | schematic | open: one frame with the controller as 1330 kit cells had not finished after 70 minutes of ngspice, so the bench runs with `make power` |
 | `rtl_bench` (`rtl.failures`) | 0 | 0 | | | RTL, Icarus and Verilator | met |
 | `rtl_reset` (`rtl.reset_unknowns`) | 0 | 0 | | | RTL, Icarus | met |
 | `cal_ready` (`rtl.cal_ready_clocks`) | at most 1000 | 878 | | | RTL | met |
