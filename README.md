@@ -80,7 +80,7 @@ make dc8     # the whole converter on eight DC inputs at typical
 make test    # unit tests, controller testbench, then signoff run on each configuration
 ```
 
-`make test` installs the Python test runner from `requirements.txt` when it is missing.
+`make test` installs the Python test runner from `requirements.txt` when it is missing. `make records` runs the benches that carry no row (`isd0`, `comp`, `edges`), and `make power` the power bench, which takes over an hour of ngspice for one frame.
 
 ## Layout of the repository
 
