@@ -9,42 +9,19 @@ vclks clk_s 0 pulse(0 {vdd} 20n 1n 1n 34.7n 71.428n)
 rclk clk_s clk 50
 vrst rst_s 0 pwl(0 0 150n 0 151n {vdd})
 vins vin_s 0 0.5
-vtreq treq_s 0 pwl(0 0 0.3u 0 0.301u {vdd} 1.5u {vdd} 1.501u 0)
-vhi hi 0 {vdd}
+vtreq treq 0 pwl(0 0 0.3u 0 0.301u {vdd} 1.5u {vdd} 1.501u 0)
 rin vin_s vin 1k
-vlo lo 0 0
 
-* CONTROLLER
-* Inputs: clk rst_n cal_en test_req mct_index[3:0] cmp mod, vector bits MSB first.
+* CONTROLLER AND CONVERTER
 * The test entry runs the zero step (index 1010): only the reference plate moves.
-ain [clk rst_s lo treq_s hi lo hi lo cmp mod]
-+ [d_clk d_rst d_cal d_treq d_mi3 d_mi2 d_mi1 d_mi0 d_cmp d_mod] to_digital
-actl [d_clk d_rst d_cal d_treq d_mi3 d_mi2 d_mi1 d_mi0 d_cmp d_mod]
-+ [d_do11 d_do10 d_do9 d_do8 d_do7 d_do6 d_do5 d_do4 d_do3 d_do2 d_do1 d_do0
-+  d_r9 d_r8 d_r7 d_r6 d_r5 d_r4 d_r3 d_r2 d_r1 d_r0
-+  d_valid d_ready d_err d_tdone d_n6 d_n5 d_n4 d_n3 d_n2 d_n1 d_n0
-+  d_track d_rx d_ra d_sx d_sa d_sp d_ota d_p2 d_irst d_mstb d_cstb
-+  d_ca10 d_ca9 d_ca8 d_ca7 d_ca6 d_ca5 d_ca4 d_ca3 d_ca2 d_ca1 d_ca0
-+  d_cb10 d_cb9 d_cb8 d_cb7 d_cb6 d_cb5 d_cb4 d_cb3 d_cb2 d_cb1 d_cb0] null ctrl
-aout [d_tdone d_n6 d_n5 d_n4 d_n3 d_n2 d_n1 d_n0
-+  d_track d_rx d_ra d_sx d_sa d_sp d_ota d_p2 d_irst d_mstb d_cstb
-+  d_ca10 d_ca9 d_ca8 d_ca7 d_ca6 d_ca5 d_ca4 d_ca3 d_ca2 d_ca1 d_ca0
-+  d_cb10 d_cb9 d_cb8 d_cb7 d_cb6 d_cb5 d_cb4 d_cb3 d_cb2 d_cb1 d_cb0]
-+ [tdone n6 n5 n4 n3 n2 n1 n0
-+  track rx ra sx sa sp ota p2 irst mstb cstb
-+  ca10 ca9 ca8 ca7 ca6 ca5 ca4 ca3 ca2 ca1 ca0
-+  cb10 cb9 cb8 cb7 cb6 cb5 cb4 cb3 cb2 cb1 cb0] to_analog
+vcal cal 0 0
+vmi3 mi3 0 {vdd}
+vmi2 mi2 0 0
+vmi1 mi1 0 {vdd}
+vmi0 mi0 0 0
 .model ctrl d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/thusar_ctrl.vvp"]
-.model to_digital adc_bridge(in_low={vdd/2} in_high={vdd/2})
-.model to_analog dac_bridge(out_low=0 out_high={vdd} t_rise=1n t_fall=1n)
-
-* CONVERTER
-xvcm vdd vcm 0 vcm_gen
-xcore vin vref vcm track rx ra sx sa sp ota p2 irst mstb cstb
-+ ca10 ca9 ca8 ca7 ca6 ca5 ca4 ca3 ca2 ca1 ca0
-+ cb10 cb9 cb8 cb7 cb6 cb5 cb4 cb3 cb2 cb1 cb0
-+ cmp mod vdd 0 thusar_core
-.include cells/thusar_core.spice
+.include ctrl.inc
+.include core.inc
 
 * CAPACITOR ESTIMATES, fF
 * C_f (eight units) and C_sR at this corner's MIM density, for the charge figures.

@@ -66,8 +66,9 @@ xcb x a cap_cmim w=2.38u l=2.38u
 xcsr vg bref cap_cmim w=2.655u l=2.655u
 
 * HOLD CAPACITOR ON VCMH
-* 80 um2 of inverted NMOS gate, about 1.2 pF, for 0.07 mV of kT/C at 125 C.
-xch vss vcmh vss vss sg13_lv_nmos w=10u l=4u m=2
+* MIM, 1.0 pF for 0.07 mV of kT/C at 125 C. A MOS gate here leaked about 12 nA at
+* ff_hot and moved the comparator reference by 6 mV over a frame.
+xch vcmh vss cap_cmim w=25.8u l=25.8u
 
 * TEST SWITCHES
 * S_X and S_A carry the MCT charge into the integrator. 0.4 um keeps 0.55 V of drive
@@ -82,8 +83,14 @@ xsa a vg sa sab vdd vss cdac_tg wn=1u wp=2u l=0.4u
 * 1/2 um holds x within 4 mV of vcm while a full-scale input near Nyquist tracks,
 * and that error is linear because x stays at vcm.
 xrx x vcm rx rxb vdd vss cdac_tg wn=1u wp=2u l=0.4u
-xrh vcmh vcm rx rxb vdd vss cdac_tg wn=0.5u wp=1u l=0.4u
 xra a vcm ra rab vdd vss cdac_tg wn=1u wp=2u l=0.4u
+
+* HOLD NODE MIRROR
+* vcmh must droop and settle like x, so its devices copy those on x scaled by
+* C_h / C_x (about 1.7): S_R for the settling, and an off copy of S_X for the leakage
+* (S_X sees vg, which S_P holds at vcm while converting).
+xrh vcmh vcm rx rxb vdd vss cdac_tg wn=1.7u wp=3.4u l=0.4u
+xlh vcmh vcm vss vdd vdd vss cdac_tg wn=3.4u wp=6.8u l=0.4u
 
 * PARKING SWITCH
 * Holds vg at vcm while the OTA is off.
