@@ -32,7 +32,7 @@ vmi0 mi0 0 0
 
 
 .control
-save vin_s valid r9 r8 r7 r6 r5 r4 r3 r2 r1 r0 xcore.x xcore.a xcore.vg
+save vin_s valid r9 r8 r7 r6 r5 r4 r3 r2 r1 r0 xcore.x xcore.a xcore.vg xcore.vcmh
 tran 2n 8.2u
 meas tran x_max_v max v(xcore.x) from=0.3u to=8.2u
 meas tran x_min_v min v(xcore.x) from=0.3u to=8.2u
@@ -40,7 +40,7 @@ meas tran a_max_v max v(xcore.a) from=0.3u to=8.2u
 meas tran a_min_v min v(xcore.a) from=0.3u to=8.2u
 meas tran vg_max_v max v(xcore.vg) from=0.3u to=8.2u
 meas tran vg_min_v min v(xcore.vg) from=0.3u to=8.2u
-linearize vin_s valid r9 r8 r7 r6 r5 r4 r3 r2 r1 r0
-wrdata dc8.dat vin_s valid r9 r8 r7 r6 r5 r4 r3 r2 r1 r0
+linearize vin_s valid r9 r8 r7 r6 r5 r4 r3 r2 r1 r0 xcore.x xcore.vcmh
+wrdata dc8.dat vin_s valid r9 r8 r7 r6 r5 r4 r3 r2 r1 r0 xcore.x xcore.vcmh
 .endc
 .end

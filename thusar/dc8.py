@@ -56,6 +56,36 @@ def strobe_residues(time, data, vdd):
     return frames
 
 
+def droops(time, data, vdd):
+    """(x droop, vcmh droop) in mV over the nine clocks from the first strobe to the last,
+    for every conversion but the first in the record.
+
+    vcmh is read at the two strobes. x moves with every trial, so its droop is read in
+    the clock after the last trial (valid + 15 ns to valid + 65 ns, before S_R closes)
+    and scaled to nine clocks.
+    """
+    period = CLOCK_NS * 1e-9
+    quiet_start, quiet_stop = 15e-9, 65e-9
+    result = []
+    for edge in rising_edges(time, data["valid"], vdd / 2)[1:]:
+        first = edge - 9.5 * period
+        last = edge - 0.5 * period
+        if first < time[0] or edge + quiet_stop > time[-1]:
+            continue
+        vcmh = value_at(time, data["vcmh"], last) - value_at(time, data["vcmh"], first)
+        drift = value_at(time, data["x"], edge + quiet_stop) - value_at(time, data["x"], edge + quiet_start)
+        x = drift * 9 * period / (quiet_stop - quiet_start)
+        result.append((1e3 * x, 1e3 * vcmh))
+    if not result:
+        raise WaveformError("no conversion after the first to read the droop from")
+    return result
+
+
+def largest(values):
+    """The value of largest magnitude, with its sign."""
+    return max(values, key=abs)
+
+
 def last_per_input(pairs, resolution=1e-3):
     """The last conversion of each distinct input level, in order of appearance."""
     levels = {}
@@ -64,8 +94,8 @@ def last_per_input(pairs, resolution=1e-3):
     return list(levels.values())
 
 
-def max_error_lsb(pairs):
-    """Largest |code - line| after a least-squares fit of code against input."""
+def fit(pairs):
+    """Least-squares line of code against input: (gain in codes/V, code at 0 V)."""
     if len(pairs) < 3:
         raise ValueError("need at least three inputs for offset and gain removal")
     count = len(pairs)
@@ -75,16 +105,22 @@ def max_error_lsb(pairs):
     if sxx == 0:
         raise ValueError("all inputs are equal")
     slope = sum((vin - mean_x) * (code - mean_y) for vin, code in pairs) / sxx
-    return max(abs(code - (mean_y + slope * (vin - mean_x))) for vin, code in pairs)
+    return slope, mean_y - slope * mean_x
+
+
+def max_error_lsb(pairs):
+    """Largest |code - line| after a least-squares fit of code against input."""
+    slope, offset = fit(pairs)
+    return max(abs(code - (offset + slope * vin)) for vin, code in pairs)
 
 
 def main(argv):
-    """dc8 [FOLDER]: eight inputs and max_err_lsb. edges [FOLDER]: six inputs, their codes
-    and x - vcmh at every strobe."""
+    """dc8 [FOLDER]: eight inputs, the droops of x and vcmh and max_err_lsb. edges [FOLDER]:
+    six inputs, their codes and x - vcmh at every strobe."""
     edges = argv[0].endswith("edges")
     folder = argv[1] if len(argv) > 1 else os.environ.get("SIGNOFF_DIR", ".")
     vdd = float(os.environ.get("SIGNOFF_VDD", "1.2"))
-    names = NAMES + (["x", "vcmh"] if edges else [])
+    names = NAMES + ["x", "vcmh"]
     record = "edges.dat" if edges else "dc8.dat"
     try:
         time, data = read_wrdata(os.path.join(folder, record), names)
@@ -106,6 +142,16 @@ def main(argv):
             for bit, value in zip(range(9, -1, -1), values):
                 print(f"strobe_{frame}_b{bit}_mv = {value:.3f}")
         return 0
+    try:
+        frame_droops = droops(time, data, vdd)
+    except WaveformError as error:
+        print(f"dc8: {error}", file=sys.stderr)
+        return 1
+    print(f"x_droop_mv = {largest([x for x, _ in frame_droops]):.4f}")
+    print(f"vcmh_droop_mv = {largest([vcmh for _, vcmh in frame_droops]):.4f}")
+    gain, offset = fit(inputs)
+    print(f"gain_codes_per_v = {gain:.3f}")
+    print(f"offset_codes = {offset:.3f}")
     print(f"max_err_lsb = {max_error_lsb(inputs):.4f}")
     return 0
 

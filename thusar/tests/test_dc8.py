@@ -26,7 +26,7 @@ def write_record(path, inputs, codes, valid_edge_shift=0.0, frame_clocks=28):
         clock = int(in_frame // CLOCK) % 14
         valid = VDD if clock == 13 and in_frame >= 14 * CLOCK + valid_edge_shift else 0.0
         bits = [VDD if (code >> bit) & 1 else 0.0 for bit in range(9, -1, -1)]
-        values = [vin, valid] + bits
+        values = [vin, valid] + bits + [0.6, 0.6]
         rows.append(" ".join(f"{time:.6e} {value:.6e}" for value in values))
         time += step
     path.write_text("\n".join(rows) + "\n")
@@ -71,6 +71,15 @@ def test_gain_and_offset_are_removed(tmp_path, capsys):
     status, out = run(tmp_path, codes, capsys)
     assert status == 0
     assert figure(out, "max_err_lsb") < 0.6
+    assert figure(out, "gain_codes_per_v") == pytest.approx(950, abs=1)
+    assert figure(out, "offset_codes") == pytest.approx(40, abs=0.5)
+
+
+def test_negative_offset_keeps_its_sign(tmp_path, capsys):
+    codes = [round(v * 1000 - 3) for v in INPUTS]
+    status, out = run(tmp_path, codes, capsys)
+    assert status == 0
+    assert figure(out, "offset_codes") == pytest.approx(-3, abs=0.5)
 
 
 def test_error_sign_does_not_matter(tmp_path, capsys):
@@ -148,3 +157,46 @@ def test_strobe_residues_sign_is_x_minus_vcmh():
 def test_edges_without_its_record_fails(tmp_path):
     (tmp_path / "dc8.dat").write_text("0 0 0 0\n")
     assert dc8.main(["edges", str(tmp_path)]) == 1
+
+
+def droop_record(x_slopes, vcmh_slopes, frames=3):
+    """valid in clock 13 of each 14-clock frame; x and vcmh ramp at the frame's slopes
+    (V/s) from the rising edge of its clock 3 and are steady otherwise."""
+    period = CLOCK
+    step = period / 50
+    time = [k * step for k in range(int(frames * 14 * period / step))]
+    data = {"valid": [], "x": [], "vcmh": []}
+    for when in time:
+        frame, inside = divmod(when, 14 * period)
+        frame = int(frame)
+        clock = int(inside // period)
+        data["valid"].append(VDD if clock == 13 else 0.0)
+        held = max(0.0, inside - 3 * period)
+        data["x"].append(0.6 + x_slopes[frame] * held)
+        data["vcmh"].append(0.6 + vcmh_slopes[frame] * held)
+    return time, data
+
+
+def test_droops_over_nine_clocks():
+    # 1 mV/us over nine clocks is 0.643 mV
+    time, data = droop_record([0.0, 1e3, -2e3], [0.0, 2e3, 1e3])
+    result = dc8.droops(time, data, VDD)
+    assert len(result) == 2
+    assert result[0] == pytest.approx((0.643, 1.286), rel=1e-2)
+    assert result[1] == pytest.approx((-1.286, 0.643), rel=1e-2)
+
+
+def test_droops_skip_the_first_frame():
+    time, data = droop_record([5e3, 0.0, 0.0], [5e3, 0.0, 0.0])
+    assert all(value == pytest.approx(0.0, abs=1e-6) for pair in dc8.droops(time, data, VDD) for value in pair)
+
+
+def test_largest_keeps_the_sign_in_either_order():
+    assert dc8.largest([0.3, -1.2, 0.9]) == -1.2
+    assert dc8.largest([-0.9, 1.2, -0.3]) == 1.2
+
+
+def test_droops_without_a_second_frame_fail():
+    time, data = droop_record([0.0], [0.0], frames=1)
+    with pytest.raises(WaveformError):
+        dc8.droops(time, data, VDD)
