@@ -57,25 +57,25 @@ def strobe_residues(time, data, vdd):
 
 
 def droops(time, data, vdd):
-    """(x droop, vcmh droop) in mV over the nine clocks from the first strobe to the last,
-    for every conversion but the first in the record.
+    """(x droop, vcmh droop) in mV, scaled to the nine clocks from the first strobe to the
+    last, for every conversion but the first in the record.
 
-    vcmh is read at the two strobes. x moves with every trial, so its droop is read in
-    the clock after the last trial (valid + 15 ns to valid + 65 ns, before S_R closes)
-    and scaled to nine clocks.
+    x moves with every trial, so both are read in the clock after the last trial (valid
+    + 15 ns to valid + 65 ns, before S_R closes). No strobe falls in that clock, so the
+    comparator's gate current is not in these figures; the hold bench has it.
     """
     period = CLOCK_NS * 1e-9
     quiet_start, quiet_stop = 15e-9, 65e-9
+    scale = 1e3 * 9 * period / (quiet_stop - quiet_start)
     result = []
     for edge in rising_edges(time, data["valid"], vdd / 2)[1:]:
-        first = edge - 9.5 * period
-        last = edge - 0.5 * period
-        if first < time[0] or edge + quiet_stop > time[-1]:
+        if edge + quiet_stop > time[-1]:
             continue
-        vcmh = value_at(time, data["vcmh"], last) - value_at(time, data["vcmh"], first)
-        drift = value_at(time, data["x"], edge + quiet_stop) - value_at(time, data["x"], edge + quiet_start)
-        x = drift * 9 * period / (quiet_stop - quiet_start)
-        result.append((1e3 * x, 1e3 * vcmh))
+        pair = []
+        for name in ("x", "vcmh"):
+            drift = value_at(time, data[name], edge + quiet_stop) - value_at(time, data[name], edge + quiet_start)
+            pair.append(scale * drift)
+        result.append(tuple(pair))
     if not result:
         raise WaveformError("no conversion after the first to read the droop from")
     return result

@@ -161,7 +161,7 @@ def test_edges_without_its_record_fails(tmp_path):
 
 def droop_record(x_slopes, vcmh_slopes, frames=3):
     """valid in clock 13 of each 14-clock frame; x and vcmh ramp at the frame's slopes
-    (V/s) from the rising edge of its clock 3 and are steady otherwise."""
+    (V/s) from the rising edge of its clock 3 to the end of the frame."""
     period = CLOCK
     step = period / 50
     time = [k * step for k in range(int(frames * 14 * period / step))]
