@@ -6,7 +6,7 @@ RTL := rtl/thusar_ctrl.sv
 CONFIGS := $(wildcard signoff/*.toml)
 export TMPDIR ?= /tmp
 
-.PHONY: all rtl synth tb rtl-bench unit dc8 records power signoff test deps clean
+.PHONY: all rtl synth tb rtl-bench unit dc8 records crossed power signoff test deps clean
 
 all: rtl synth
 
@@ -52,9 +52,17 @@ dc8: rtl
 
 # Benches with no row of their own, run at every corner and recorded in doc/benches.md.
 records: rtl
+	signoff sim signoff/thusar.toml hold
 	signoff sim signoff/thusar.toml isd0
 	signoff sim signoff/thusar.toml comp
-	signoff sim signoff/thusar.toml edges --corner ss_cold
+	signoff sim signoff/thusar.toml edges
+
+# Each block's shortest bench at the crossed corners of benches/crossed.toml.
+CROSSED := ss_cold_hv ff_hot_lv ss_cold_rcbest ff_hot_rcworst
+crossed: rtl
+	for bench in hold ota comp dc8; do \
+	  for corner in $(CROSSED); do signoff sim benches/crossed.toml $$bench --corner $$corner; done; \
+	done
 
 # Over an hour of ngspice for one frame, so kept out of signoff run.
 power: rtl synth

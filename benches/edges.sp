@@ -1,4 +1,4 @@
-edges: conversions 0.2 LSB either side of codes 256, 512 and 768, comparator input at every strobe
+edges: conversions 0.2 LSB either side of the transitions into codes 256, 512 and 768, comparator input at every strobe
 
 * SUPPLIES AND SOURCES
 * vin, vref and clk come through their source impedances with 1 ns edges.
@@ -8,15 +8,24 @@ rref vref_s vref 50
 vclks clk_s 0 pulse(0 {vdd} 20n 1n 1n 34.7n 71.428n)
 rclk clk_s clk 50
 vrst rst_s 0 pwl(0 0 150n 0 151n {vdd})
-* One input a frame. The inputs put the converter 0.2 LSB below and above raw codes
-* 256, 512 and 768 at ss_cold, from the gain and offset of dc8 there (1010.21 codes/V,
-* 7.37 codes).
-vins vin_s 0 pwl(0 0.24592
-+ 1.13u 0.24592 1.131u 0.246316
-+ 2.13u 0.246316 2.131u 0.499332
-+ 3.13u 0.499332 3.131u 0.499728
-+ 4.13u 0.499728 4.131u 0.752744
-+ 5.13u 0.752744 5.131u 0.75314)
+* One input a frame, 0.2 LSB below and above the transitions into raw codes 256, 512
+* and 768. Gain and offset come from dc8 at the corner, told apart by its supply
+* (tt 1008.2 codes/V and 9.868 codes, ss_cold 1007.6 and 9.750, ff_hot 1007.7 and 10.351,
+* schematic DAC).
+.param gain = {vdd > 1.25 ? 1007.7 : (vdd < 1.15 ? 1007.6 : 1008.2)}
+.param offset = {vdd > 1.25 ? 10.351 : (vdd < 1.15 ? 9.750 : 9.868)}
+.param v1 = {(255.3 - offset) / gain}
+.param v2 = {(255.7 - offset) / gain}
+.param v3 = {(511.3 - offset) / gain}
+.param v4 = {(511.7 - offset) / gain}
+.param v5 = {(767.3 - offset) / gain}
+.param v6 = {(767.7 - offset) / gain}
+vins vin_s 0 pwl(0 {v1}
++ 1.13u {v1} 1.131u {v2}
++ 2.13u {v2} 2.131u {v3}
++ 3.13u {v3} 3.131u {v4}
++ 4.13u {v4} 4.131u {v5}
++ 5.13u {v5} 5.131u {v6})
 rin vin_s vin 1k
 
 * CONTROLLER AND CONVERTER
