@@ -6,7 +6,7 @@ RTL := rtl/thusar_ctrl.sv
 CONFIGS := $(wildcard signoff/*.toml)
 export TMPDIR ?= /tmp
 
-.PHONY: all rtl synth tb rtl-bench unit dc8 records power signoff test deps clean
+.PHONY: all rtl synth layout tb rtl-bench unit dc8 records power signoff test deps clean
 
 all: rtl synth
 
@@ -28,6 +28,17 @@ synth: $(BUILD)/synth/thusar_ctrl.spice
 $(BUILD)/synth/thusar_ctrl.spice: $(RTL) flow/synth.ys
 	mkdir -p $(@D)
 	yosys -q -s flow/synth.ys -l $(BUILD)/synth/yosys.log
+
+# DAC CORE LAYOUT
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+
+layout: $(BUILD)/layout/cdac.gds
+
+$(BUILD)/layout/cdac.gds: layout/cdac.tcl
+	mkdir -p $(@D)
+	rm -f $@
+	cd $(@D) && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/cdac.tcl < /dev/null > magic.log 2>&1
+	@test -s $@ || { tail -20 $(@D)/magic.log; exit 1; }
 
 # CONTROLLER TESTBENCH
 # Lint, the RTL in Icarus and Verilator, and the synthesised netlist in Icarus.

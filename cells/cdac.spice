@@ -96,10 +96,4 @@ xlh vcmh vcm vss vdd vdd vss cdac_tg wn=3.4u wp=6.8u l=0.4u
 * Holds vg at vcm while the OTA is off.
 xsp vg vcm pk pkb vdd vss cdac_tg wn=0.5u wp=1u l=0.4u
 
-* ESTIMATED WIRE LOADS
-cwx x vss 30f
-cwa a vss 4f
-cwg vg vss 15f
-cwh vcmh vss 5f
-
 .ends cdac
