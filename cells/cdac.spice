@@ -57,9 +57,13 @@ xl0 a b0 cdac_u1
 xldum a vss cdac_u1
 
 * BRIDGE
-* 16/15 Cu corrected for about 6 fF at a (wire and the S_A, S_RA junctions):
-* Cb = (16 Cu + 6 fF) / 15 = 8.88 fF, so the LSB segment weighs one unit on x.
-xcb x a cap_cmim w=2.38u l=2.38u
+* Sized from the extracted layout at tt: a unit is 8.28 fF with its strap coupling,
+* a sees 21.2 fF to everything but x (wiring, shields, the S_A and S_RA junctions),
+* and 0.44 fF straight to x, which adds to the bridge:
+* Cb = (16 x 8.28 fF + 21.2 fF) / 15 - 0.44 fF = 9.80 fF, so the LSB segment weighs
+* one unit on x. 2.5 um square gives 9.78 fF, the nearest size whose centred plate
+* stays on the 5 nm grid. Its top plate is on x, so that a sees only the bottom plate.
+xcb x a cap_cmim w=2.5u l=2.5u
 
 * REFERENCE CAPACITOR
 * C_sR = 1.38 Cu (11.0 fF): xi = 1.25 with 3 sigma of 63 units, about 46 of 64 counts.

@@ -4,7 +4,7 @@
 
 # SIZES
 set unit_side 2.25          ;# Cu, cap_cmim 2.25 x 2.25 um
-set bridge_side 2.38        ;# Cb, see the bridge note at cells/cdac.spice
+set bridge_side 2.5         ;# Cb, sized in cells/cdac.spice
 set csr_side 2.655          ;# C_sR
 set hold_side 25.8          ;# C_h
 set switch_l 0.4
@@ -20,8 +20,7 @@ set switches {
 }
 
 # GRID
-# One pitch for every site of the array, so that each unit sees the same neighbours,
-# with room for a Metal5 shield line in every gap between unit plates.
+# One pitch for every site of the array, so that each unit sees the same neighbours.
 set pitch 4.14
 set strap 2.0               ;# TopMetal1 row straps, wide enough for a TopVia2
 
@@ -155,7 +154,9 @@ set role(0,0) bridge
 set role(0,-2) csr
 
 # BOTTOM-PLATE LINES
-# Metal4 under each column, one line a bit, so that every unit sees the same lines.
+# Metal3 under each column, one line a bit, so that every unit sees the same lines,
+# under a Metal4 plane on vss that hides them from x and a. Each unit reaches its
+# line through a hole in the plane.
 set msb_lines {b9 b8 b7 b6 b5 b4}
 set lsb_lines {b3 b2 b1 b0 ldum bref}
 set line_pitch 0.6
@@ -178,58 +179,81 @@ for {set r -3} {$r <= 8} {incr r} {
     }
 }
 
-# Unit bottom plates down to their lines, in the south band of the plate
+# Plane over the line areas; the fence row stays open for the bridge's a route
 set band [expr {$unit_side / 2.0 + 0.3}]
+set half_pitch [expr {$pitch / 2.0}]
+set plane_w [expr {-$half_pitch - 0.15}]
+set plane_e [expr {8 * $pitch + $half_pitch + 0.15}]
+rect m4 $plane_w [expr {$half_pitch - 0.1}] $plane_e [expr {8 * $pitch + $half_pitch}]
+rect m4 $plane_w [expr {-3 * $pitch - $half_pitch}] $plane_e -$half_pitch
+
+# Unit bottom plates down to their lines, in the south band of the plate; the LSB
+# dummy lands on the plane itself
+set drops {}
 for {set r -2} {$r <= 7} {incr r} {
     for {set c 0} {$c <= 8} {incr c} {
         set bit $role($c,$r)
         set x [expr {$c * $pitch}]
         set y [expr {$r * $pitch}]
         if {[lsearch $msb_lines $bit] >= 0} {
-            via 4 [expr {$x + [line_x $msb_lines $bit]}] [expr {$y - $band}]
+            lappend drops [list [expr {$x + [line_x $msb_lines $bit]}] [expr {$y - $band}] 1]
+        } elseif {$bit eq "ldum"} {
+            lappend drops [list [expr {$x + [line_x $lsb_lines $bit]}] [expr {$y - $band}] 0]
         } elseif {[lsearch $lsb_lines $bit] >= 0} {
-            via 4 [expr {$x + [line_x $lsb_lines $bit]}] [expr {$y - $band}]
+            lappend drops [list [expr {$x + [line_x $lsb_lines $bit]}] [expr {$y - $band}] 1]
         } elseif {$bit eq "csr"} {
-            via 4 [expr {$x + [line_x $lsb_lines bref]}] [expr {$y - $csr_side / 2.0 - 0.3}]
+            lappend drops [list [expr {$x + [line_x $lsb_lines bref]}] [expr {$y - $csr_side / 2.0 - 0.3}] 1]
         }
     }
 }
+foreach drop $drops {
+    lassign $drop x y hole
+    if {$hole} {
+        box values [um [expr {$x - 0.45}]] [um [expr {$y - 0.45}]] [um [expr {$x + 0.45}]] [um [expr {$y + 0.45}]]
+        erase m4
+        via 3 $x $y
+    }
+    via 4 $x $y
+}
 
-# MSB lines run north under the top dummy row to Metal3 buses, which leave east
+# plane to the dummy plates of the top and bottom rows
+for {set c 0} {$c <= 8} {incr c} {
+    via 4 [expr {$c * $pitch}] [expr {8 * $pitch - $band}]
+    via 4 [expr {$c * $pitch}] [expr {-3 * $pitch + $band}]
+}
+
+# MSB lines run north under the top dummy row to Metal2 buses, which leave east
 set north [expr {8 * $pitch}]
 set east [expr {9 * $pitch + 3.0}]
 foreach bit $msb_lines {
     set bus_y [expr {$north + [line_x $msb_lines $bit]}]
-    rect m3 [expr {[line_x $msb_lines b9] - 0.15}] [expr {$bus_y - 0.15}] $east [expr {$bus_y + 0.15}]
+    rect m2 [expr {[line_x $msb_lines b9] - 0.15}] [expr {$bus_y - 0.15}] $east [expr {$bus_y + 0.15}]
     for {set c 0} {$c <= 8} {incr c} {
         set x [expr {$c * $pitch + [line_x $msb_lines $bit]}]
-        rect m4 [expr {$x - 0.15}] [expr {$pitch - $band - 0.15}] [expr {$x + 0.15}] $bus_y
-        via 3 $x $bus_y
+        rect m3 [expr {$x - 0.15}] [expr {$pitch - $band}] [expr {$x + 0.15}] $bus_y
+        via 2 $x $bus_y
     }
-    pin $bit m3 [expr {$east - 0.2}] $bus_y
+    pin $bit m2 [expr {$east - 0.2}] $bus_y
 }
 
-# LSB lines run south under the bottom dummy row; bref from C_sR joins them there,
-# and the LSB dummy's line is vss
+# LSB lines run south under the bottom dummy row, where bref from C_sR joins them
 set south [expr {-3 * $pitch}]
-foreach bit $lsb_lines {
+foreach bit {b3 b2 b1 b0 bref} {
     set bus_y [expr {$south - [line_x $lsb_lines $bit]}]
-    rect m3 [expr {-0.15 + [line_x $lsb_lines bref]}] [expr {$bus_y - 0.15}] $east [expr {$bus_y + 0.15}]
+    rect m2 [expr {-0.15 + [line_x $lsb_lines bref]}] [expr {$bus_y - 0.15}] $east [expr {$bus_y + 0.15}]
     set columns {1 2 3 4 5 6 7 8}
-    if {$bit eq "bref"} { set columns {0} }
+    set top [expr {-$pitch - $band}]
+    if {$bit eq "bref"} {
+        set columns {0}
+        set top [expr {-2 * $pitch - $csr_side / 2.0 - 0.3}]
+    }
     foreach c $columns {
         set x [expr {$c * $pitch + [line_x $lsb_lines $bit]}]
-        set top [expr {-$pitch - $band + 0.15}]
-        if {$c == 0} { set top [expr {-2 * $pitch - $csr_side / 2.0 - 0.15}] }
-        rect m4 [expr {$x - 0.15}] $bus_y [expr {$x + 0.15}] $top
-        via 3 $x $bus_y
+        rect m3 [expr {$x - 0.15}] $bus_y [expr {$x + 0.15}] $top
+        via 2 $x $bus_y
     }
-    if {$bit ne "ldum"} { pin $bit m3 [expr {$east - 0.2}] $bus_y }
+    pin $bit m2 [expr {$east - 0.2}] $bus_y
 }
-# vss line up into the west band of the south-east corner dummy
-set tie_x [expr {9 * $pitch - $band}]
-via 3 $tie_x [expr {$south - [line_x $lsb_lines ldum]}]
-via 4 $tie_x [expr {$south - [line_x $lsb_lines ldum]}]
 
 # DUMMY PLATES
 # Metal5 links between neighbouring dummies keep every dummy bottom plate on vss
@@ -246,27 +270,6 @@ for {set r -3} {$r <= 8} {incr r} {
             rect m5 [expr {$x - 0.5}] $y [expr {$x + 0.5}] [expr {$y + $pitch}]
         }
     }
-}
-
-# Metal5 shield grid on vss in the gaps over the bottom-plate lines, so that the
-# x and a straps see vss there instead of the lines. It stays clear of the wider
-# plates of the bridge and C_sR.
-set half_pitch [expr {$pitch / 2.0}]
-for {set r 1} {$r <= 7} {incr r} {
-    set y [expr {$r * $pitch + $half_pitch}]
-    rect m5 -$pitch [expr {$y - 0.1}] [expr {9 * $pitch}] [expr {$y + 0.1}]
-}
-for {set c -1} {$c <= 8} {incr c} {
-    set x [expr {$c * $pitch + $half_pitch}]
-    rect m5 [expr {$x - 0.1}] $pitch [expr {$x + 0.1}] [expr {8 * $pitch}]
-}
-foreach r {-1 -2} {
-    set y [expr {$r * $pitch - $half_pitch}]
-    rect m5 $pitch [expr {$y - 0.1}] [expr {9 * $pitch}] [expr {$y + 0.1}]
-}
-for {set c 1} {$c <= 8} {incr c} {
-    set x [expr {$c * $pitch + $half_pitch}]
-    rect m5 [expr {$x - 0.1}] [expr {-3 * $pitch}] [expr {$x + 0.1}] [expr {-$pitch}]
 }
 
 # TOP PLATES
