@@ -6,7 +6,7 @@ RTL := rtl/thusar_ctrl.sv
 CONFIGS := $(wildcard signoff/*.toml)
 export TMPDIR ?= /tmp
 
-.PHONY: all rtl synth layout tb rtl-bench unit dc8 records power signoff test deps clean
+.PHONY: all rtl synth layout layout-png tb rtl-bench unit dc8 records power signoff test deps clean
 
 all: rtl synth
 
@@ -39,6 +39,10 @@ $(BUILD)/layout/cdac.gds: layout/cdac.tcl
 	rm -f $@
 	cd $(@D) && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/cdac.tcl < /dev/null > magic.log 2>&1
 	@test -s $@ || { tail -20 $(@D)/magic.log; exit 1; }
+
+# Picture of the layout for the documents, committed with its generator
+layout-png: $(BUILD)/layout/cdac.gds
+	klayout -zz -r layout/cdac_png.py -rd gds=$< -rd png=doc/cdac_layout.png
 
 # CONTROLLER TESTBENCH
 # Lint, the RTL in Icarus and Verilator, and the synthesised netlist in Icarus.

@@ -1,14 +1,10 @@
-# Run from the output folder:
-#   magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc cdac.tcl
-# It writes cdac.gds there.
-
 # SIZES
 set unit_side 2.25          ;# Cu, cap_cmim 2.25 x 2.25 um
 set bridge_side 2.5         ;# Cb, sized in cells/cdac.spice
 set csr_side 2.655          ;# C_sR
 set hold_side 25.8          ;# C_h
 set switch_l 0.4
-# name  {wn wp}, t1 and t2 as in the schematic, listed north to south
+# name, {wn wp}, t1 and t2 as in the schematic, NMOS and PMOS gates; north to south
 set switches {
     sp  {0.5 1.0}  vg   vcm   pk  pkb
     rx  {1.0 2.0}  vcm  x     rx  rxb
@@ -323,17 +319,25 @@ via 6 0 $csr_y
 # PMOS, both turned so that t1 is the north terminal and t2 the south one. The node
 # between two neighbours is a Metal3 jumper; x, a and vg land on theirs from
 # TopMetal2 at the heights of their array exits.
-set x_nmos -11.5
-set x_pmos -21.0
-set x_jump -14.5
-set x_vg -15.5
-set x_vcm -16.5
-set x_ptap -8.6
-set x_ntap -26.0
+# Columns from the array outwards, spaced by the widest device of each kind
+set widest_n 0
+set widest_p 0
+foreach {name sizes t1 t2 gate_n gate_p} $switches {
+    lassign $sizes wn wp
+    if {$wn > $widest_n} { set widest_n $wn }
+    if {$wp > $widest_p} { set widest_p $wp }
+}
 set x_rx -7.4
-set x_rxb -27.2
+set x_ptap -8.6
 set x_gate_e -9.4           ;# gate stubs step up to Metal2 here, clear of the ties
-set x_gate_w -25.2
+set x_nmos [expr {$x_gate_e - $widest_n / 2.0 - 0.4}]
+set x_jump [expr {$x_nmos - $widest_n / 2.0 - 1.3}]
+set x_vg [expr {$x_jump - 1.0}]
+set x_vcm [expr {$x_jump - 2.0}]
+set x_pmos [expr {$x_vcm - 1.1 - $widest_p / 2.0}]
+set x_gate_w [expr {$x_pmos - $widest_p / 2.0 - 0.8}]
+set x_ntap [expr {$x_gate_w - 0.8}]
+set x_rxb [expr {$x_ntap - 1.2}]
 set sd [expr {$switch_l / 2.0 + 0.19}]
 set top_y [expr {1.5 * $pitch + $pitch}]
 
@@ -371,8 +375,6 @@ foreach {name sizes t1 t2 gate_n gate_p} $switches {
         via 1 $x_gate_w $y
         rect m2 [expr {$x_rxb - 0.6}] [expr {$y - 0.13}] $x_gate_w [expr {$y + 0.13}]
     }
-    set gate_net($name,n) $gate_n
-    set gate_net($name,p) $gate_p
     incr index
 }
 set bottom_y [expr {$top_y - ($index - 1) * $pitch}]
@@ -396,16 +398,16 @@ foreach net {vg vcm} x [list $x_vg $x_vcm] {
         if {$tnet eq $net} { lappend ys $ty; via 2 $x $ty; via 3 $x $ty }
     }
     set ys [lsort -real $ys]
-    set line_x($net) $x
-    set line_lo($net) [lindex $ys 0]
-    set line_hi($net) [lindex $ys end]
+    set rail_x($net) $x
+    set rail_lo($net) [lindex $ys 0]
+    set rail_hi($net) [lindex $ys end]
 }
 # vg also comes from C_sR
-set line_lo(vg) $csr_y
+set rail_lo(vg) $csr_y
 foreach net {vg vcm} {
-    rect m4 [expr {$line_x($net) - 0.15}] $line_lo($net) [expr {$line_x($net) + 0.15}] $line_hi($net)
+    rect m4 [expr {$rail_x($net) - 0.15}] $rail_lo($net) [expr {$rail_x($net) + 0.15}] $rail_hi($net)
 }
-pin vcm m4 $x_vcm $line_lo(vcm)
+pin vcm m4 $x_vcm $rail_lo(vcm)
 
 # x, a and vg from the array
 rect m7 [expr {$x_jump - $hs}] [expr {$pitch - $hs}] $hs [expr {$pitch + $hs}]
