@@ -319,7 +319,8 @@ via 6 0 $csr_y
 # PMOS, both turned so that t1 is the north terminal and t2 the south one. The node
 # between two neighbours is a Metal3 jumper; x, a and vg land on theirs from
 # TopMetal2 at the heights of their array exits.
-# Columns from the array outwards, spaced by the widest device of each kind
+
+# columns from the array outwards, spaced by the widest device of each kind
 set widest_n 0
 set widest_p 0
 foreach {name sizes t1 t2 gate_n gate_p} $switches {
