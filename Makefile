@@ -6,7 +6,7 @@ RTL := rtl/thusar_ctrl.sv
 CONFIGS := $(wildcard signoff/*.toml)
 export TMPDIR ?= /tmp
 
-.PHONY: all rtl synth tb rtl-bench unit dc8 records crossed power signoff test deps clean
+.PHONY: all rtl synth layout layout-png tb rtl-bench unit dc8 records crossed power signoff test deps clean
 
 all: rtl synth
 
@@ -29,6 +29,21 @@ $(BUILD)/synth/thusar_ctrl.spice: $(RTL) flow/synth.ys
 	mkdir -p $(@D)
 	yosys -q -s flow/synth.ys -l $(BUILD)/synth/yosys.log
 
+# DAC CORE LAYOUT
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+
+layout: $(BUILD)/layout/cdac.gds
+
+$(BUILD)/layout/cdac.gds: layout/cdac.tcl
+	mkdir -p $(@D)
+	rm -f $@
+	cd $(@D) && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/cdac.tcl < /dev/null > magic.log 2>&1
+	@test -s $@ || { tail -20 $(@D)/magic.log; exit 1; }
+
+# Picture of the layout for the documents, committed with its generator
+layout-png: $(BUILD)/layout/cdac.gds
+	klayout -zz -r layout/cdac_png.py -rd gds=$< -rd png=doc/cdac_layout.png
+
 # CONTROLLER TESTBENCH
 # Lint, the RTL in Icarus and Verilator, and the synthesised netlist in Icarus.
 tb:
@@ -47,11 +62,11 @@ deps:
 unit: deps
 	$(PYTHON) -m pytest -q thusar/tests
 
-dc8: rtl
+dc8: rtl layout
 	signoff sim signoff/thusar.toml dc8 --corner tt
 
 # Benches with no row of their own, run at every corner and recorded in doc/benches.md.
-records: rtl
+records: rtl layout
 	signoff sim signoff/thusar.toml hold
 	signoff sim signoff/thusar.toml isd0
 	signoff sim signoff/thusar.toml comp
@@ -59,7 +74,7 @@ records: rtl
 
 # Each block's shortest bench at the crossed corners of benches/crossed.toml.
 CROSSED := ss_cold_hv ff_hot_lv ss_cold_rcbest ff_hot_rcworst
-crossed: rtl
+crossed: rtl layout
 	for bench in hold ota comp dc8; do \
 	  for corner in $(CROSSED); do signoff sim benches/crossed.toml $$bench --corner $$corner; done; \
 	done
@@ -68,7 +83,7 @@ crossed: rtl
 power: rtl synth
 	signoff sim signoff/thusar.toml power_frame --corner tt
 
-signoff: rtl synth
+signoff: rtl synth layout
 	@for config in $(CONFIGS); do \
 	  case $$config in *.limits.toml) continue;; esac; \
 	  echo "signoff run $$config"; signoff run $$config || exit 1; \
