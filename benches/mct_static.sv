@@ -30,6 +30,7 @@ module mct_static #(
     output logic        int_rst,
     output logic        mstb,
     output logic        cstb,
+    output logic        flip,
     output logic [10:0] code_a,
     output logic [10:0] code_b
 );
@@ -55,6 +56,7 @@ module mct_static #(
 
   // CONTROLLER
   logic        c_track, c_rx, c_ra, c_sx, c_sa, c_sp, c_ota_en, c_isd_p2, c_int_rst, c_mstb, c_cstb;
+  logic        c_flip;
   logic [10:0] c_code_a, c_code_b;
 
   thusar_ctrl controller (
@@ -62,7 +64,7 @@ module mct_static #(
       .dout, .raw, .valid, .cal_ready, .cal_err, .test_done, .count,
       .track(c_track), .rx(c_rx), .ra(c_ra), .sx(c_sx), .sa(c_sa), .sp(c_sp),
       .ota_en(c_ota_en), .isd_p2(c_isd_p2), .int_rst(c_int_rst), .mstb(c_mstb),
-      .cstb(c_cstb), .code_a(c_code_a), .code_b(c_code_b)
+      .cstb(c_cstb), .flip(c_flip), .code_a(c_code_a), .code_b(c_code_b)
   );
 
   // OUTPUTS
@@ -85,6 +87,7 @@ module mct_static #(
   assign int_rst = static_on ? 1'b1 : c_int_rst;
   assign mstb    = static_on ? 1'b0 : c_mstb;
   assign cstb    = static_on ? 1'b0 : c_cstb;
+  assign flip    = static_on ? 1'b0 : c_flip;
   assign code_a  = static_on ? static_code : c_code_a;
   assign code_b  = static_on ? static_code : c_code_b;
 

@@ -18,7 +18,7 @@ xlo lo vddd 0 sg13g2_tielo
 xctl clk rst_n lo lo lo lo lo lo cmp mod
 + do11 do10 do9 do8 do7 do6 do5 do4 do3 do2 do1 do0
 + r9 r8 r7 r6 r5 r4 r3 r2 r1 r0 valid ready err tdone n6 n5 n4 n3 n2 n1 n0
-+ track rx ra sx sa sp ota p2 irst mstb cstb
++ track rx ra sx sa sp ota p2 irst mstb cstb flip
 + ca10 ca9 ca8 ca7 ca6 ca5 ca4 ca3 ca2 ca1 ca0
 + cb10 cb9 cb8 cb7 cb6 cb5 cb4 cb3 cb2 cb1 cb0 vddd 0 thusar_ctrl
 .include build/synth/thusar_ctrl.spice

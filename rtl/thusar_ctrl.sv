@@ -27,13 +27,15 @@ module thusar_ctrl (
   output logic        int_rst,
   output logic        mstb,
   output logic        cstb,
+  output logic        flip,
   output logic [10:0] code_a,
   output logic [10:0] code_b
 );
 
   localparam logic [10:0] TRACK_CODE   = 11'b000_0000_1000;
-  localparam logic [6:0]  COUNT_MIN    = 7'd30;
-  localparam logic [6:0]  COUNT_MAX    = 7'd62;
+  localparam logic [6:0]  HALF_MIN     = 7'd15;    // ones in each half of an MCT
+  localparam logic [6:0]  HALF_MAX     = 7'd31;
+  localparam logic [7:0]  SECOND_HALF  = 8'd66;    // phase 1 of cycle 33
   localparam logic [11:0] FULL_SCALE   = 12'd4032;  // 1008 LSB in quarters
   localparam logic [13:0] PEDESTAL     = 14'd32;    // 8 LSB in quarters
 
@@ -57,9 +59,13 @@ module thusar_ctrl (
   logic        decision;                // d_prev, drives bref in phase 2
   logic        decision_next;
   logic        phase_two_end;
+  logic        second_half;
+  logic        below;                   // decision of the cycle ending now
   logic [6:0]  count_run;
   logic [6:0]  count_final;
-  logic [6:0]  counts [0:10];
+  logic [6:0]  count_first;             // ones in the first half
+  logic [6:0]  count_second;
+  logic [6:0]  counts [0:11];
   logic        count_outside;
 
   // CONVERSION
@@ -102,6 +108,7 @@ module thusar_ctrl (
   // NEXT ANALOG STATE
   logic        testing_next;
   logic        counted_next;
+  logic        second_half_next;
   logic        lsb_setting_next;
   logic        track_next;
   logic [9:0]  precharge_next;
@@ -135,10 +142,16 @@ module thusar_ctrl (
 
   // EVENTS
   assign frame_end     = (mode == CONVERT) && (timer == 8'd13);
-  assign test_accept   = frame_end && test_req && (mct_index <= 4'd10 || mct_index == 4'd15);
+  assign test_accept   = frame_end && test_req && (mct_index <= 4'd11 || mct_index == 4'd15);
   assign mct_end       = (mode == MEASURE) && (timer == 8'd129);
-  assign count_final   = count_run + {6'd0, mod};
-  assign count_outside = (count_final < COUNT_MIN) || (count_final > COUNT_MAX);
+  assign second_half   = (mode == MEASURE) && (timer >= SECOND_HALF);
+  assign below         = second_half ? !mod : mod;
+  assign count_final   = count_run + {6'd0, below};
+  assign count_second  = count_final - count_first;
+
+  // A stuck modulator counts 32 in a chopped run, so each half is checked apart.
+  assign count_outside = (count_first < HALF_MIN) || (count_first > HALF_MAX)
+                      || (count_second < HALF_MIN) || (count_second > HALF_MAX);
 
   // NEXT SEQUENCER STATE
   always_comb begin
@@ -246,15 +259,18 @@ module thusar_ctrl (
   // ISD COUNT AND DECISION
   // The end of the reset cycle clears the decision instead of sampling mod, so
   // the first counted cycle never carries what the modulator latched in reset.
+  // C_f is flipped between the halves, so in the second half a decision of 1 is
+  // an integrator below its reset level. The decision itself carries over.
   assign phase_two_end = (mode == MEASURE) && timer[0] && (timer >= 8'd3);
-  assign decision_next = (mode == MEASURE && timer == 8'd1) ? 1'b0 :
-                         phase_two_end                      ? mod  : decision;
+  assign decision_next = (mode == MEASURE && timer == 8'd1) ? 1'b0  :
+                         phase_two_end                      ? below : decision;
 
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
-      decision  <= 1'b0;
-      count_run <= '0;
-      for (int i = 0; i <= 10; i++)
+      decision    <= 1'b0;
+      count_run   <= '0;
+      count_first <= '0;
+      for (int i = 0; i <= 11; i++)
         counts[i] <= '0;
     end else begin
       decision <= decision_next;
@@ -263,6 +279,9 @@ module thusar_ctrl (
         count_run <= '0;
       else if (phase_two_end)
         count_run <= count_final;
+
+      if (mode == MEASURE && timer == SECOND_HALF - 8'd1)
+        count_first <= count_final;
 
       if (mct_end)
         counts[mct] <= count_final;
@@ -277,7 +296,7 @@ module thusar_ctrl (
 
   always_comb begin
     count = '0;
-    for (int i = 0; i <= 10; i++)
+    for (int i = 0; i <= 11; i++)
       if (mct_index == 4'(i))
         count = counts[i];
   end
@@ -395,12 +414,15 @@ module thusar_ctrl (
   always_comb begin
     testing_next     = (mode_next == WAKE) || (mode_next == MEASURE);
     counted_next     = (mode_next == MEASURE) && (timer_next >= 8'd2);
-    lsb_setting_next = (mct_next >= 4'd6) && (mct_next <= 4'd9);
+    second_half_next = (mode_next == MEASURE) && (timer_next >= SECOND_HALF);
+    lsb_setting_next = (mct_next >= 4'd6 && mct_next <= 4'd9) || mct_next == 4'd11;
     track_next       = (mode_next == CONVERT) ? (timer_next <= 8'd2) : !testing_next;
     precharge_next   = precharge_code(mct_next);
     step_next        = step_code(mct_next);
 
-    if (testing_next)
+    if (second_half_next)
+      code_a_next = {decision_next, step_next};
+    else if (testing_next)
       code_a_next = {1'b0, precharge_next};
     else if (track_next)
       code_a_next = TRACK_CODE;
@@ -421,6 +443,7 @@ module thusar_ctrl (
       ota_en  <= 1'b0;
       isd_p2  <= 1'b0;
       int_rst <= 1'b1;
+      flip    <= 1'b0;
       code_a  <= TRACK_CODE;
       code_b  <= TRACK_CODE;
     end else begin
@@ -433,8 +456,16 @@ module thusar_ctrl (
       ota_en  <= testing_next;
       isd_p2  <= (mode_next == MEASURE) && timer_next[0];
       int_rst <= !counted_next;
+      flip    <= second_half_next;
       code_a  <= code_a_next;
-      code_b  <= counted_next ? {decision_next, step_next} : code_a_next;
+
+      // The second half swaps the codes, so bref moves in the other sense.
+      if (second_half_next)
+        code_b <= {1'b0, precharge_next};
+      else if (counted_next)
+        code_b <= {decision_next, step_next};
+      else
+        code_b <= code_a_next;
     end
 
   // STROBES

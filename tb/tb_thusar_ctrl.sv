@@ -6,6 +6,8 @@ module tb_thusar_ctrl;
   localparam logic [10:0] TRACK_CODE  = 11'b000_0000_1000;
   localparam real         REFERENCE   = 1.38;      // C_sR in units of Cu
   localparam int          WAIT_LIMIT  = 2000;
+  localparam int          HALF_CYCLES = 32;
+  localparam int          SECOND_HALF = 2 + 2 * HALF_CYCLES;  // MCT clock of the flip
 
   // DUT PORTS
   logic        clk = 1'b0;
@@ -33,6 +35,7 @@ module tb_thusar_ctrl;
   logic        int_rst;
   logic        mstb;
   logic        cstb;
+  logic        flip;
   logic [10:0] code_a;
   logic [10:0] code_b;
 
@@ -41,7 +44,7 @@ module tb_thusar_ctrl;
   // BOOKKEEPING
   int        passed = 0;
   int        failed = 0;
-  bit [19:0] unknown_seen = '0;
+  bit [20:0] unknown_seen = '0;
   int        ready_clocks = 0;
 
   task automatic check(input bit ok, input string what);
@@ -58,12 +61,12 @@ module tb_thusar_ctrl;
   initial forever #HALF_PERIOD clk = ~clk;
 
   // UNKNOWN OUTPUTS
-  function automatic bit [19:0] unknown_ports();
+  function automatic bit [20:0] unknown_ports();
     return {$isunknown(dout), $isunknown(raw), $isunknown(valid), $isunknown(cal_ready),
             $isunknown(cal_err), $isunknown(test_done), $isunknown(count), $isunknown(track),
             $isunknown(rx), $isunknown(ra), $isunknown(sx), $isunknown(sa), $isunknown(sp),
             $isunknown(ota_en), $isunknown(isd_p2), $isunknown(int_rst), $isunknown(mstb),
-            $isunknown(cstb), $isunknown(code_a), $isunknown(code_b)};
+            $isunknown(cstb), $isunknown(flip), $isunknown(code_a), $isunknown(code_b)};
   endfunction
 
   initial begin
@@ -81,7 +84,7 @@ module tb_thusar_ctrl;
     @(posedge clk);
     #1;
     if (rst_n && !ota_en) begin
-      check(!sx && !sa && sp && !isd_p2 && int_rst, "ISD switches parked outside a test");
+      check(!sx && !sa && sp && !isd_p2 && int_rst && !flip, "ISD switches parked outside a test");
       check(code_b === code_a, "code_b equals code_a outside a test");
       check(cal_ready || (track && rx && ra && code_a === TRACK_CODE),
             "safe state while the weights are computed");
@@ -102,15 +105,19 @@ module tb_thusar_ctrl;
   end
 
   // ISD MODEL
+  // The integrator output rises by the charge of the plates going from code_a to
+  // code_b, C_sR included, less a fixed charge a cycle. The flip inverts it.
   real cap [0:9];                 // plate capacitance in units of Cu within its segment
   real integrator = 0.0;
+  real fixed = 0.0;               // charge lost in every cycle, in units of Cu vref
+  int  model_cycle = 0;
   bit  model_decision = 1'b0;
   bit  force_reset_mod = 1'b0;    // mod high through wake-up and every reset cycle
   bit  stuck = 1'b0;
   bit  stuck_value = 1'b0;
 
   function automatic real plate_charge();
-    real charge = 0.0;
+    real charge = (real'(code_a[10]) - real'(code_b[10])) * REFERENCE;
     if (sx)
       for (int b = 4; b <= 9; b++)
         charge += (real'(code_a[b]) - real'(code_b[b])) * cap[b];
@@ -125,6 +132,7 @@ module tb_thusar_ctrl;
     #1;
     if (ota_en && int_rst) begin
       integrator     = 0.0;
+      model_cycle    = 0;
       model_decision = 1'b0;
       if (force_reset_mod)
         mod = 1'b1;
@@ -132,20 +140,34 @@ module tb_thusar_ctrl;
   end
 
   initial forever begin
-    @(posedge mstb);
-    check(code_b[10] === model_decision, "bref carries the previous decision");
-    integrator     = integrator + plate_charge() - (model_decision ? REFERENCE : 0.0);
-    model_decision = stuck ? stuck_value : integrator > 0.0;
-    mod            = model_decision;
+    @(posedge flip);
+    integrator = -integrator;
   end
 
-  function automatic int isd_count(input real step);
+  initial forever begin
+    @(posedge mstb);
+    if (model_cycle < HALF_CYCLES)
+      check(code_a[10] === 1'b0 && code_b[10] === model_decision,
+            "bref follows the previous decision in phase 2 of the first half");
+    else
+      check(code_a[10] === model_decision && code_b[10] === 1'b0,
+            "bref follows the previous decision in phase 1 of the second half");
+    integrator     = integrator + plate_charge() - fixed;
+    mod            = stuck ? stuck_value : integrator > 0.0;
+    model_decision = (model_cycle < HALF_CYCLES) ? mod : !mod;
+    model_cycle++;
+  end
+
+  // Ideal chopped ISD: the fixed charge counts against the step in the first half
+  // and with it in the second. The modulator sees the flipped output in the second
+  // half, so a state exactly at the reset level decides 1 there (a zero step counts 1).
+  function automatic int isd_count(input real step, input real loss = 0.0);
     real u = 0.0;
     bit  d = 1'b0;
     int  n = 0;
-    for (int c = 0; c < 64; c++) begin
-      u = u + step - (d ? REFERENCE : 0.0);
-      d = u > 0.0;
+    for (int c = 0; c < 2 * HALF_CYCLES; c++) begin
+      u = u + step - (d ? REFERENCE : 0.0) + (c < HALF_CYCLES ? -loss : loss);
+      d = (c < HALF_CYCLES) ? u > 0.0 : !(-u > 0.0);
       n += int'(d);
     end
     return n;
@@ -202,7 +224,7 @@ module tb_thusar_ctrl;
   endfunction
 
   function automatic bit lsb_setting(input int index);
-    return index >= 6 && index <= 9;
+    return (index >= 6 && index <= 9) || index == 11;
   endfunction
 
   task automatic ideal_caps();
@@ -281,7 +303,7 @@ module tb_thusar_ctrl;
 
   // RESET
   task automatic check_safe_state(input string when);
-    check(track && rx && ra && sp && !ota_en && !isd_p2 && int_rst && !sx && !sa,
+    check(track && rx && ra && sp && !ota_en && !isd_p2 && int_rst && !sx && !sa && !flip,
           {"switches in the safe state ", when});
     check(!cstb && !mstb, {"strobes low ", when});
     check(code_a === TRACK_CODE && code_b === TRACK_CODE, {"codes at 000_0000_1000 ", when});
@@ -320,7 +342,7 @@ module tb_thusar_ctrl;
   // Starts just after the rising edge of the first wake-up clock.
   task automatic walk_run(input int first, input int last);
     for (int c = 0; c < 16; c++) begin
-      check(ota_en && !sp && !track && !isd_p2 && int_rst, "OTA wake-up");
+      check(ota_en && !sp && !track && !isd_p2 && int_rst && !flip, "OTA wake-up");
       check(sx == !lsb_setting(first) && sa == lsb_setting(first)
             && ra == !lsb_setting(first) && rx == lsb_setting(first), "setting switches in wake-up");
       check(code_a === {1'b0, precharge_of(first)} && code_b === code_a, "precharge code in wake-up");
@@ -337,11 +359,17 @@ module tb_thusar_ctrl;
         check(int_rst == (t < 2), "integrator reset only in the first cycle");
         check(sx == !lsb_setting(m) && sa == lsb_setting(m)
               && ra == !lsb_setting(m) && rx == lsb_setting(m), "setting switches");
-        check(code_a === {1'b0, precharge_of(m)}, "code_a is the precharge code");
-        if (t < 2)
-          check(code_b === code_a, "code_b is the precharge code in the reset cycle");
-        else
-          check(code_b === {model_decision, step_of(m)}, "code_b is the MCT code with bref");
+        check(flip == (t >= SECOND_HALF), "C_f flipped in the second half only");
+        if (t < 2) begin
+          check(code_a === {1'b0, precharge_of(m)}, "precharge code in the reset cycle");
+          check(code_b === code_a, "code_b equals code_a in the reset cycle");
+        end else if (t < SECOND_HALF) begin
+          check(code_a === {1'b0, precharge_of(m)}, "code_a is the precharge code in the first half");
+          check(code_b === {model_decision, step_of(m)}, "code_b is the MCT code with bref in the first half");
+        end else begin
+          check(code_a === {model_decision, step_of(m)}, "code_a is the MCT code with bref in the second half");
+          check(code_b === {1'b0, precharge_of(m)}, "code_b is the precharge code in the second half");
+        end
         @(negedge clk);
         #1;
         check(mstb == (t[0] && t >= 3), "modulator strobe in counted phase 2 only");
@@ -382,8 +410,8 @@ module tb_thusar_ctrl;
       @(negedge clk);
       mct_index = 4'(m);
       #1;
-      check(int'(count) == isd_count(known_charge(m)),
-            $sformatf("count of MCT %0d is %0d, model %0d", m, count, isd_count(known_charge(m))));
+      check(int'(count) == isd_count(known_charge(m), fixed),
+            $sformatf("count of MCT %0d is %0d, model %0d", m, count, isd_count(known_charge(m), fixed)));
     end
   endtask
 
@@ -446,12 +474,27 @@ module tb_thusar_ctrl;
     force_reset_mod = 1'b0;
     run_test(4'd7);
     run_test(4'd10);
-    check(count == '0, "zero step counts nothing with an ideal ISD");
+    check(count == 7'd1, "zero step in the MSB setting counts the one tie of an ideal ISD");
+    run_test(4'd11);
+    check(count == 7'd1, "zero step in the LSB setting counts the one tie of an ideal ISD");
+
+    // fixed charge a cycle, lost and gained
+    fixed = 0.042 * REFERENCE;
+    run_test(4'd5);
+    check(int'(count) == isd_count(1.0), "a fixed charge a cycle leaves the count of MCT 5");
+    run_test(4'd8);
+    fixed = -0.2;
+    run_test(4'd11);
+    check(int'(count) == isd_count(0.0, -0.2) && count != '0, "zero step counts a gained charge");
+    run_test(4'd10);
+    fixed = 0.0;
 
     // all ten MCTs
     mismatched_caps();
     force_reset_mod = 1'b1;
+    fixed = 0.042 * REFERENCE;
     run_test(4'd15);
+    fixed = 0.0;
     force_reset_mod = 1'b0;
     sweep(0, 20);
 
@@ -516,18 +559,22 @@ module tb_thusar_ctrl;
     stuck       = 1'b1;
     stuck_value = 1'b0;
     power_up(1'b1, ready_clocks);
-    check(cal_err, "cal_err with a count of 0");
+    check(cal_err, "cal_err with a stuck-low modulator");
+    @(negedge clk);
+    mct_index = 4'd0;
+    #1;
+    check(count == 7'd32, "a stuck-low modulator counts 32, all in the second half");
     nominal_weights();
     sweep(500, 530);
 
     // modulator stuck high
     stuck_value = 1'b1;
     power_up(1'b1, ready_clocks);
-    check(cal_err, "cal_err with a count of 64");
+    check(cal_err, "cal_err with a stuck-high modulator");
     @(negedge clk);
     mct_index = 4'd0;
     #1;
-    check(count == 7'd64, "a stuck-high modulator counts 64");
+    check(count == 7'd32, "a stuck-high modulator counts 32, all in the first half");
     sweep(1000, 1023);
     stuck = 1'b0;
 
