@@ -2,7 +2,7 @@
 
 PYTHON ?= python3
 BUILD := build
-RTL := rtl/thusar_ctrl.sv
+RTL := rtl/thusar_ctrl.sv rtl/thusar_conversion.sv rtl/thusar_held.sv rtl/thusar_clock_gate.sv
 CONFIGS := $(wildcard signoff/*.toml)
 export TMPDIR ?= /tmp
 

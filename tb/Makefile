@@ -3,7 +3,7 @@ SHELL        := /bin/bash
 
 ROOT    := ..
 BUILD   := $(ROOT)/build
-RTL     := $(ROOT)/rtl/thusar_ctrl.sv
+RTL     := $(addprefix $(ROOT)/rtl/,thusar_ctrl.sv thusar_conversion.sv thusar_held.sv thusar_clock_gate.sv)
 BENCH   := tb_thusar_ctrl.sv
 NETLIST := $(BUILD)/synth/thusar_ctrl.v
 CELLS   := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog

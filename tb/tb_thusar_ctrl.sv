@@ -455,6 +455,10 @@ module tb_thusar_ctrl;
 
   // MAIN
   initial begin
+    // Reset is asserted by an edge, because a two-state simulator starts it low
+    // with no event and the gated held registers would never see it.
+    rst_n = 1'b1;
+    #0.1;
     rst_n = 1'b0;
     ideal_caps();
     nominal_weights();
