@@ -56,9 +56,8 @@ records: rtl
 	signoff sim signoff/thusar.toml comp
 	signoff sim signoff/thusar.toml edges --corner ss_cold
 
-# Over an hour of ngspice for one frame, so kept out of signoff run.
-power: rtl synth
-	signoff sim signoff/thusar.toml power_frame --corner tt
+power: synth
+	signoff sim signoff/thusar.toml power --corner tt
 
 signoff: rtl synth
 	@for config in $(CONFIGS); do \
