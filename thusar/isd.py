@@ -1,22 +1,28 @@
-"""Ideal first-order incremental sigma-delta of the self-test, in the controller's order.
-
-Each of the 64 cycles integrates the MCT charge, less the reference charge when the
-previous decision was 1, then decides on the sign of the integrator. The first cycle
-after the integrator reset uses decision 0.
-"""
+"""Ideal first-order incremental sigma-delta of the self-test, in the controller's order."""
 
 CYCLES = 64
 
 
-def count(q_mct, q_ref, cycles=CYCLES):
-    """Number of ones for a step charge q_mct against a reference charge q_ref."""
+def count(q_mct, q_ref, fixed=0.0, fixed_second=None, cycles=CYCLES):
+    """Number of ones for a step charge q_mct against a reference charge q_ref.
+
+    The cycles run as two halves of opposite sense with C_f flipped between them, so
+    the state carries over and a fixed charge lost every cycle (fixed in the first
+    half, fixed_second in the second, the same if not given) enters with opposite
+    signs. Each cycle integrates with the previous decision, which is 0 in the first.
+    """
     if q_ref <= 0:
         raise ValueError("the reference charge must be positive")
+    if cycles <= 0 or cycles % 2:
+        raise ValueError(f"{cycles} cycles do not split into two halves")
+    if fixed_second is None:
+        fixed_second = fixed
     state = 0.0
     previous = 0
     ones = 0
-    for _ in range(cycles):
-        state += q_mct - previous * q_ref
+    for cycle in range(cycles):
+        offset = -fixed if cycle < cycles // 2 else fixed_second
+        state += q_mct - previous * q_ref + offset
         previous = 1 if state > 0 else 0
         ones += previous
     return ones

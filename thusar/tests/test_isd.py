@@ -1,3 +1,5 @@
+import math
+
 import pytest
 
 from thusar import isd, mct
@@ -27,6 +29,53 @@ def test_full_scale_saturates():
 def test_reference_sign_is_checked():
     with pytest.raises(ValueError):
         isd.count(0.5, -1.0)
+
+
+# Ratios of a unit step to the reference, none a whole number of 64ths, where the
+# count would sit on a tie.
+RATIOS = [0.30 + 0.0137 * step for step in range(48)]
+
+
+def test_known_ratio_gives_its_count():
+    # 64 x 0.7207 = 46.1, so the count is 47 with or without the first cut's loss
+    assert isd.count(0.7207, 1.0) == 47
+    assert isd.count(0.7207 * 11.0, 11.0, fixed=0.042 * 11.0) == 47
+    assert isd.count(0.3591, 1.0) == 23
+
+
+def test_count_is_the_ceiling_of_the_charge():
+    for ratio in RATIOS:
+        assert isd.count(ratio, 1.0) == math.ceil(64 * ratio)
+
+
+def test_fixed_charge_cancels():
+    for ratio in RATIOS:
+        assert isd.count(ratio, 1.0, fixed=0.042) == isd.count(ratio, 1.0)
+        assert isd.count(ratio, 1.0, fixed=-0.042) == isd.count(ratio, 1.0)
+
+
+def test_fixed_charge_would_move_an_unchopped_count():
+    # The same loss in both halves of one sense: the sequence without the flip.
+    moved = [abs(isd.count(ratio, 1.0, fixed=0.042, fixed_second=-0.042) - isd.count(ratio, 1.0))
+             for ratio in RATIOS]
+    assert max(moved) >= 2
+
+
+def test_unequal_halves_move_the_count_by_one_at_most():
+    for ratio in RATIOS:
+        clean = isd.count(ratio, 1.0)
+        assert abs(isd.count(ratio, 1.0, fixed=0.042, fixed_second=0.042 * 1.2) - clean) <= 1
+        assert abs(isd.count(ratio, 1.0, fixed=0.042 * 1.2, fixed_second=0.042) - clean) <= 1
+
+
+def test_halves_differing_by_a_count_move_it():
+    # 0.5 of a reference a cycle more in the first half is 16 counts over 32 cycles
+    assert isd.count(0.5 + 1 / 256, 1.0, fixed=0.5, fixed_second=0.0) == 33 - 16
+
+
+def test_odd_cycle_count_is_refused():
+    with pytest.raises(ValueError):
+        isd.count(0.5, 1.0, cycles=63)
 
 
 def test_width_subtracts_half():
