@@ -2,9 +2,10 @@ ota: integrator OTA loop gain in both phases with the real loads, settling, wake
 
 * CONFIGURATION
 * ph1 = 1 autozero (unity feedback), 0 integrate. selx = 1 for S_X, 0 for S_A.
+* flipped = 1 puts C_f the other way round, as in the second half of a measurement.
 * The pulse levels equal the DC levels in the loop-gain runs, and step only in the
 * settling run (stepping = 1). plates = 0 keeps the plates still in that run.
-.param ph1=1 selx=1 enon=1 stepping=0 plates=1
+.param ph1=1 selx=1 flipped=0 enon=1 stepping=0 plates=1
 .param tclk=71.4n tgap=1n
 .param vvdd={vdd}
 
@@ -37,6 +38,12 @@ vci ci 0 pulse({(1-ph1)*vvdd} {(stepping+(1-stepping)*(1-ph1))*vvdd} {tclk+tgap}
 vcib cib 0 pulse({ph1*vvdd} {(1-stepping)*ph1*vvdd} {tclk+tgap} 0.2n 0.2n {tclk-2*tgap-0.2n} {2*tclk})
 vrst rst 0 pwl(0 {stepping*vvdd} 30n {stepping*vvdd} 30.2n 0)
 vrstb rstb 0 pwl(0 {(1-stepping)*vvdd} 30n {(1-stepping)*vvdd} 30.2n {vvdd})
+
+* C_F FLIP
+vst st 0 {(1-flipped)*vvdd}
+vstb stb 0 {flipped*vvdd}
+vfl fl 0 {flipped*vvdd}
+vflb flb 0 {(1-flipped)*vvdd}
 
 * TEST AND RESET SWITCHES
 * S_X setting: x on vg, a held at vcm. S_A setting: a on vg, x and vcmh held at vcm.
@@ -72,7 +79,7 @@ xdr brefg brefg bref vref vdd 0 plate_drv wn=0.15u wp=0.3u
 * The loop is broken at the OTA's inverting input (vgi) by vinj and iinj.
 xdac b9 b8 b7 b6 b5 b4 b3 b2 b1 b0 bref x a vg vcm vcmh sx sxb sa sab rx rxb ra rab
 + enb en vdd 0 cdac
-xisd vg vp out az azb ci cib rst rstb vcm vdd 0 isd_sw
+xisd vg vp out az azb ci cib rst rstb st stb fl flb vcm vdd 0 isd_sw
 xota vp vgi out en enb vdda 0 ota_fc
 .param avi=0 aii=0
 vinj vgi vg dc 0 ac {avi}
@@ -103,8 +110,10 @@ set gain_min = 999
 * LOOP GAIN
 * Middlebrook's double injection: a voltage run and a current run give the exact
 * loop gain T = (Tv Ti - 1) / (Tv + Ti + 2), whatever the impedances at the break.
+foreach flip 0 1
 foreach phase 1 0
   foreach sel 1 0
+    alterparam flipped = $flip
     alterparam ph1 = $phase
     alterparam selx = $sel
     alterparam avi = 1
@@ -129,25 +138,22 @@ foreach phase 1 0
     let pm = 180 + phu
     let fumhz = fu/1e6
     if $phase = 1
-      if $sel = 1
-        echo "pm_az_x = $&pm"
-        echo "ugf_az_x_mhz = $&fumhz"
-        echo "gain_az_x_db = $&tdc"
-      else
-        echo "pm_az_a = $&pm"
-        echo "ugf_az_a_mhz = $&fumhz"
-        echo "gain_az_a_db = $&tdc"
-      end
+      set name = az
     else
-      if $sel = 1
-        echo "pm_int_x = $&pm"
-        echo "ugf_int_x_mhz = $&fumhz"
-      else
-        echo "pm_int_a = $&pm"
-        echo "ugf_int_a_mhz = $&fumhz"
-      end
+      set name = int
     end
+    if $sel = 1
+      set name = {$name}_x
+    else
+      set name = {$name}_a
+    end
+    if $flip = 1
+      set name = {$name}_flip
+    end
+    echo "pm_$name = $&pm"
+    echo "ugf_{$name}_mhz = $&fumhz"
     if $phase = 1
+      echo "gain_{$name}_db = $&tdc"
       if tdc < $gain_min
         set gain_min = "$&tdc"
       end
@@ -158,11 +164,13 @@ foreach phase 1 0
     end
   end
 end
+end
 echo "pm_deg = $pm_min"
 echo "ugf_mhz = $fu_worst"
 echo "gain_db = $gain_min"
 
 * SUPPLY CURRENT
+alterparam flipped = 0
 alterparam ph1 = 1
 alterparam selx = 1
 alterparam avi = 0

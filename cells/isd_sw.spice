@@ -11,19 +11,37 @@ xnd f onb f vss sg13_lv_nmos w={wn/2} l={l}
 xpd f on f vdd sg13_lv_pmos w={wp/2} l={l}
 .ends isd_tg
 
-.subckt isd_sw vg vp out az azb ci cib rst rstb vcm vdd vss
+* FLIP SWITCH
+* Plain complementary pair with equal widths. It moves once per measurement, with
+* both of its sides floating or held by the autozero loop, so its injection enters
+* the count once and is not worth the parasitics of dummies.
+.subckt isd_flip_tg t f on onb vdd vss w=4u l=0.3u
+xn t on f vss sg13_lv_nmos w={w} l={l}
+xp t onb f vdd sg13_lv_pmos w={w} l={l}
+.ends isd_flip_tg
+
+.subckt isd_sw vg vp out az azb ci cib rst rstb st stb fl flb vcm vdd vss
 
 * FEEDBACK CAPACITOR
 * Eight units, separate instances so that each draws its own mismatch. Top plates on
-* vg, the bottom plate (larger parasitic) on fo, which is driven whenever it matters.
-xcf0 vg fo cap_cmim w=2.25u l=2.25u
-xcf1 vg fo cap_cmim w=2.25u l=2.25u
-xcf2 vg fo cap_cmim w=2.25u l=2.25u
-xcf3 vg fo cap_cmim w=2.25u l=2.25u
-xcf4 vg fo cap_cmim w=2.25u l=2.25u
-xcf5 vg fo cap_cmim w=2.25u l=2.25u
-xcf6 vg fo cap_cmim w=2.25u l=2.25u
-xcf7 vg fo cap_cmim w=2.25u l=2.25u
+* ct, the bottom plates (larger parasitic) on cb.
+xcf0 ct cb cap_cmim w=2.25u l=2.25u
+xcf1 ct cb cap_cmim w=2.25u l=2.25u
+xcf2 ct cb cap_cmim w=2.25u l=2.25u
+xcf3 ct cb cap_cmim w=2.25u l=2.25u
+xcf4 ct cb cap_cmim w=2.25u l=2.25u
+xcf5 ct cb cap_cmim w=2.25u l=2.25u
+xcf6 ct cb cap_cmim w=2.25u l=2.25u
+xcf7 ct cb cap_cmim w=2.25u l=2.25u
+
+* C_F FLIP
+* Straight (st): top plates on vg, bottom plates on fo. Flipped (fl): the reverse,
+* so the state changes sign. The four sit in the integrating loop in series with the
+* C_f connect switch. At 4 um each pair adds about 4 kOhm at ss_cold to its 17 kOhm.
+xstv vg ct st stb vdd vss isd_flip_tg w=4u l=0.3u
+xsto fo cb st stb vdd vss isd_flip_tg w=4u l=0.3u
+xflv vg cb fl flb vdd vss isd_flip_tg w=4u l=0.3u
+xflo fo ct fl flb vdd vss isd_flip_tg w=4u l=0.3u
 
 * AUTOZERO SWITCH
 * 2 um keeps its pole with the loaded output node well above the autozero crossover.

@@ -33,10 +33,10 @@ x0 code ca cb sel vdd vss sg13g2_mux2_1
 x1 d code drv_enb vdd vss sg13g2_nor2_1
 .ends pg_lsb_set
 
-.subckt phase_gen track rx_i ra_i sx_i sa_i sp_i ota_i p2_i rst_i mstb_i cstb_i
+.subckt phase_gen track rx_i ra_i sx_i sa_i sp_i ota_i p2_i rst_i mstb_i cstb_i flip_i
 + ca10 ca9 ca8 ca7 ca6 ca5 ca4 ca3 ca2 ca1 ca0
 + cb10 cb9 cb8 cb7 cb6 cb5 cb4 cb3 cb2 cb1 cb0
-+ rx rxb ra rab sx sxb sa sab pk pkb tg tgb az azb ci cib rst rstb en enb cclk mclk
++ rx rxb ra rab sx sxb sa sab pk pkb tg tgb az azb ci cib rst rstb st stb fl flb en enb cclk mclk
 + p9 p8 p7 p6 p5 p4 n9 n8 n7 n6 n5 n4 d3 d2 d1 d0 dref vdd vss
 
 * SAMPLING SEQUENCE
@@ -68,6 +68,18 @@ xazn azn p2_i s1 vdd vss sg13g2_nor2_1
 xaz azn az azb vdd vss pg_pair
 xcin cin p2_i s1 vdd vss sg13g2_and2_1
 xci cin ci cib vdd vss pg_pair
+
+* C_F FLIP
+* flip_i moves on the clock edge that starts a phase 1, the same edge that opens the
+* C_f connect switch. One delay stage later the closed pair opens, and one more stage
+* later the other pair closes, so C_f floats for about 1 ns between the two and fo has
+* been let go first. The whole swap takes under 5 ns of the 71 ns phase.
+xfd1 flip_i f1 vdd vss pg_delay
+xfd2 f1 f2 vdd vss pg_delay
+xstn stn f1 f2 vdd vss sg13g2_nor2_1
+xst stn st stb vdd vss pg_pair
+xfln fln f1 f2 vdd vss sg13g2_and2_1
+xfl fln fl flb vdd vss pg_pair
 
 * COMPARATOR CLOCKS
 * The modulator strobe is cut to about 8 ns (6 to 10 ns over the corners), so that its

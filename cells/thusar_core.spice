@@ -1,13 +1,13 @@
-.subckt thusar_core vin vref vcm track rx_i ra_i sx_i sa_i sp_i ota_i p2_i rst_i mstb_i cstb_i
+.subckt thusar_core vin vref vcm track rx_i ra_i sx_i sa_i sp_i ota_i p2_i rst_i mstb_i cstb_i flip_i
 + ca10 ca9 ca8 ca7 ca6 ca5 ca4 ca3 ca2 ca1 ca0
 + cb10 cb9 cb8 cb7 cb6 cb5 cb4 cb3 cb2 cb1 cb0
 + cmp mod vdd vss
 
 * SWITCH AND PLATE CONTROL
-xpg track rx_i ra_i sx_i sa_i sp_i ota_i p2_i rst_i mstb_i cstb_i
+xpg track rx_i ra_i sx_i sa_i sp_i ota_i p2_i rst_i mstb_i cstb_i flip_i
 + ca10 ca9 ca8 ca7 ca6 ca5 ca4 ca3 ca2 ca1 ca0
 + cb10 cb9 cb8 cb7 cb6 cb5 cb4 cb3 cb2 cb1 cb0
-+ rx rxb ra rab sx sxb sa sab pk pkb tg tgb az azb ci cib rst rstb en enb cclk mclk
++ rx rxb ra rab sx sxb sa sab pk pkb tg tgb az azb ci cib rst rstb st stb fl flb en enb cclk mclk
 + p9 p8 p7 p6 p5 p4 n9 n8 n7 n6 n5 n4 d3 d2 d1 d0 dref vdd vss phase_gen
 
 * SAMPLING GATES, MSB PLATES ONLY
@@ -42,7 +42,7 @@ xcmpd cmpd cmpn vdd vss sg13g2_buf_1
 
 * INTEGRATOR
 xota vp vg out en enb vdd vss ota_fc
-xisd vg vp out az azb ci cib rst rstb vcm vdd vss isd_sw
+xisd vg vp out az azb ci cib rst rstb st stb fl flb vcm vdd vss isd_sw
 cwo out vss 10f
 
 * MODULATOR COMPARATOR
