@@ -2,7 +2,7 @@
 
 PYTHON ?= python3
 BUILD := build
-RTL := rtl/thusar_ctrl.sv
+RTL := rtl/thusar_ctrl.sv rtl/thusar_conversion.sv rtl/thusar_held.sv rtl/thusar_clock_gate.sv
 CONFIGS := $(wildcard signoff/*.toml)
 export TMPDIR ?= /tmp
 
@@ -79,9 +79,8 @@ crossed: rtl layout
 	  for corner in $(CROSSED); do signoff sim benches/crossed.toml $$bench --corner $$corner; done; \
 	done
 
-# Over an hour of ngspice for one frame, so kept out of signoff run.
-power: rtl synth
-	signoff sim signoff/thusar.toml power_frame --corner tt
+power: synth
+	signoff sim signoff/thusar.toml power --corner tt
 
 signoff: rtl synth layout
 	@for config in $(CONFIGS); do \
