@@ -82,11 +82,18 @@ crossed: rtl layout
 power: synth
 	signoff sim signoff/thusar.toml power --corner tt
 
+# Both configurations at once: their longest runs (mct, about an hour each on this
+# machine) then share the cores instead of following one another.
 signoff: rtl synth layout
-	@for config in $(CONFIGS); do \
-	  case $$config in *.limits.toml) continue;; esac; \
-	  echo "signoff run $$config"; signoff run $$config || exit 1; \
-	done
+	@mkdir -p $(BUILD); pids=""; \
+	for config in $(filter-out %.limits.toml,$(CONFIGS)); do \
+	  signoff run $$config > $(BUILD)/$$(basename $$config .toml).signoff.log 2>&1 & pids="$$pids $$!"; \
+	done; \
+	status=0; for pid in $$pids; do wait $$pid || status=1; done; \
+	for config in $(filter-out %.limits.toml,$(CONFIGS)); do \
+	  echo "signoff run $$config"; cat $(BUILD)/$$(basename $$config .toml).signoff.log; \
+	done; \
+	exit $$status
 
 test: unit tb signoff
 
