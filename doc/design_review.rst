@@ -149,3 +149,88 @@ Second review
      - One more self-test measurement with S_X closed and S_RA open in phase 2,
        stepping b3, so that its charge passes through Cb, used for the LSB-to-MSB ratio.
      - Not built yet (``bridge-self-test`` in ``signoff/pending``).
+
+Review of the second converter
+------------------------------
+
+The changes of the second converter (hold capacitor on MIM, the chopped self-test, the
+controller split for the power bench, the drawn DAC core) were read by hand calculation
+before they were built. The table keeps the findings in our words, with the run that
+covers each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 14
+     - Slowing the turn-off of the ISD switches does not remove their charge. A 3 ns
+       gate edge still leaves half the channel charge on vg at ff_hot, and an edge slow
+       enough to help (about 50 ns) keeps the autozero switch on after C_f connects,
+       which shorts C_f.
+     - serious
+     - The 64 cycles run as two halves of opposite sense with C_f flipped between
+       them (``isd_sw`` flip switches, ``phase_gen`` break-before-make drive, the
+       controller's chopped sequence), so a fixed charge a cycle cancels.
+     - Unit tests of ``thusar.isd`` (a fixed 0.042 Q_ref a cycle moves the count by 0;
+       halves that differ by 20 % move it by at most 1); ``isd0`` per half in both
+       settings; ``mct`` at every corner.
+   * - 15
+     - A two-step turn-off cuts too little charge or costs phase margin (a 0.4 um
+       switch is about 43 kOhm at ss_cold, a 5 MHz pole with 0.7 pF on vg).
+     - serious
+     - As 14.
+     - As 14.
+   * - 16
+     - Coupling from a to x acts as part of the bridge, and the first bridge rule
+       raised Cb for it instead of lowering it (1 fF of it is about 0.8 LSB of INL).
+     - serious
+     - Cb = (16 Cu + C_a,gnd)/15 - C_ax from the extraction of the drawn core, the
+       LSB units and the bridge fenced from x.
+     - ``lsbw`` on the extracted DAC prints each LSB bit's weight on x at every
+       corner.
+   * - 17
+     - The power bench's run time was not shown, and an unclocked latch of the held
+       logic has a mid-rail operating point.
+     - serious
+     - A timed 100 ns slice of the conversion logic set the bench's length; only the
+       conversion logic runs on transistors in the frame, and the held logic's leakage
+       comes from an operating point with its reset held.
+     - ``power`` at tt prints ``logic_uw`` and ``held_uw`` apart.
+   * - 18
+     - The vcmh copy of S_R was half the size of x's on twice the capacitance, so
+       vcmh settled about 3.5 times slower than x.
+     - minor
+     - The devices on vcmh copy those on x scaled by C_h/C_x (about 1.7): an S_R copy
+       for the settling and an off S_X copy for the leakage.
+     - ``hold`` at every corner, with x below, at and above vcm.
+
+Causes found in the first converter
+-----------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 33 33
+
+   * - Cause
+     - Fix
+     - Covered by
+   * - The 80 um2 MOS hold capacitor leaked about 12 nA through its gate at ff_hot,
+       so vcmh fell 0.73 mV a clock and codes just above a major transition read high
+       (2.37 LSB in ``dc8`` at ff_hot).
+     - C_h is a 1.0 pF cap_cmim and the devices on vcmh mirror those on x.
+     - ``dc8`` prints ``x_droop_mv`` and ``vcmh_droop_mv`` at every corner;
+       ``hold`` prints both with x at vcm - 0.45, vcm and vcm + 0.45 V.
+   * - The integrator lost a fixed 0.46 fC every cycle, whatever the decision, from
+       the autozero and C_f connect switches (count 44 against 47 at tt).
+     - The chopped sequence of finding 14.
+     - ``isd0`` and ``mct`` at every corner.
+   * - The whole controller on transistors costs about 40 minutes of ngspice a
+       simulated microsecond, so the power frame never finished in CI.
+     - The controller is split, and the power bench runs the conversion logic alone on
+       transistors.
+     - ``power`` at tt.

@@ -10,7 +10,8 @@ Each failure met while designing, with its cause and the fix now in the design.
 - **Timestep too small in `dc8` at 4.85 us.** With the transient error tolerance of the XSPICE bridges raised to 7 (xtrtol) and a 2 ns maximum step the run stopped in the fifth conversion. Either setting alone ran. Fix: the default tolerance for XSPICE devices is kept.
 - **Every count read failed in `mct`.** ngspice's control language takes `>` inside `let` as an output redirect. Fix: comparisons use `gt`.
 - **The static charges of `mct` came out ten times too large.** They were first read as the charge through an ammeter in the vcm line with x and vg held at vcm. The vcm generator recovers with a time constant of about 170 ns, longer than the two-clock windows, so most of each step's charge had not yet passed the ammeter and the reset transient was still decaying. Fix: x and vg are joined by S_X and left floating with the OTA off, and the ratio of the two voltage steps (MCT code, then reference plate) gives the charge ratio whatever the node's capacitance. The ammeter is gone. The node's leakage drift (about 1.3 mV/us at tt) is read before the steps and subtracted.
-- **DC error at ff_hot.** `dc8` gives 2.50 LSB at ff_hot (0.73 at tt, 1.52 at ss_cold), worst at 0.25 V (+2.4 LSB) and at 0.9 and 0.98 V. The floating x leaks 0.77 nA at ff_hot even at vcm, mostly junction and gate-induced drain leakage that scales with the width of the devices on x and not with their length. S_X went back from 3/6 um to 2/4 um and the x side of S_R from 2/4 to 1/2 um (0.3 nA at 1/2 and 1/2), which moved the error only to 2.37 LSB. The row stays open; the remaining cause is not found yet. The `edges` run at ss_cold points at the conversion comparator: around code 512 it kept bit 0 with x 0.98 mV above vcmh in one conversion and cleared bit 1 at 1.08 mV in the same one, so its threshold in the converter moves by about 1 mV from strobe to strobe, where the comparator bench alone gives 0.1 mV resolved in 12 ns.
+- **DC error at ff_hot.** `dc8` gave 2.37 LSB at ff_hot (0.58 at tt, 1.39 at ss_cold), worst just above the major transitions at 256 and 992. The hold capacitor on vcmh was an 80 um2 thin-oxide NMOS gate, which leaks about 12 nA through the oxide at 125 C, so vcmh fell 0.73 mV a clock once S_R opened and early and late decisions of a frame saw different thresholds. Narrowing S_X and S_R (2/4 um and 1/2 um) first moved the error only from 2.50 to 2.37 LSB, and the comparator was wrongly suspected from the `edges` run. Fix: C_h is a 1.0 pF cap_cmim, and the devices on vcmh copy those on x scaled by C_h/C_x (an S_R copy for the settling, an off S_X copy for the leakage). `dc8` on the schematic DAC then gave 0.42, 0.66 and 0.53 LSB at tt, ss_cold and ff_hot, and x and vcmh drift within 0.04 mV of each other over a frame with x at vcm (`hold` at ff_hot: 0.44 and 0.49 mV).
+- **x leaks towards vcm far from it (open).** With x held 0.45 V below or above vcm for a whole frame, x - vcmh moves by 1.4 and -2.3 mV at ff_hot (`hold` on the extracted DAC) and by 17.7 and -4.4 mV at ff, 125 C and 1.08 V (crossed corner `ff_hot_lv`), against 0.2 mV aimed for. Below vcm the off NMOS of S_X and S_R conduct in weak inversion (their gate is at 0 V, their source at x, about 0.76 nA for S_X alone at 0.16 V at ff_hot, and a 1 um channel does not cut it). Above vcm the conversion comparator's input gate draws up to 4.4 nA through the oxide while it evaluates. A frame holds x that far from vcm only for its first one or two trials, so `dc8` stays within 0.7 LSB at the three sign-off corners, but the mirror on vcmh cannot follow either current. Left open; a gate drive beyond the rails for S_X and S_R, or a shorter comparator strobe, are the fixes to try.
 
 ## Integrator
 
