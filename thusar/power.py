@@ -14,7 +14,8 @@ FRAME_CLOCKS = 14
 VALID_CLOCK = 13                          # valid rises on the rising edge of frame clock 13
 RESET_RELEASE_NS = 5.0                    # before the first rising clock edge, at 20.5 ns
 STOP_NS = 1040.0
-VIN = 0.37
+VIN = 0.3695                              # raw code 380.46, away from a decision threshold
+CODE_TOLERANCE = 4                        # LSB between the frame's code and 8 + 1008 vin
 
 SYNTH_NETLIST = "build/synth/thusar_ctrl.spice"
 SYNTH_VERILOG = "build/synth/thusar_ctrl.v"
@@ -29,7 +30,8 @@ CORE_NODES = {"ota_en": "ota", "isd_p2": "p2", "int_rst": "irst"}
 GATE_NODES = {"gclk": "held_clk", "enable": "held_enable"}
 SUPPLY_NAMES = {"VDD", "VSS"}
 
-FRAME_FIGURES = ["i_core", "i_logic", "i_ref", "t_start"]
+RAW_BITS = [f"raw_{bit}" for bit in range(9, -1, -1)]
+FRAME_FIGURES = ["i_core", "i_logic", "i_ref", "t_start"] + RAW_BITS
 HELD_FIGURES = ["i_held"]
 
 
@@ -161,11 +163,15 @@ def frame_measurements(vdd, stop_ns):
     """Average supply currents over the first frame after reset, from the rising edge
     of its clock 0 to that of the next frame."""
     clock = CLOCK_NS * 1e-9
-    return f"""save vdd#branch vddl#branch vrefs#branch valid
-tran 2n {stop_ns}n
+    bits = " ".join(RAW_BITS)
+    reads = "".join(f"meas tran {bit} find v({bit}) at=$&t_read\necho \"{bit} = $&{bit}\"\n"
+                    for bit in RAW_BITS)
+    return f"""save vdd#branch vddl#branch vrefs#branch valid {bits}
+tran 5n {stop_ns}n
 meas tran t_valid when v(valid)={vdd / 2} rise=1
 let t_start = t_valid - {VALID_CLOCK} * {clock:.6e}
 let t_stop = t_start + {FRAME_CLOCKS * clock:.6e}
+let t_read = t_valid + {clock / 2:.6e}
 meas tran i_core avg vdd#branch from=$&t_start to=$&t_stop
 meas tran i_logic avg vddl#branch from=$&t_start to=$&t_stop
 meas tran i_ref avg vrefs#branch from=$&t_start to=$&t_stop
@@ -173,7 +179,7 @@ echo "t_start = $&t_start"
 echo "i_core = $&i_core"
 echo "i_logic = $&i_logic"
 echo "i_ref = $&i_ref"
-"""
+{reads}"""
 
 
 def frame_deck(header, netlist, root, conversion_ports, gate_ports, vdd):
@@ -187,11 +193,13 @@ def frame_deck(header, netlist, root, conversion_ports, gate_ports, vdd):
 .include {header}
 .include {netlist}
 .include frame_cells.spice
-.include logic.spice
+.include frame_logic.spice
 
-* KLU solves this deck's matrix about three times faster than the default solver for
-* the operating point and 1.5 times faster in transient, with the same currents.
-.option klu
+* On a 100 ns slice of the conversion logic, KLU took 21 s for the operating point
+* against 75 s for the default solver and a third less in transient, with the same
+* current. trtol=20 and a 5 ns largest step cut another quarter of the steps and moved
+* the logic's current by 0.06 % and 0.15 %.
+.option klu trtol=20
 
 * SUPPLIES AND SOURCES
 * The conversion logic has its own supply source, so that its share is measured apart.
@@ -244,7 +252,7 @@ def held_deck(header, held_ports, directions):
     return f"""power held: leakage of the held logic at its operating point
 .include {header}
 .include held_cells.spice
-.include logic.spice
+.include held_logic.spice
 
 * Reset is held low, so every flip-flop sits at its reset state (the nominal weights)
 * and no latch has a mid-rail solution. The gated clock and every control input are
@@ -283,25 +291,44 @@ def power_figures(frame, held, vdd, vref):
     return figures
 
 
+def frame_code(frame, vdd, vin=VIN):
+    """Raw code of the frame from its bit levels; a code far from 8 + 1008 vin means
+    the conversion logic did not convert, and fails."""
+    code = 0
+    for bit in RAW_BITS:
+        level = frame[bit]
+        if vdd * 0.1 < level < vdd * 0.9:
+            raise FigureError(f"{bit} sits at {level:.3f} V, between the rails")
+        code = 2 * code + (level > vdd / 2)
+    expected = 8 + 1008 * vin
+    if abs(code - expected) > CODE_TOLERANCE:
+        raise FigureError(f"the frame converted {vin} V to {code}, not near {expected:.1f}")
+    return code
+
+
 # RUN
-def write_inputs(folder, root, netlist_path):
+def write_inputs(folder, root, netlist_path, kit_root):
     """The logic's subcircuits and the kit cells that each deck lacks; returns the design."""
     design = subcircuits((root / SYNTH_NETLIST).read_text())
-    logic = ["thusar_conversion", "thusar_held", "thusar_clock_gate"]
-    for name in logic:
+    for name in ("thusar_conversion", "thusar_held", "thusar_clock_gate"):
         if name not in design:
             raise NetlistError(f"{SYNTH_NETLIST} has no subcircuit {name}; run make synth")
-    kit = subcircuits((Path(os.environ["PDK_ROOT"]) / KIT_CELLS).read_text())
+    kit = subcircuits((Path(kit_root) / KIT_CELLS).read_text())
     defined = subcircuits(Path(netlist_path).read_text())
     if not defined:
         raise NetlistError(f"{netlist_path} holds no subcircuit")
 
     # The held deck has no cell netlist, so it gets every kit cell it uses.
-    frame_cells = needed_cells(logic + ["sg13g2_tiehi", "sg13g2_tielo"], design, kit, defined)
-    held_cells = needed_cells(["thusar_held", "sg13g2_tielo"], design, kit, {})
-    (folder / "logic.spice").write_text("".join(subcircuit_text(name, *design[name]) for name in logic))
-    (folder / "frame_cells.spice").write_text("".join(subcircuit_text(name, *kit[name]) for name in frame_cells))
-    (folder / "held_cells.spice").write_text("".join(subcircuit_text(name, *kit[name]) for name in held_cells))
+    files = {
+        "frame": (["thusar_conversion", "thusar_clock_gate"], ["sg13g2_tiehi", "sg13g2_tielo"], defined),
+        "held": (["thusar_held"], ["sg13g2_tielo"], {}),
+    }
+    for deck, (logic, ties, present) in files.items():
+        cells = needed_cells(logic + ties, design, kit, present)
+        (folder / f"{deck}_logic.spice").write_text(
+            "".join(subcircuit_text(name, *design[name]) for name in logic))
+        (folder / f"{deck}_cells.spice").write_text(
+            "".join(subcircuit_text(name, *kit[name]) for name in cells))
     return design
 
 
@@ -312,13 +339,14 @@ def main(argv):
         netlist = os.environ["SIGNOFF_NETLIST"]
         vdd = float(os.environ["SIGNOFF_VDD"])
         vref = float(os.environ["SIGNOFF_VREF"])
+        kit_root = os.environ["PDK_ROOT"]
     except (KeyError, ValueError) as problem:
         print(f"power: missing or unreadable setting {problem}", file=sys.stderr)
         return 2
     root = Path.cwd()
 
     try:
-        design = write_inputs(folder, root, netlist)
+        design = write_inputs(folder, root, netlist, kit_root)
     except (OSError, NetlistError) as problem:
         print(f"power: {problem}", file=sys.stderr)
         return 1
@@ -334,21 +362,31 @@ def main(argv):
     (folder / "frame.sp").write_text(frame_deck(header, netlist, root, design["thusar_conversion"][0],
                                                 design["thusar_clock_gate"][0], vdd))
 
+    # The two runs go side by side, one thread each.
+    runs = {}
     for deck in ("held.sp", "frame.sp"):
-        with open(folder / deck.replace(".sp", ".log"), "w") as log:
-            code = subprocess.run(["ngspice", "-b", deck], cwd=folder, stdout=log,
-                                  stderr=subprocess.STDOUT).returncode
+        log = open(folder / deck.replace(".sp", ".log"), "w")
+        runs[deck] = (subprocess.Popen(["ngspice", "-b", deck], cwd=folder, stdout=log,
+                                       stderr=subprocess.STDOUT), log)
+    failed = False
+    for deck, (run, log) in runs.items():
+        code = run.wait()
+        log.close()
         if code != 0:
             print(f"power: ngspice exited with {code} on {deck}", file=sys.stderr)
-            return 1
+            failed = True
+    if failed:
+        return 1
 
     try:
         held = read_figures(folder / "held.log", HELD_FIGURES)
         frame = read_figures(folder / "frame.log", FRAME_FIGURES)
         figures = power_figures(frame, held, vdd, vref)
+        code = frame_code(frame, vdd)
     except (OSError, FigureError) as problem:
         print(f"power: {problem}", file=sys.stderr)
         return 1
+    print(f"raw_code = {code}")
     for name in ("core_uw", "ref_uw", "logic_uw", "held_uw", "conv_uw"):
         print(f"{name} = {figures[name]:.4g}")
     return 0

@@ -121,6 +121,11 @@ def test_frame_window_and_averages_in_ngspice(tmp_path):
     valid = 1300.0
     start = valid - power.VALID_CLOCK * clock
     stop = start + power.FRAME_CLOCKS * clock
+    # code 381 appears with valid; before it the bits show its complement
+    bit_sources = "".join(
+        f"v{name} {name} 0 pwl(0 {1.2 * (1 - level)} {valid - 0.5}n {1.2 * (1 - level)} "
+        f"{valid + 0.5}n {1.2 * level})\n"
+        for name, level in zip(power.RAW_BITS, [int(c) for c in f"{381:010b}"]))
     deck = f"""frame window test
 vdd vdd 0 1.2
 rcore vdd 0 12k
@@ -130,7 +135,7 @@ iinside vddl 0 pwl(0 0 {start - clock}n 0 {start - clock + 0.01}n 1m {start - 0.
 vrefs vrefs 0 1.0
 iref vrefs 0 5u
 vvalid valid 0 pwl(0 0 {valid - 0.5}n 0 {valid + 0.5}n 1.2)
-.control
+{bit_sources}.control
 {power.frame_measurements(1.2, stop + 2 * clock)}.endc
 .end
 """
@@ -143,6 +148,28 @@ vvalid valid 0 pwl(0 0 {valid - 0.5}n 0 {valid + 0.5}n 1.2)
     assert figures["i_core"] == pytest.approx(-100e-6, rel=1e-3)
     assert figures["i_logic"] == pytest.approx(-20e-6, rel=0.02)
     assert figures["i_ref"] == pytest.approx(-5e-6, rel=1e-3)
+    assert power.frame_code(figures, 1.2, vin=373 / 1008) == 381
+
+
+def levels(code, vdd=1.2):
+    return {name: vdd * int(c) for name, c in zip(power.RAW_BITS, f"{code:010b}")}
+
+
+def test_frame_code_reads_msb_first():
+    assert power.frame_code(levels(381), 1.2, vin=373 / 1008) == 381
+    with pytest.raises(FigureError):
+        power.frame_code(levels(int(f"{381:010b}"[::-1], 2)), 1.2, vin=373 / 1008)
+
+
+def test_frame_code_far_from_the_input_fails():
+    with pytest.raises(FigureError):
+        power.frame_code(levels(390), 1.2, vin=373 / 1008)
+
+
+def test_bit_between_the_rails_fails():
+    frame = dict(levels(381), raw_4=0.6)
+    with pytest.raises(FigureError):
+        power.frame_code(frame, 1.2, vin=373 / 1008)
 
 
 VERILOG = """module other(a, y);
@@ -176,3 +203,40 @@ def test_tying_an_output_fails():
     with pytest.raises(power.NetlistError):
         power.check_ties(["weight0.6"], {"weight0": "output"})
     power.check_ties(["weight0.6", "clk"], {"weight0": "input", "clk": "input"})
+
+
+# SETTINGS AND INPUTS
+def settings(tmp_path):
+    return {"SIGNOFF_DIR": str(tmp_path), "SIGNOFF_HEADER": str(tmp_path / "header.spice"),
+            "SIGNOFF_NETLIST": str(tmp_path / "cells.spice"), "SIGNOFF_VDD": "1.2",
+            "SIGNOFF_VREF": "1.0", "PDK_ROOT": str(tmp_path)}
+
+
+def test_missing_setting_fails(tmp_path, monkeypatch):
+    for name, value in settings(tmp_path).items():
+        monkeypatch.setenv(name, value)
+    monkeypatch.delenv("SIGNOFF_NETLIST")
+    assert power.main(["power"]) == 2
+
+
+def test_garbled_supply_fails(tmp_path, monkeypatch):
+    for name, value in settings(tmp_path).items():
+        monkeypatch.setenv(name, value)
+    monkeypatch.setenv("SIGNOFF_VDD", "typical")
+    assert power.main(["power"]) == 2
+
+
+def test_missing_synthesised_netlist_fails(tmp_path, monkeypatch):
+    for name, value in settings(tmp_path).items():
+        monkeypatch.setenv(name, value)
+    monkeypatch.chdir(tmp_path)
+    assert power.main(["power"]) == 1
+
+
+def test_netlist_without_the_held_logic_fails(tmp_path, monkeypatch):
+    for name, value in settings(tmp_path).items():
+        monkeypatch.setenv(name, value)
+    monkeypatch.chdir(tmp_path)
+    (tmp_path / "build" / "synth").mkdir(parents=True)
+    (tmp_path / power.SYNTH_NETLIST).write_text(NETLIST)
+    assert power.main(["power"]) == 1
