@@ -14,7 +14,9 @@ FRAME_CLOCKS = 14
 VALID_CLOCK = 13                          # valid rises on the rising edge of frame clock 13
 RESET_RELEASE_NS = 5.0                    # before the first rising clock edge, at 20.5 ns
 STOP_NS = 1040.0
-VIN = 0.3695                              # raw code 380.46, away from a decision threshold
+# 0.3695 V sat on the threshold between codes 382 and 383 at tt, so the input is
+# half an LSB lower, in the middle of code 382.
+VIN = 0.3690
 CODE_TOLERANCE = 4                        # LSB between the frame's code and 8 + 1008 vin
 
 SYNTH_NETLIST = "build/synth/thusar_ctrl.spice"
@@ -197,8 +199,9 @@ def frame_deck(header, netlist, root, conversion_ports, gate_ports, vdd):
 
 * On a 100 ns slice of the conversion logic, KLU took 21 s for the operating point
 * against 75 s for the default solver and a third less in transient, with the same
-* current. trtol=20 and a 5 ns largest step cut another quarter of the steps and moved
-* the logic's current by 0.06 % and 0.15 %.
+* current. trtol=20 and a 5 ns largest step take a fifth less time again. Over the
+* whole frame they read 50.8 uW against 48.9 uW with the default step control (core
+* 17.2 against 15.7 uW, logic 33.0 against 32.6 uW).
 .option klu trtol=20
 
 * SUPPLIES AND SOURCES
