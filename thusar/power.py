@@ -14,9 +14,9 @@ FRAME_CLOCKS = 14
 VALID_CLOCK = 13                          # valid rises on the rising edge of frame clock 13
 RESET_RELEASE_NS = 5.0                    # before the first rising clock edge, at 20.5 ns
 STOP_NS = 1040.0
-# 0.3695 V sat on the threshold between codes 382 and 383 at tt, so the input is
-# half an LSB lower, in the middle of code 382.
-VIN = 0.3690
+# Converts to 382 at tt. Half an LSB lower (0.3690 V) the frame stopped at 306 ns
+# with a timestep too small on vref under the looser step control of an earlier cut.
+VIN = 0.3695
 CODE_TOLERANCE = 4                        # LSB between the frame's code and 8 + 1008 vin
 
 SYNTH_NETLIST = "build/synth/thusar_ctrl.spice"
@@ -169,7 +169,7 @@ def frame_measurements(vdd, stop_ns):
     reads = "".join(f"meas tran {bit} find v({bit}) at=$&t_read\necho \"{bit} = $&{bit}\"\n"
                     for bit in RAW_BITS)
     return f"""save vdd#branch vddl#branch vrefs#branch valid {bits}
-tran 5n {stop_ns}n
+tran 2n {stop_ns}n
 meas tran t_valid when v(valid)={vdd / 2} rise=1
 let t_start = t_valid - {VALID_CLOCK} * {clock:.6e}
 let t_stop = t_start + {FRAME_CLOCKS * clock:.6e}
@@ -199,10 +199,9 @@ def frame_deck(header, netlist, root, conversion_ports, gate_ports, vdd):
 
 * On a 100 ns slice of the conversion logic, KLU took 21 s for the operating point
 * against 75 s for the default solver and a third less in transient, with the same
-* current. trtol=20 and a 5 ns largest step take a fifth less time again. Over the
-* whole frame they read 50.8 uW against 48.9 uW with the default step control (core
-* 17.2 against 15.7 uW, logic 33.0 against 32.6 uW).
-.option klu trtol=20
+* current. The step control stays the project's: trtol=20 with a 5 ns largest step was
+* a fifth faster, but read the core 10 % high and stopped on a timestep too small.
+.option klu
 
 * SUPPLIES AND SOURCES
 * The conversion logic has its own supply source, so that its share is measured apart.
