@@ -13,8 +13,8 @@ rin vin_s vin 1k
 
 * TEST REQUESTS
 * Index 10 (zero step, S_X) is accepted at the frame end near 1.16 us and done near
-* 11.59 us. Index 11 (zero step, S_A) follows at the frame end near 12.52 us and is
-* done near 22.95 us. Only the reference plate moves in either.
+* 11.59 us. Index 11 (zero step, S_A) follows at the frame end near 12.66 us and is
+* done near 23.02 us. Only the reference plate moves in either.
 vtreq treq 0 pwl(0 0 0.3u 0 0.301u {vdd} 1.5u {vdd} 1.501u 0 12.0u 0 12.001u {vdd} 13.0u {vdd} 13.001u 0)
 vcal cal 0 0
 vmi3 mi3 0 {vdd}
@@ -34,7 +34,7 @@ vcs csv 0 {csr_est}
 
 .control
 save vdd vref_s tdone flip n6 n5 n4 n3 n2 n1 n0 mod xcore.out xcore.vg xcore.mclk cfv csv
-tran 2n 23.05u
+tran 2n 23.2u
 
 * CHARGE FIGURES
 * thusar.isd0 takes the integrator state at every strobe from isd0.dat, with these.
