@@ -4,16 +4,18 @@ Every bench is a plain ngspice deck in `benches/` that `signoff` runs at the cor
 
 | bench | what it runs | figures |
 | --- | --- | --- |
-| `dc8` | whole converter and controller, eight DC inputs through 1 kOhm, cal_en low | `max_err_lsb`, the codes, extremes of x, a and vg |
-| `mct` | static ratio of the MCT 5 charge to the reference charge on the floating x-vg node, then MCT 5 through the test entry | `count`, `count_ideal`, `count_err` |
-| `isd0` | zero-step self-test (index 10) | `q_cycle_ac`, `q_cycle_counts` |
-| `edges` | six conversions 0.2 LSB either side of codes 256, 512 and 768 (inputs set from the ss_cold gain and offset of `dc8`) | the codes, `strobe_N_bK_mv` (x - vcmh at every strobe) |
-| `ota` | integrator loop gain in both phases with S_X and with S_A, wake-up, settling | `pm_deg` and its four parts, `gain_db`, `wake_ns` |
-| `comp` | both comparators at 0.1 mV and 2 mV overdrive, energy, noise estimate from .noise, kickback | `tres_ns`, `energy_fj`, `noise_uv`, `mod_tres_ns` |
-| `power` | conversion at 1 MS/s with the controller as kit cells, the first frame after reset | `conv_uw`, `ctrl_uw`, `core_uw`, `ref_uw` |
+| `dc8` | whole converter and controller, eight DC inputs through 1 kOhm, cal_en low | `max_err_lsb`, the codes, `gain_codes_per_v`, `offset_codes`, `x_droop_mv`, `vcmh_droop_mv`, extremes of x, a and vg |
+| `mct` | static ratio of the MCT 5 charge to the reference charge on the floating x-vg node, then MCT 5 through the test entry with the chopped sequence | `count`, `count_ideal`, `count_err`, the integrator's range in each half, the flip's timing |
+| `ota` | integrator loop gain in both phases with S_X and with S_A, in both C_f flip states, wake-up, settling | `pm_deg` and its parts, `gain_db`, `wake_ns` |
+| `power` | command: one conversion frame of the core with the conversion logic as kit cells on transistors, and the held logic's leakage from its operating point | `conv_uw`, `core_uw`, `ref_uw`, `logic_uw`, `held_uw` |
 | `rtl` | controller testbench in Icarus and Verilator (`make rtl-bench`) | `failures`, `reset_unknowns`, `cal_ready_clocks` |
+| `hold` | the DAC core alone, x held for nine clocks at vcm - 0.45 V, vcm and vcm + 0.45 V with the comparator strobing | `x_droop_*_mv`, `vcmh_droop_*_mv`, `diff_droop_*_mv` |
+| `lsbw` | the DAC core alone, b3 to b0 stepped one at a time against one MSB unit | `lsb_weight_b3` to `lsb_weight_b0` in units of Cu |
+| `isd0` | zero-step self-test in both settings (index 10 with S_X, index 11 with S_A) | the charge a cycle in each half and its remainder after chopping |
+| `edges` | six conversions 0.2 LSB either side of the transitions into codes 256, 512 and 768, inputs from each corner's `dc8` gain and offset | the codes, `strobe_N_bK_mv` (x - vcmh at every strobe) |
+| `comp` | both comparators at 0.1 mV and 2 mV overdrive, energy, noise estimate from .noise, kickback | `tres_ns`, `energy_fj`, `noise_uv`, `mod_tres_ns` |
 
-`signoff run` runs the benches that carry a row (`dc8`, `mct`, `ota`, `rtl`). The power bench is named `power_frame` until it simulates in CI time, so `signoff run` leaves it out and `make power` runs it. `isd0`, `comp` and `edges` carry no row and run with `make records`.
+`signoff run` runs the benches that carry a row (`dc8`, `mct`, `ota`, `power`, `rtl`), and the drawn block's configuration runs `mct` again on its own. The converter's benches simulate the extracted DAC core (`layout` key of `cdac`), the other blocks from their schematics. `make records` runs `hold`, `isd0`, `comp` and `edges` at every corner, and `make crossed` runs `hold`, `ota`, `comp` and `dc8` at the crossed corners of `benches/crossed.toml`.
 
 ## Run times
 
@@ -29,3 +31,30 @@ Wall time of one ngspice run on this machine (8 cores). The `dc8`, `mct` and `ot
 | `isd0` | 701 s | 645 s | 645 s |
 | `comp` | 176 s | 179 s | 175 s |
 | `edges` | not run | 203 s | not run |
+
+## Crossed corners
+
+The sign-off corners pair slow transistors with cold, low supply and worst-case passives, and fast ones with hot, high supply and best-case passives. `benches/crossed.toml` adds the crossings that the specification's ranges allow, and `make crossed` runs each block's shortest bench there. None of this runs in CI.
+
+| corner | process | vdd | temp | res, cap |
+| --- | --- | --- | --- | --- |
+| `ss_cold_hv` | ss | 1.32 V | -40 C | wcs |
+| `ff_hot_lv` | ff | 1.08 V | 125 C | bcs |
+| `ss_cold_rcbest` | ss | 1.08 V | -40 C | bcs |
+| `ff_hot_rcworst` | ff | 1.32 V | 125 C | wcs |
+
+Figures from `signoff sim benches/crossed.toml BENCH --corner CORNER`. The `ota` and `hold` figures come from commit 30e56b2 (chopped ISD, extracted DAC), the `comp` figures from commit 8bc542a (the comparators have not changed since), the `dc8` figures from commit 30e56b2.
+
+| bench, figure | ss_cold_hv | ff_hot_lv | ss_cold_rcbest | ff_hot_rcworst |
+| --- | --- | --- | --- | --- |
+| `ota`, `pm_deg` | 72.2 | 67.9 | 66.6 | 71.2 |
+| `comp`, errors in its decision pattern | 0 | 0 | 0 | 0 |
+| `comp`, `tres_ns` (0.1 mV) | 7.2 | 8.4 | 12.0 | 6.4 |
+| `hold`, `diff_droop_lo_mv` / `_mid_` / `_hi_` | -0.01 / -0.04 / -0.09 | 17.7 / -0.01 / -4.35 | -0.01 / -0.04 / -0.10 | 1.36 / -0.02 / -1.96 |
+| `dc8`, `max_err_lsb` | no operating point | 0.52 | no operating point | DC8_RCWORST |
+
+What failed there:
+- `dc8` finds no operating point at ss and -40 C with 1.32 V, nor with best-case passives at 1.08 V: gmin and source stepping and the transient operating point all fail, while the same deck converges at ss_cold. It is listed in `signoff/pending` (`crossed-dc8-op`).
+- `hold` at `ff_hot_lv` shows the leakage of x at its worst: x held 0.45 V below vcm (0.09 V) rises 18.1 mV in a frame through the off NMOS of S_X and S_R. `dc8` at the same corner still converts within 0.52 LSB, because x sits that far from vcm only during the first trials.
+- The first cut of the chopped integrator was not yet in when `ota` was first run at the crossings (commit 8bc542a): its margin was 59.3 degrees at `ss_cold_rcbest`, where the integrate loop with S_A crossed over higher with best-case capacitors. The flip switches of the chopped integrator add series resistance to the C_f path, and the same corner gives 66.6 degrees since.
+- `hold` on the schematic DAC stopped with a timestep too small at node vref at `ss_cold_rcbest`; on the extracted DAC it runs.
