@@ -1,6 +1,6 @@
 # Thusar
 
-Thusar is a 10-bit, 1 MS/s single-ended SAR ADC macro for IHP SG13G2 (sg13_lv devices only) that measures its own capacitor mismatch. The DAC is split into a 6-bit MSB segment and a 4-bit LSB segment joined by a bridge capacitor. At every reset release the controller measures the six major-carrier transitions (MCTs) of the MSB segment with a first-order incremental sigma-delta converter (ISD) that reuses the DAC as its input capacitor, turns the counts into MSB weights and corrects every later code with them. A test entry measures any one MCT, or all ten, and leaves the counts readable, so the converter's static linearity can be proven on chip without a test stimulus. The method is that of "Reduced-code static linearity test of split-capacitor SAR ADCs using an embedded incremental Sigma-Delta converter" (sections II.C and III).
+Thusar is a 10-bit, 1 MS/s single-ended SAR ADC macro for IHP SG13G2 (sg13_lv devices only) that measures its own capacitor mismatch. The DAC is split into a 6-bit MSB segment and a 4-bit LSB segment joined by a bridge capacitor. At every reset release the controller measures the six major-carrier transitions (MCTs) of the MSB segment with a first-order incremental sigma-delta converter (ISD) that reuses the DAC as its input capacitor, turns the counts into MSB weights and corrects every later code with them. A test entry measures any one MCT, or all ten, and leaves the counts readable, so the converter's static linearity can be proven on chip without a test stimulus. The method is that of "Reduced-code static linearity test of split-capacitor SAR ADCs using an embedded incremental Sigma-Delta converter" (sections II.C and III). The 64 cycles of a measurement run as two halves of opposite sense, with the feedback capacitor C_f flipped between them, so a fixed charge that the integrator's switches leave in every cycle cancels out of the count.
 
 It runs from 1.08 to 1.32 V over -40 to 125 C, with a 14 MHz clock and a 1.0 V reference, and converts 0 to 1.0 V.
 
@@ -50,6 +50,31 @@ Other figures of the same runs:
 
 The self-test count is 2 to 4 low at every corner because the autozero and C_f connect switches leave 300 to 430 aC a cycle on the integrator (`doc/failures.md`). The calibration itself is immune to a bias common to the six MSB counts, because the weights are scaled to sum to 1008 LSB, but the row compares the raw count with the static charge and stays open.
 
+## DAC core layout
+
+![DAC core](doc/cdac_layout.png)
+
+`layout/cdac.tcl` draws the DAC core from the kit's Magic device generators. The 63 MSB units sit in a 9 by 7 common-centroid block with b4 at its centre, a row of grounded dummies fences them from the 16 LSB units (2 by 8, common centroid) and the bridge, C_sR sits at the array's edge, and a ring of grounded dummies surrounds the whole. The top plates of x and a run on TopMetal1 straps and leave the array on TopMetal2 with a grounded line between them. The bottom-plate lines run on Metal3 under a grounded Metal4 plane. The switches sit in a column beside the array and the 1 pF hold capacitor below them.
+
+| figure | value |
+| --- | --- |
+| area (bounding box, C_h included) | 5669 um2 |
+| total capacitance on x | 560.9 fF |
+| a to ground, C_a,gnd | 21.2 fF |
+| a to x outside the bridge, C_ax | 0.44 fF |
+| unit with its strap coupling | 8.28 fF (7.95 fF the device alone) |
+| bridge, (16 Cu + C_a,gnd)/15 - C_ax | 9.80 fF, drawn 2.5 um square (9.78 fF) |
+
+These come from the extraction at tt (`signoff extract signoff/thusar_cdac.toml cdac`, read by an AC current run of the extracted netlist). The `lsbw` bench prints the weight of each LSB bit on x in units of Cu (nominal 0.5, 0.25, 0.125, 0.0625):
+
+| corner | b3 | b2 | b1 | b0 |
+| --- | --- | --- | --- | --- |
+| tt | 0.4977 | 0.2486 | 0.1245 | 0.0622 |
+| ss_cold | 0.5029 | 0.2512 | 0.1258 | 0.0629 |
+| ff_hot | 0.4915 | 0.2454 | 0.1229 | 0.0614 |
+
+The bridge is sized from capacitances that move with the corner, so its weight is exact at one corner only (-0.45 % at tt, +0.6 % at ss_cold, -1.7 % at ff_hot).
+
 ## Ports
 
 | port | direction | function |
@@ -60,7 +85,7 @@ The self-test count is 2 to 4 low at every corner because the autozero and C_f c
 | `clk` | in | 14 MHz, 14 clocks a conversion |
 | `rst_n` | in | asynchronous reset, active low; its release starts the calibration |
 | `cal_en` | in | high: measure the MSB weights after reset; low: nominal weights |
-| `test_req`, `mct_index[3:0]` | in | test entry: 0 to 5 MSB MCTs of b4 to b9, 6 to 9 LSB MCTs of b0 to b3, 10 zero step, 15 all ten |
+| `test_req`, `mct_index[3:0]` | in | test entry: 0 to 5 MSB MCTs of b4 to b9, 6 to 9 LSB MCTs of b0 to b3, 10 zero step with S_X, 11 zero step with S_A, 15 all ten |
 | `dout[11:0]` | out | corrected code, 10.2 fixed point, limited to 0 to 1023.75 |
 | `raw[9:0]` | out | raw SAR code, 8 to 1016 for 0 to 1.0 V |
 | `valid` | out | high in the clock in which a new code is registered |
@@ -69,9 +94,13 @@ The self-test count is 2 to 4 low at every corner because the autozero and C_f c
 
 The analog core (`cells/thusar_core.spice`) and the controller (`rtl/thusar_ctrl.sv`) meet at the control lines of `phase_gen`, which turns the controller's flip-flop outputs into non-overlapping switch and plate drives through kit cells.
 
+With cal_en low the first conversion after reset release starts before vcm has recovered from the charge that the reset dumps on it (about 170 ns time constant, vcmh about 4 mV low at ff_hot). Codes are valid from the second `valid` pulse after reset release. With cal_en high the calibration run takes that time anyway.
+
+The controller has two parts under its top: the conversion logic (`rtl/thusar_conversion.sv`: sequencer, SAR register, plate codes, strobes, code correction) and the held logic (`rtl/thusar_held.sv`: ISD counts, weights, divider), whose clock is gated off as a whole by one `sg13g2_lgcp_1` while converting.
+
 ## Running it
 
-The project needs ngspice, Icarus Verilog, Verilator, Yosys, Python 3 and `signoff`, the machine's sign-off command. `signoff` judges every row of the specification at every corner and prints a verdict as its last line. Only SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed stands in `signoff/pending`.
+The project needs ngspice, Icarus Verilog, Verilator, Yosys, Magic, Netgen, KLayout, the IHP SG13G2 PDK under `$PDK_ROOT`, Python 3 and `signoff`, the machine's sign-off command. `signoff` judges every row of the specification at every corner and prints a verdict as its last line. Only SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed stands in `signoff/pending`.
 
 On a fresh clone:
 
@@ -80,16 +109,20 @@ make dc8     # the whole converter on eight DC inputs at typical
 make test    # unit tests, controller testbench, then signoff run on each configuration
 ```
 
-`make test` installs the Python test runner from `requirements.txt` when it is missing. `make records` runs the benches that carry no row (`isd0`, `comp`, `edges`), and `make power` the power bench, which takes over an hour of ngspice for one frame.
+`make test` installs the Python test runner from `requirements.txt` when it is missing, and runs the two configurations at once. `make layout` draws the DAC core into `build/layout/cdac.gds` (every bench needs it, and the bench targets make it first), and `make layout-png` the picture below. `make records` runs the benches that carry no row (`hold`, `isd0`, `comp`, `edges`) at every corner, `make crossed` each block's shortest bench at the crossed corners of `benches/crossed.toml`, and `make power` the power bench alone. The results are recorded in `doc/benches.md`.
+
+On this machine one `mct` run takes about an hour of ngspice, and the locked rows need nine of them (three corners and three mismatch samples in `signoff/thusar.toml`, three corners in `signoff/thusar_cdac.toml`), so `make test` takes well over an hour on 8 cores (see `doc/benches.md`).
 
 ## Layout of the repository
 
 | path | contents |
 | --- | --- |
 | `cells/` | one leaf block a file, and `thusar_core.spice`, which wires them |
-| `rtl/`, `tb/` | the controller and its testbench |
-| `benches/` | ngspice decks (`dc8`, `mct`, `isd0`, `ota`, `comp`, `power`) and the mct bench's controller |
-| `thusar/` | Python measurements and the ideal ISD, with their tests |
+| `layout/` | the Magic Tcl script that draws the DAC core, and the script of its picture |
+| `rtl/`, `tb/` | the controller (top, conversion logic, held logic, clock gate) and its testbench |
+| `benches/` | ngspice decks, the includes that wire the controller and the core, the mct bench's controller and the crossed-corner configuration |
+| `thusar/` | Python measurements, the ideal chopped ISD and the power bench, with their tests |
 | `flow/` | Yosys synthesis of the controller to kit cells |
-| `signoff/` | the configuration, the copy of the locked limits and `pending` |
-| `doc/` | `design_review.rst`, `failures.md`, `benches.md` |
+| `signoff/` | the two configurations, the copies of the locked limits and `pending` |
+| `tests/faults/` | the planted faults, each a patch applied to a copy |
+| `doc/` | `design_review.rst`, `failures.md`, `benches.md`, the layout picture |
