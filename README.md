@@ -65,7 +65,7 @@ The self-test count is 2 to 4 low at every corner because the autozero and C_f c
 | unit with its strap coupling | 8.28 fF (7.95 fF the device alone) |
 | bridge, (16 Cu + C_a,gnd)/15 - C_ax | 9.80 fF, drawn 2.5 um square (9.78 fF) |
 
-These come from the extraction at tt (`signoff extract signoff/thusar_cdac.toml cdac`, read by an AC current run of the extracted netlist). The `lsbw` bench prints the weight of each LSB bit on x in units of Cu (nominal 0.5, 0.25, 0.125, 0.0625):
+These come from the extraction at tt (`signoff extract signoff/thusar_cdac.toml cdac`, read by an AC current run of the extracted netlist). The `lsbw` bench prints the weight of each LSB bit on x of the extracted core in units of Cu (nominal 0.5, 0.25, 0.125, 0.0625), here from `signoff sim signoff/thusar.toml lsbw` on commit 92e44df:
 
 | corner | b3 | b2 | b1 | b0 |
 | --- | --- | --- | --- | --- |
