@@ -51,7 +51,7 @@ Figures from `signoff sim benches/crossed.toml BENCH --corner CORNER`. The `ota`
 | `comp`, errors in its decision pattern | 0 | 0 | 0 | 0 |
 | `comp`, `tres_ns` (0.1 mV) | 7.2 | 8.4 | 12.0 | 6.4 |
 | `hold`, `diff_droop_lo_mv` / `_mid_` / `_hi_` | -0.01 / -0.04 / -0.09 | 17.7 / -0.01 / -4.35 | -0.01 / -0.04 / -0.10 | 1.36 / -0.02 / -1.96 |
-| `dc8`, `max_err_lsb` | no operating point | 0.52 | no operating point | DC8_RCWORST |
+| `dc8`, `max_err_lsb` | no operating point | 0.52 | no operating point | 0.67 |
 
 What failed there:
 - `dc8` finds no operating point at ss and -40 C with 1.32 V, nor with best-case passives at 1.08 V: gmin and source stepping and the transient operating point all fail, while the same deck converges at ss_cold. It is listed in `signoff/pending` (`crossed-dc8-op`).

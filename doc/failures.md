@@ -12,6 +12,7 @@ Each failure met while designing, with its cause and the fix now in the design.
 - **The static charges of `mct` came out ten times too large.** They were first read as the charge through an ammeter in the vcm line with x and vg held at vcm. The vcm generator recovers with a time constant of about 170 ns, longer than the two-clock windows, so most of each step's charge had not yet passed the ammeter and the reset transient was still decaying. Fix: x and vg are joined by S_X and left floating with the OTA off, and the ratio of the two voltage steps (MCT code, then reference plate) gives the charge ratio whatever the node's capacitance. The ammeter is gone. The node's leakage drift (about 1.3 mV/us at tt) is read before the steps and subtracted.
 - **DC error at ff_hot.** `dc8` gave 2.37 LSB at ff_hot (0.58 at tt, 1.39 at ss_cold), worst just above the major transitions at 256 and 992. The hold capacitor on vcmh was an 80 um2 thin-oxide NMOS gate, which leaks about 12 nA through the oxide at 125 C, so vcmh fell 0.73 mV a clock once S_R opened and early and late decisions of a frame saw different thresholds. Narrowing S_X and S_R (2/4 um and 1/2 um) first moved the error only from 2.50 to 2.37 LSB, and the comparator was wrongly suspected from the `edges` run. Fix: C_h is a 1.0 pF cap_cmim, and the devices on vcmh copy those on x scaled by C_h/C_x (an S_R copy for the settling, an off S_X copy for the leakage). `dc8` on the schematic DAC then gave 0.42, 0.66 and 0.53 LSB at tt, ss_cold and ff_hot, and x and vcmh drift within 0.04 mV of each other over a frame with x at vcm (`hold` at ff_hot: 0.44 and 0.49 mV).
 - **x leaks towards vcm far from it (open).** With x held 0.45 V below or above vcm for a whole frame, x - vcmh moves by 1.4 and -2.3 mV at ff_hot (`hold` on the extracted DAC) and by 17.7 and -4.4 mV at ff, 125 C and 1.08 V (crossed corner `ff_hot_lv`), against 0.2 mV aimed for. Below vcm the off NMOS of S_X and S_R conduct in weak inversion (their gate is at 0 V, their source at x, about 0.76 nA for S_X alone at 0.16 V at ff_hot, and a 1 um channel does not cut it). Above vcm the conversion comparator's input gate draws up to 4.4 nA through the oxide while it evaluates. A frame holds x that far from vcm only for its first one or two trials, so `dc8` stays within 0.7 LSB at the three sign-off corners, but the mirror on vcmh cannot follow either current. Left open; a gate drive beyond the rails for S_X and S_R, or a shorter comparator strobe, are the fixes to try.
+- **No operating point at ss_cold after the C_f flip came in.** `dc8` and `mct` at ss_cold stopped before their first time step: dynamic and true gmin stepping, source stepping and the transient operating point all failed, where the same decks had converged at ss_cold before the flip. Operating-point runs of the `dc8` deck at ss_cold, each changed in one place, found the cause: with the schematic DAC in place of the extraction, or with the four flip switches replaced by wires, it still failed; with the flip drive's kit cells in `phase_gen` taken out as well, it converged. With a `.nodeset` that starts the flip drive's nodes in their reset state (f1, f2, fln, stb and fl low) it converged with the whole design.
 
 ## Integrator
 
@@ -26,3 +27,20 @@ Each failure met while designing, with its cause and the fix now in the design.
 
 - **Offset from the previous decision.** With the StrongARM tail left floating in reset, its voltage depended on the previous inputs. Fix: the tail is precharged to vdd, so the pair is off and its gate charge is the same before every strobe.
 - **Hysteresis.** The output SR latch loaded the two latch nodes differently depending on its state. Fix: inverters between the latch nodes and the SR latch.
+
+## Controller
+
+- **A stuck modulator passed the count window.** With the chopped sequence a modulator stuck at 0 or at 1 counts exactly 32, inside the first window of 30 to 62. Fix: each half is checked on its own against 15 to 31 ones, and a count outside raises cal_err.
+- **Verilator saw 1027 failures after the split.** The gated held registers never saw the reset, because a two-state start gives the asynchronous reset no edge. Fix: the testbench asserts reset with an edge.
+- **Synthesis of the split controller.** `read_slang` flattened the hierarchy (fixed with `--keep-hierarchy`), an instance named `cell` clashed with a SystemVerilog keyword, and renamed modules left instances on their old names until `chtype -map` mapped them.
+- **The power bench's held-logic operating point drew 1.88 mA.** Its outputs had been tied to a tie-low cell. Fix: port directions are read from the synthesised Verilog, and a tied output is refused.
+- **The power frame stops with a timestep too small (open).** In the CI run of commit 3494c6d, with the extracted DAC, the frame stopped at 556 ns with trouble at node clk, so `power_conv` was not measured. On the schematic DAC the same bench gave 48.9 uW at tt. A looser step control (trtol = 20, 5 ns) had already stopped the same way at 306 ns with the input half an LSB lower, and it read the core 10 % high, so the bench keeps the common options.
+
+## DAC layout
+
+- **LVS refused the estimated wire loads.** The schematic's ideal capacitors have no layout counterpart. Fix: they are gone, and the benches simulate the extraction instead.
+- **DRC.** The n-well ended flush with the n-tap strip (NW.e, extended by 0.6 um), the kit's 0.5 um NMOS put its gate via pad too close to source and drain (M2.b, drawn with `viagate 0` and Metal1 gate stubs), and via landings on a 0.51 um line pitch, a Metal5 shield grid at 4.08 um and slivers at the plane edge broke M2.b, M3.b, M4.b, M5.e and M4.a (0.6 um line pitch, 4.14 um array pitch, a wider plane).
+- **a coupled 0.85 fF to x outside the bridge.** The x and a lines ran side by side on TopMetal2. Fix: a grounded line between them, 0.44 fF left.
+- **Each MSB bit line coupled about 0.5 fF to x** through the gaps between rows, which made b4 6 % heavy as the yardstick of `lsbw`. Fix: the bottom-plate lines run on Metal3 under a grounded Metal4 plane; b4 is now within 0.2 % of a b9 unit.
+- **`lsbw` read b0 3.4 % low.** Counting up from code 0000 took a to 1.35 V, where S_A and S_RA leak. Fix: the LSB code starts at 1000, as in a conversion.
+- **`mct` timed out at 40 minutes.** The 64 ISD cycles simulate at about 350 s of ngspice a microsecond on this machine, on the extraction and on the schematic alike. The benches' time-outs were raised (`mct` 150 minutes).
