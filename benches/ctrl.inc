@@ -22,3 +22,8 @@ aout [d_r9 d_r8 d_r7 d_r6 d_r5 d_r4 d_r3 d_r2 d_r1 d_r0
 +  cb10 cb9 cb8 cb7 cb6 cb5 cb4 cb3 cb2 cb1 cb0] to_analog
 .model to_digital adc_bridge(in_low={vdd/2} in_high={vdd/2})
 .model to_analog dac_bridge(out_low=0 out_high={vdd} t_rise=1n t_fall=1n)
+
+* OPERATING POINT
+* The controller holds flip low through reset, so the core's C_f flip drive starts
+* there. Without this guess no operating point was found at ss_cold.
+.nodeset v(xcore.xpg.f1)=0 v(xcore.xpg.f2)=0 v(xcore.xpg.fln)=0 v(xcore.xpg.stb)=0 v(xcore.xpg.fl)=0

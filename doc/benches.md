@@ -19,18 +19,19 @@ Every bench is a plain ngspice deck in `benches/` that `signoff` runs at the cor
 
 ## Run times
 
-Wall time of one ngspice run on this machine (8 cores). The `dc8`, `mct` and `ota` times come from the whole `signoff run` of the configuration on a clean clone of commit cf1ba2f, with eight runs sharing the cores (the mct figures include the three mismatch samples at tt). The `isd0`, `comp` and `edges` times come from `signoff sim` runs of the same benches, with up to eight other runs beside them.
+Wall time of each run in the whole `.ci/run` of commit 3494c6d on a clean clone, on this machine (8 cores), with both configurations at once and up to four more simulations of the project's work beside them, so 10 to 16 runs shared the cores. This machine is about four times slower than the one of the first converter's figures: `dc8` at ff_hot of commit 1bad4cc, which had taken 261 s there, took 1025 s here with a few runs beside it.
 
 | bench | tt | ss_cold | ff_hot |
 | --- | --- | --- | --- |
-| `dc8` | 284 s | 270 s | 261 s |
-| `mct` | 770 s (samples 767 to 780 s) | 762 s | 713 s |
-| `ota` | 25 s | 25 s | 23 s |
-| `rtl` | under 10 s, one run | | |
-| `power` (`make power`) | over 70 min, not finished | not run | not run |
-| `isd0` | 701 s | 645 s | 645 s |
-| `comp` | 176 s | 179 s | 175 s |
-| `edges` | not run | 203 s | not run |
+| `dc8` | 2080 s | 70 s, stopped with no operating point | 1932 s |
+| `mct` | @MCT_TIME_TT@ | stopped with no operating point | @MCT_TIME_FF@ |
+| `mct`, mismatch samples at tt | @MCT_TIME_S@ | | |
+| `mct` in `signoff/thusar_cdac.toml` | @CMCT_TIME_TT@ | stopped with no operating point | @CMCT_TIME_FF@ |
+| `ota` | 194 s | 182 s | 156 s |
+| `power` | 1743 s, stopped at 556 ns of its frame | | |
+| `rtl` | 17 s, one run | | |
+
+The ISD cycles of `mct` simulate at about 350 s of ngspice a microsecond on this machine, on the extraction and on the schematic alike, so one run takes about an hour of one core, and the locked rows need nine runs (`mct_count` at three corners in both configurations, `mct_count_mismatch` in three samples). The whole `.ci/run` therefore takes @CI_TIME@, against 30 minutes aimed for. The planted faults are aimed at short checks (`ota`, LVS) for that reason. Records of single benches: `hold` runs in about a minute, `lsbw` in about 5 s, `isd0` (both settings) in over an hour.
 
 ## Crossed corners
 
