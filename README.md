@@ -18,37 +18,45 @@ It runs from 1.08 to 1.32 V over -40 to 125 C, with a 14 MHz clock and a 1.0 V r
 
 ## Results
 
-The rows below are the specification's, as locked in `signoff/thusar.limits.toml`. Every figure comes from the schematic with estimated wire loads (the DAC is not drawn yet) or from the controller's logic simulation, none from an extracted layout or from the error model, which are not built yet. The figures are those of the whole `signoff run signoff/thusar.toml` on a clean clone of commit cf1ba2f, repeated on commit 0c2eee5 with the same figures for every bench that finished.
+The rows below are the specification's, as locked in `signoff/thusar.limits.toml` and `signoff/thusar_cdac.limits.toml`. The converter's figures come from transistor benches that simulate the extracted DAC core (Magic, capacitance only) with every other block from its schematic, the logic figures from the controller's logic simulation. The error model is not built yet. The figures are those of the whole `.ci/run` on a clean clone of commit 3494c6d (both configurations), except where a row says otherwise.
 
 | row | limit | tt | ss_cold | ff_hot | source | status |
 | --- | --- | --- | --- | --- | --- | --- |
-| `function_tt` (`dc8.max_err_lsb`) | at most 2 LSB | 0.58 | | | schematic | met |
-| `dc_linearity` (`dc8.max_err_lsb`) | at most 2 LSB | 0.58 | 1.39 | 2.37 | schematic | open |
-| `mct_count` (`mct.count_err`) | at most 1 count | 3 | 2 | 4 | schematic | open |
-| `mct_count_mismatch`, three seeded samples at tt | at most 1 count | 2, 3, 3 | | | schematic | open |
-| `ota_pm` (`ota.pm_deg`) | at least 60 deg | 69.2 | 62.0 | 65.1 | schematic | met |
-| `power_conv` (`power.conv_uw`) | at most 150 uW | not measured | | | schematic | open: one frame with the controller as 1330 kit cells had not finished after 70 minutes of ngspice, so the bench runs with `make power` |
+| `function_tt` (`dc8.max_err_lsb`) | at most 2 LSB | 0.65 | | | extracted DAC | met |
+| `dc_linearity` (`dc8.max_err_lsb`) | at most 2 LSB | 0.65 | 0.51 (a) | 0.42 | extracted DAC | met |
+| `mct_count` (`mct.count_err`) | at most 1 count | 1 | no operating point (b) | 2 | extracted DAC | open |
+| `mct_count_mismatch`, three seeded samples at tt | at most 1 count | 1, 1, 0 | | | extracted DAC | met |
+| `mct_count` of the drawn core's configuration | at most 1 count | 1 | no operating point (b) | 2 | extracted DAC | open; the row itself waits for the other blocks' layout |
+| `ota_pm` (`ota.pm_deg`) | at least 60 deg | 70.5 | 71.1 | 67.5 | schematic (the OTA and integrator switches are not drawn) | met |
+| `power_conv` (`power.conv_uw`) | at most 150 uW | not measured (c) | | | extracted DAC, conversion logic as kit cells | open |
 | `rtl_bench` (`rtl.failures`) | 0 | 0 | | | RTL, Icarus and Verilator | met |
 | `rtl_reset` (`rtl.reset_unknowns`) | 0 | 0 | | | RTL, Icarus | met |
 | `cal_ready` (`rtl.cal_ready_clocks`) | at most 1000 | 878 | | | RTL | met |
+| DRC and LVS of `cdac` | zero errors, match | 0 errors, match | | | layout | met |
 | `model_agreement`, `inl_cal`, `inl_raw`, `sndr_cal` | | | | | model | not built |
 | `flow_drc`, `flow_slack_slow`, `flow_slack_fast` | | | | | flow | not built |
+
+Notes to the table:
+- (a) In the CI run `dc8` and `mct` at ss_cold found no operating point. The cause is in `doc/failures.md`, and the fix (a `.nodeset` on the C_f flip drive) came after that run: `dc8` at ss_cold with it is from `signoff sim signoff/thusar.toml dc8 --corner ss_cold` on commit 3494c6d with the `.nodeset`.
+- (b) `mct` at ss_cold has not been run whole with the fix yet.
+- (c) In the CI run the power frame stopped with a timestep too small at node clk at 556 ns. The power figures are from `signoff sim` of the same bench at tt on the schematic DAC, on the controller's branch commit 40f8fac.
+
+The self-test count is now within 1 count at tt and in the three mismatch samples. At ff_hot it reads 2 high (48 against 46), where the first converter read 4 low: the chopped sequence removed the fixed charge a cycle, and what is left at ff_hot is not found yet.
 
 Other figures of the same runs:
 
 | figure | tt | ss_cold | ff_hot | run |
 | --- | --- | --- | --- | --- |
-| raw code at 0.015 V and 0.98 V | 23, 996 | 22, 997 | 16, 992 | `dc8` |
-| static MCT 5 to reference charge ratio | 0.7207 | 0.7224 | 0.7105 | `mct` |
-| transistor count of MCT 5 (ideal count) | 44 (47) | 45 (47) | 42 (46) | `mct` |
-| integrator charge a cycle with the plates still | -427 aC | -314 aC | -392 aC | `isd0` (`make records`; the integrator saturates near the end, so these are lower bounds in size) |
-| OTA DC gain | 67.5 dB | 65.8 dB | 66.9 dB | `ota` |
-| OTA wake-up | 318 ns | 370 ns | 233 ns | `ota` |
-| conversion comparator, 0.1 mV resolved in | 7.9 ns | 12.0 ns | 6.4 ns | `comp` (`make records`) |
-| conversion comparator noise, estimate from .noise | 147 uV | 108 uV | 200 uV | `comp` |
-| conversion comparator energy a strobe | 229 fJ | 165 fJ | 403 fJ | `comp` |
+| raw code at 0.015 V and 0.98 V | 25, 998 | 24, 997 (a) | 25, 998 | `dc8` |
+| gain and offset of the eight codes | 1008.2 codes/V, 9.60 | 1008.2 codes/V, 8.96 (a) | 1008.2 codes/V, 9.87 | `dc8` |
+| droop of x and vcmh over a frame, x near vcm | -0.046, -0.001 mV | -0.041, -0.002 mV (a) | 0.568, 0.539 mV | `dc8` |
+| static MCT 5 to reference charge ratio | 0.7276 | (b) | 0.7176 | `mct` |
+| transistor count of MCT 5 (ideal count) | 48 (47) | (b) | 48 (46) | `mct` |
+| OTA DC gain | 67.5 dB | 65.8 dB | 66.7 dB | `ota` |
+| OTA wake-up | 319 ns | 370 ns | 234 ns | `ota` |
+| power: core, reference, conversion logic, held logic | 15.70, 0.47, 32.56, 0.19 uW, 48.92 uW in all (c) | | | `power` |
 
-The self-test count is 2 to 4 low at every corner because the autozero and C_f connect switches leave 300 to 430 aC a cycle on the integrator (`doc/failures.md`). The calibration itself is immune to a bias common to the six MSB counts, because the weights are scaled to sum to 1008 LSB, but the row compares the raw count with the static charge and stays open.
+The `hold` bench, run outside CI, shows what is left of the hold node's droop: with x at vcm, x and vcmh drift within 0.04 mV of each other over a frame at every corner, but with x held 0.45 V below or above vcm, x - vcmh moves by 1.4 and -2.3 mV at ff_hot (`doc/failures.md`). `doc/benches.md` has the records and the crossed corners.
 
 ## DAC core layout
 

@@ -24,14 +24,14 @@ Wall time of each run in the whole `.ci/run` of commit 3494c6d on a clean clone,
 | bench | tt | ss_cold | ff_hot |
 | --- | --- | --- | --- |
 | `dc8` | 2080 s | 70 s, stopped with no operating point | 1932 s |
-| `mct` | @MCT_TIME_TT@ | stopped with no operating point | @MCT_TIME_FF@ |
-| `mct`, mismatch samples at tt | @MCT_TIME_S@ | | |
-| `mct` in `signoff/thusar_cdac.toml` | @CMCT_TIME_TT@ | stopped with no operating point | @CMCT_TIME_FF@ |
+| `mct` | 4932 s | 69 s, stopped with no operating point | 4783 s |
+| `mct`, mismatch samples at tt | 5000 to 5012 s | | |
+| `mct` in `signoff/thusar_cdac.toml` | 5009 s | 66 s, stopped with no operating point | 4675 s |
 | `ota` | 194 s | 182 s | 156 s |
 | `power` | 1743 s, stopped at 556 ns of its frame | | |
 | `rtl` | 17 s, one run | | |
 
-The ISD cycles of `mct` simulate at about 350 s of ngspice a microsecond on this machine, on the extraction and on the schematic alike, so one run takes about an hour of one core, and the locked rows need nine runs (`mct_count` at three corners in both configurations, `mct_count_mismatch` in three samples). The whole `.ci/run` therefore takes @CI_TIME@, against 30 minutes aimed for. The planted faults are aimed at short checks (`ota`, LVS) for that reason. Records of single benches: `hold` runs in about a minute, `lsbw` in about 5 s, `isd0` (both settings) in over an hour.
+The ISD cycles of `mct` simulate at about 350 s of ngspice a microsecond on this machine, on the extraction and on the schematic alike, so one run takes about an hour of one core, and the locked rows need nine runs (`mct_count` at three corners in both configurations, `mct_count_mismatch` in three samples). The whole `.ci/run` therefore takes 87 minutes (commit 3494c6d, where the two ss_cold runs of `mct` stopped at once; with them the nine runs share the cores longer), against 30 minutes aimed for. The planted faults are aimed at short checks (`ota`, LVS) for that reason. Records of single benches: `hold` runs in about a minute, `lsbw` in about 5 s, `isd0` (both settings) in over an hour.
 
 ## Crossed corners
 
