@@ -20,7 +20,8 @@ Each failure met while designing, with its cause and the fix now in the design.
 - **OTA gain at ff_hot.** A plain folded cascode reached about 57 dB. Fix: the output NMOS cascode is gain-boosted.
 - **PMOS current in the kit model.** A single sg13_lv_pmos wider than about 15 um carried a tenth of the expected current (34 um). Fix: every PMOS finger is 5 um or less, with m for more.
 - **Settling at ss_cold.** The on-resistance of S_X at 2/4 um against x leaves 1.45 mV on the integrator output at the strobe (0.51 mV at 3/6 um). S_X was widened, then narrowed again for the leakage of x (see DC error at ff_hot). Only the decision sees this residue, because the charge has settled by the end of phase 2.
-- **The self-test count is three low.** `mct` at tt counts 44 where an ideal ISD on the statically measured charge ratio (0.7206) counts 47. The zero-step run shows why: the integrator loses about 520 aC a cycle (2.5 counts over 64 cycles) with the plates still and with or without the modulator comparator clocked. The autozero switch gives about 360 aC of it and the C_f connect switch about 150 aC. Attempts, each a zero-step run at tt: C_f connect switch at 0.3 um instead of 1 um, -417 aC; autozero switch and its replica at 1 um, -337 aC; both, -257 aC; autozero dummies at a quarter of the switch, -185 aC; full-size dummies, -417 aC; no dummies, -306 aC (1 um) and -538 aC (2 um). Every change that helped cost phase margin: the C_f connect switch at 0.5 um drops the integrate loop with S_A to 51 degrees at ss_cold, and the autozero switch at 1 um to about 60. The injection of the autozero switch splits unlike that of its replica, because one side sees the OTA output and the other the vcm generator. The row stays open at 3 counts.
+- **The self-test count is three low.** `mct` at tt counts 44 where an ideal ISD on the statically measured charge ratio (0.7206) counts 47. The zero-step run shows why: the integrator loses about 520 aC a cycle (2.5 counts over 64 cycles) with the plates still and with or without the modulator comparator clocked. The autozero switch gives about 360 aC of it and the C_f connect switch about 150 aC. Attempts, each a zero-step run at tt: C_f connect switch at 0.3 um instead of 1 um, -417 aC; autozero switch and its replica at 1 um, -337 aC; both, -257 aC; autozero dummies at a quarter of the switch, -185 aC; full-size dummies, -417 aC; no dummies, -306 aC (1 um) and -538 aC (2 um). Every change that helped cost phase margin: the C_f connect switch at 0.5 um drops the integrate loop with S_A to 51 degrees at ss_cold, and the autozero switch at 1 um to about 60. The injection of the autozero switch splits unlike that of its replica, because one side sees the OTA output and the other the vcm generator. Fix: the 64 cycles run as two halves of opposite sense with C_f flipped between them (four flip switches in `isd_sw`, their break-before-make drive in `phase_gen`, the chopped sequence in the controller), so a fixed charge a cycle cancels. In the CI run of commit 3494c6d `mct` counted 48 against 47 at tt and 1, 1 and 0 counts off in the three mismatch samples.
+- **The self-test count reads 2 high at ff_hot (open).** With the chopped sequence `mct` counts 48 where the static ratio (0.7176) gives 46 at ff_hot, in both configurations (CI run of commit 3494c6d). The integrator swings 0.61 to 0.78 V in the first half and 0.45 to 0.69 V in the second. The cause is not found yet.
 - **Loop gain read high.** Voltage injection alone at the OTA input overstated the margin by 3 to 12 degrees, because the gate does not dominate the vg impedance. Fix: the `ota` bench uses double injection (voltage and current runs).
 
 ## Comparators
