@@ -178,7 +178,10 @@ covers each.
        controller's chopped sequence), so a fixed charge a cycle cancels.
      - Unit tests of ``thusar.isd`` (a fixed 0.042 Q_ref a cycle moves the count by 0;
        halves that differ by 20 % move it by at most 1); ``isd0`` per half in both
-       settings; ``mct`` at every corner.
+       settings; ``mct`` at every corner. In the CI run of commit 3494c6d ``mct`` was
+       within 1 count at tt and in the three mismatch samples and 2 counts high at
+       ff_hot (open); ss_cold had no operating point there (fixed since, not yet run
+       whole).
    * - 15
      - A two-step turn-off cuts too little charge or costs phase margin (a 0.4 um
        switch is about 43 kOhm at ss_cold, a 5 MHz pole with 0.7 pF on vg).
@@ -207,7 +210,9 @@ covers each.
      - minor
      - The devices on vcmh copy those on x scaled by C_h/C_x (about 1.7): an S_R copy
        for the settling and an off S_X copy for the leakage.
-     - ``hold`` at every corner, with x below, at and above vcm.
+     - ``hold`` at every corner, with x below, at and above vcm: x and vcmh drift
+       within 0.05 mV of each other with x at vcm, but not with x 0.45 V away from it
+       (``hold-swing`` in ``signoff/pending``).
 
 Causes found in the first converter
 -----------------------------------
