@@ -79,7 +79,7 @@ crossed: rtl layout
 	  for corner in $(CROSSED); do signoff sim benches/crossed.toml $$bench --corner $$corner; done; \
 	done
 
-power: synth
+power: synth layout
 	signoff sim signoff/thusar.toml power --corner tt
 
 # Both configurations at once: their longest runs (mct, about an hour each on this
