@@ -44,7 +44,7 @@ The sign-off corners pair slow transistors with cold, low supply and worst-case 
 | `ss_cold_rcbest` | ss | 1.08 V | -40 C | bcs |
 | `ff_hot_rcworst` | ff | 1.32 V | 125 C | wcs |
 
-Figures from `signoff sim benches/crossed.toml BENCH --corner CORNER`. The `ota` and `hold` figures come from commit 30e56b2 (chopped ISD, extracted DAC), the `comp` figures from commit 8bc542a (the comparators have not changed since), the `dc8` figures from commit 30e56b2.
+Figures from `signoff sim benches/crossed.toml BENCH --corner CORNER`. The `ota` and `hold` figures come from commit 30e56b2 (chopped ISD, extracted DAC), the `comp` figures from commit 8bc542a (the comparators have not changed since), the `dc8` figures from commit 30e56b2 (`ff_hot_lv`, `ff_hot_rcworst`) and commit 3fb6e98 (`ss_cold_hv`, `ss_cold_rcbest`, with the flip drive's `.nodeset`).
 
 | bench, figure | ss_cold_hv | ff_hot_lv | ss_cold_rcbest | ff_hot_rcworst |
 | --- | --- | --- | --- | --- |
@@ -52,10 +52,10 @@ Figures from `signoff sim benches/crossed.toml BENCH --corner CORNER`. The `ota`
 | `comp`, errors in its decision pattern | 0 | 0 | 0 | 0 |
 | `comp`, `tres_ns` (0.1 mV) | 7.2 | 8.4 | 12.0 | 6.4 |
 | `hold`, `diff_droop_lo_mv` / `_mid_` / `_hi_` | -0.01 / -0.04 / -0.09 | 17.7 / -0.01 / -4.35 | -0.01 / -0.04 / -0.10 | 1.36 / -0.02 / -1.96 |
-| `dc8`, `max_err_lsb` | no operating point | 0.52 | no operating point | 0.67 |
+| `dc8`, `max_err_lsb` | 0.42 | 0.52 | 0.65 | 0.67 |
 
 What failed there:
-- `dc8` finds no operating point at ss and -40 C with 1.32 V, nor with best-case passives at 1.08 V: gmin and source stepping and the transient operating point all fail, while the same deck converges at ss_cold. It is listed in `signoff/pending` (`crossed-dc8-op`).
+- `dc8` found no operating point at ss and -40 C with 1.32 V, nor with best-case passives at 1.08 V, until the C_f flip drive got its `.nodeset` (see `doc/failures.md`). With it, both crossings convert within 0.65 LSB.
 - `hold` at `ff_hot_lv` shows the leakage of x at its worst: x held 0.45 V below vcm (0.09 V) rises 18.1 mV in a frame through the off NMOS of S_X and S_R. `dc8` at the same corner still converts within 0.52 LSB, because x sits that far from vcm only during the first trials.
 - The first cut of the chopped integrator was not yet in when `ota` was first run at the crossings (commit 8bc542a): its margin was 59.3 degrees at `ss_cold_rcbest`, where the integrate loop with S_A crossed over higher with best-case capacitors. The flip switches of the chopped integrator add series resistance to the C_f path, and the same corner gives 66.6 degrees since.
 - `hold` on the schematic DAC stopped with a timestep too small at node vref at `ss_cold_rcbest`; on the extracted DAC it runs.
