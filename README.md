@@ -41,7 +41,7 @@ Notes to the table:
 - (b) `mct` at ss_cold has not been run whole with the fix yet.
 - (c) In the CI run the power frame stopped with a timestep too small at node clk at 556 ns. The power figures are from `signoff sim` of the same bench at tt on the schematic DAC, on the controller's branch commit 40f8fac.
 
-The self-test count is now within 1 count at tt and in the three mismatch samples. At ff_hot it reads 2 high (48 against 46), where the first converter read 4 low: the chopped sequence removed the fixed charge a cycle, and what is left at ff_hot is not found yet.
+The self-test count is now within 1 count at tt and in the three mismatch samples. At ff_hot it reads 2 high (48 against 46), where the first converter read 4 low. The chopped sequence removed most of the fixed charge a cycle, but at ff_hot that charge is about 0.8 fC and differs between the halves, and the C_f flip adds a one-off charge. `doc/failures.md` has the figures read from the integrator's output.
 
 Other figures of the same runs:
 
