@@ -197,11 +197,10 @@ def frame_deck(header, netlist, root, conversion_ports, gate_ports, vdd):
 .include frame_cells.spice
 .include frame_logic.spice
 
-* On a 100 ns slice of the conversion logic, KLU took 21 s for the operating point
-* against 75 s for the default solver and a third less in transient, with the same
-* current. The step control stays the project's: trtol=20 with a 5 ns largest step was
-* a fifth faster, but read the core 10 % high and stopped on a timestep too small.
-.option klu
+* The frame keeps the default solver, although KLU is faster. KLU keeps the pivot order
+* of the first time point for the whole run, and with the extracted DAC that order lost
+* precision on the falling clock edge at 556 ns (timestep too small at clk). The step
+* control stays the project's: trtol=20 with a 5 ns largest step read the core 10 % high.
 
 * SUPPLIES AND SOURCES
 * The conversion logic has its own supply source, so that its share is measured apart.

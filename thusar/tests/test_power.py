@@ -111,6 +111,25 @@ def test_ports_reach_the_core_nodes():
     assert power.logic_node("VSS", "vddl") == "0"
 
 
+# DECKS
+def option_lines(deck):
+    return [line.lower().split()[1:] for line in deck.splitlines() if line.lower().startswith(".option")]
+
+
+def test_frame_runs_on_the_default_solver():
+    deck = power.frame_deck("header.spice", "cells.spice", "/root", ["clk", "VDD", "VSS"],
+                            ["clk", "gclk", "VDD", "VSS"], 1.2)
+    assert not any("klu" in words for words in option_lines(deck))
+    assert "xconversion clk vddl 0 thusar_conversion" in deck
+    assert "tran 2n 1040.0n" in deck
+
+
+def test_held_operating_point_keeps_klu():
+    deck = power.held_deck("header.spice", ["clk", "VDD", "VSS"], {"clk": "input"})
+    assert ["klu"] in option_lines(deck)
+    assert "xheld lo vddh 0 thusar_held" in deck
+
+
 # MEASUREMENT IN NGSPICE
 # Loads of known current: 100 uA on vdd, and on vddl 20 uA inside the frame window and
 # 1 mA for a clock on either side of it, so a window off by one clock is caught.
