@@ -28,7 +28,7 @@ The rows below are the specification's, as locked in `signoff/thusar.limits.toml
 | `mct_count_mismatch`, three seeded samples at tt | at most 1 count | 1, 1, 0 | | | extracted DAC | met |
 | `mct_count` of the drawn core's configuration | at most 1 count | 1 | no operating point (b) | 2 | extracted DAC | open; the row itself waits for the other blocks' layout |
 | `ota_pm` (`ota.pm_deg`) | at least 60 deg | 70.5 | 71.1 | 67.5 | schematic (the OTA and integrator switches are not drawn) | met |
-| `power_conv` (`power.conv_uw`) | at most 150 uW | not measured (c) | | | extracted DAC, conversion logic as kit cells | open |
+| `power_conv` (`power.conv_uw`) | at most 150 uW | 49.65 (c) | | | extracted DAC, conversion logic as kit cells | met |
 | `rtl_bench` (`rtl.failures`) | 0 | 0 | | | RTL, Icarus and Verilator | met |
 | `rtl_reset` (`rtl.reset_unknowns`) | 0 | 0 | | | RTL, Icarus | met |
 | `cal_ready` (`rtl.cal_ready_clocks`) | at most 1000 | 878 | | | RTL | met |
@@ -39,7 +39,7 @@ The rows below are the specification's, as locked in `signoff/thusar.limits.toml
 Notes to the table:
 - (a) In the CI run `dc8` and `mct` at ss_cold found no operating point. The cause is in `doc/failures.md`, and the fix (a `.nodeset` on the C_f flip drive) came after that run: `dc8` at ss_cold with it is from `signoff sim signoff/thusar.toml dc8 --corner ss_cold` on commit 3494c6d with the `.nodeset`.
 - (b) `mct` at ss_cold has not been run whole with the fix yet.
-- (c) In the CI run the power frame stopped with a timestep too small at node clk at 556 ns. The power figures are from `signoff sim` of the same bench at tt on the schematic DAC, on the controller's branch commit 40f8fac.
+- (c) In the CI run the power frame stopped with a timestep too small at node clk at 556 ns, from the KLU solver's reused pivot order (`doc/failures.md`). The power figures are from `signoff sim signoff/thusar.toml power --corner tt` on commit 9972b96, where the frame runs on the default solver.
 
 The self-test count is now within 1 count at tt and in the three mismatch samples. At ff_hot it reads 2 high (48 against 46), where the first converter read 4 low. The chopped sequence removed most of the fixed charge a cycle, but at ff_hot that charge is about 0.8 fC and differs between the halves, and the C_f flip adds a one-off charge. `doc/failures.md` has the figures read from the integrator's output.
 
@@ -54,7 +54,7 @@ Other figures of the same runs:
 | transistor count of MCT 5 (ideal count) | 48 (47) | (b) | 48 (46) | `mct` |
 | OTA DC gain | 67.5 dB | 65.8 dB | 66.7 dB | `ota` |
 | OTA wake-up | 319 ns | 370 ns | 234 ns | `ota` |
-| power: core, reference, conversion logic, held logic | 15.70, 0.47, 32.56, 0.19 uW, 48.92 uW in all (c) | | | `power` |
+| power: core, reference, conversion logic, held logic | 15.70, 1.29, 32.48, 0.19 uW, 49.65 uW in all (c) | | | `power` |
 
 The `hold` bench, run outside CI, shows what is left of the hold node's droop: with x at vcm, x and vcmh drift within 0.04 mV of each other over a frame at every corner, but with x held 0.45 V below or above vcm, x - vcmh moves by 1.4 and -2.3 mV at ff_hot (`doc/failures.md`). `doc/benches.md` has the records and the crossed corners.
 
