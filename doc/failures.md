@@ -36,7 +36,7 @@ Each failure met while designing, with its cause and the fix now in the design.
 - **Verilator saw 1027 failures after the split.** The gated held registers never saw the reset, because a two-state start gives the asynchronous reset no edge. Fix: the testbench asserts reset with an edge.
 - **Synthesis of the split controller.** `read_slang` flattened the hierarchy (fixed with `--keep-hierarchy`), an instance named `cell` clashed with a SystemVerilog keyword, and renamed modules left instances on their old names until `chtype -map` mapped them.
 - **The power bench's held-logic operating point drew 1.88 mA.** Its outputs had been tied to a tie-low cell. Fix: port directions are read from the synthesised Verilog, and a tied output is refused.
-- **The power frame stopped with a timestep too small at 556 ns.** In the CI run of commit 3494c6d, with the extracted DAC, the frame stopped on the falling clock edge at 556 ns, with the step at 2.5e-21 s and trouble at node clk, so `power_conv` was not measured. Nothing in the core moved at that instant. ngspice names the first node, in its own order, that fails to converge, and clk is the first node after the sources that changes in time, as vref was in the earlier stop at 377 ns. The cause is the solver: KLU keeps the pivot order of the first time point for the whole run and reorders only on an exactly singular matrix, and with the extracted DAC that order lost the precision that reltol = 1e-4 needs. Run to 600 ns, the default solver (Sparse 1.3) and KLU with `pivrel=0.1` both passed the edge, and up to 555 ns their supply currents were within 0.1 % of those of the failed run. Fix: the frame runs on the default solver, and the held logic's operating point keeps KLU. At tt the bench then read 49.65 uW (core 15.70, reference 1.29, conversion logic 32.48, held logic 0.19 uW, code 382) in 64 minutes on a loaded machine. KLU with `pivrel=0.1` read the same currents within 0.02 % in 37 minutes. The reference's share was 0.47 uW on the schematic DAC. The rise comes with the extracted DAC and has not been traced yet.
+- **The power frame stopped with a timestep too small at 556 ns.** In the CI run of commit 3494c6d, with the extracted DAC, the frame stopped on the falling clock edge at 556 ns, with the step at 2.5e-21 s and trouble at node clk, so `power_conv` was not measured. Nothing in the core moved at that instant. ngspice names the first node, in its own order, that fails to converge, and clk is the first node after the sources that changes in time, as vref was in the earlier stop at 377 ns. The cause is the solver: KLU keeps the pivot order of the first time point for the whole run and reorders only on an exactly singular matrix, and with the extracted DAC that order lost the precision that reltol = 1e-4 needs. Run to 600 ns, the default solver (Sparse 1.3) and KLU with `pivrel=0.1` both passed the edge, and up to 555 ns their supply currents were within 0.1 % of those of the failed run. Fix: the frame runs on the default solver, and the held logic's operating point keeps KLU. At tt the bench then read 49.65 uW (core 15.70, reference 1.29, conversion logic 32.48, held logic 0.19 uW, code 382) in 64 minutes on a loaded machine. KLU with `pivrel=0.1` read the same currents within 0.02 % in 37 minutes. The reference's share was 0.47 uW on the schematic DAC. The rise comes with the extracted DAC, whose bottom-plate lines carry 248 fF to ground and supply in all (b9 alone 69.5 fF, Metal3 lines under the grounded Metal4 plane), and the reference charges them on every rising plate. That sum was read from the extracted netlist, and it has not been checked against the bench's currents.
 
 ## DAC layout
 
