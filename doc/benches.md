@@ -33,6 +33,20 @@ Wall time of each run in the whole `.ci/run` of commit 3494c6d on a clean clone,
 
 The ISD cycles of `mct` simulate at about 350 s of ngspice a microsecond on this machine, on the extraction and on the schematic alike, so one run takes about an hour of one core, and the locked rows need nine runs (`mct_count` at three corners in both configurations, `mct_count_mismatch` in three samples). The whole `.ci/run` therefore takes 87 minutes (commit 3494c6d, where the two ss_cold runs of `mct` stopped at once; with them the nine runs share the cores longer), against 30 minutes aimed for. The planted faults are aimed at short checks (`ota`, LVS) for that reason. Records of single benches: `hold` runs in about a minute, `lsbw` in about 5 s, `isd0` (both settings) in over an hour.
 
+## Self-test count by half
+
+The integrator's output at the 64 strobes of `mct` gives the charges of each half. In each half the output takes one step when no reference is taken and another when it is, so their difference is Q_ref/C_f and the step without the reference gives Q_MCT/Q_ref for that half. A fixed charge a cycle moves the two halves' ratios apart, and chopping cancels it when their mean equals the static ratio. Figures from `signoff sim signoff/thusar.toml mct` on commit 0c019be with a second static window added to the bench (not kept); its static ratios differ from the committed bench's by up to 0.2 %, and at ff_hot that moves the ideal count from 46 to 47.
+
+| run | count | ideal count | static ratio | ratio, first half | ratio, second half | mean of halves | Q_ref/C_f (mV), halves |
+| --- | --- | --- | --- | --- | --- | --- | --- |
+| tt | 48 | 47 | 0.7281 | 0.6841 | 0.7764 | 0.7303 | 174.5, 176.8 |
+| tt, sample 1 | 50 | 49 | 0.7614 | 0.7189 | 0.8071 | 0.7630 | 175.2, 177.4 |
+| tt, sample 2 | 47 | 46 | 0.7167 | 0.6746 | 0.7590 | 0.7168 | 173.5, 173.6 |
+| tt, sample 3 | 47 | 47 | 0.7274 | 0.6792 | 0.7791 | 0.7292 | 173.0, 170.6 |
+| ff_hot | 48 | 47 | 0.7190 | 0.6516 | 0.8091 | 0.7304 | 175.4, 172.9 |
+
+At tt and in the three samples the mean of the halves lies within 0.3 % of the static ratio, so chopping removes the fixed charge there, and the count stays 0 or 1 above the ideal count. At ff_hot the fixed charge is larger (0.079 of Q_ref a cycle against 0.046 at tt) and the halves differ, so their mean is 1.6 % above the static ratio. The first output of the second half also lies 90 to 140 mV below the mirror of the last output of the first half (tt, ff_hot and samples 1 and 2), a one-off charge at the flip of about 5 to 8 fC.
+
 ## Crossed corners
 
 The sign-off corners pair slow transistors with cold, low supply and worst-case passives, and fast ones with hot, high supply and best-case passives. `benches/crossed.toml` adds the crossings that the specification's ranges allow, and `make crossed` runs each block's shortest bench there. None of this runs in CI.
