@@ -45,7 +45,7 @@ The integrator's output at the 64 strobes of `mct` gives the charges of each hal
 | tt, sample 3 | 47 | 47 | 0.7274 | 0.6792 | 0.7791 | 0.7292 | 173.0, 170.6 |
 | ff_hot | 48 | 47 | 0.7190 | 0.6516 | 0.8091 | 0.7304 | 175.4, 172.9 |
 
-At tt and in the three samples the mean of the halves lies within 0.3 % of the static ratio, so chopping removes the fixed charge there, and the count stays 0 or 1 above the ideal count. At ff_hot the fixed charge is larger (0.079 of Q_ref a cycle against 0.046 at tt) and the halves differ, so their mean is 1.6 % above the static ratio. The first output of the second half also lies 90 to 140 mV below the mirror of the last output of the first half (tt, ff_hot and samples 1 and 2), a one-off charge at the flip of about 5 to 8 fC.
+At tt and in the three samples the mean of the halves lies within 0.3 % of the static ratio, so chopping removes the fixed charge there, and the count stays 0 or 1 above the ideal count. At ff_hot the fixed charge is larger (0.079 of Q_ref a cycle against 0.046 at tt) and the halves differ, so their mean is 1.6 % above the static ratio. The first output of the second half also lies 90 to 140 mV below the mirror of the last output of the first half (tt, ff_hot and samples 1 and 2), a one-off charge at the flip of about 5 to 9 fC.
 
 ## Crossed corners
 
