@@ -26,7 +26,7 @@ Each failure met while designing, with its cause and the fix now in the design.
   - The flip made while C_f stays in the integrating loop (connect switch closed, autozero open), so that the OTA drives fo and only the plate that lands on vg carries its parasitic charge: gain 1.36, 1.24 and 1.42.
   - The same with 1 um flip switches: gain 1.08, 1.04 and 1.09, but the S_A integrate loop then has 50.7 degrees of margin at ss_cold (`ota`), below the 60 of `ota_pm`.
   - The flip in a clock of its own between the halves, phase 2 held and the plates still, with the 4 um switches (branch `flip`, commit c6a4e7a; 131 clocks an MCT, cal_ready at 884 clocks, testbench 0 failures): gain 1.37, 1.28 and 1.43, offset under 1.6 mV. Its `mct` runs are not done yet.
-A smaller fixed charge a cycle is the other fix to try, since its state dependence is what chopping cannot remove.
+  A smaller fixed charge a cycle is the other fix to try, since its state dependence is what chopping cannot remove.
 - **Checking the static reference of `mct`.** The count is judged against the ratio of the floating x-vg node's two voltage steps. The same steps were also read as charges into the node held on vcm by an ideal integrator (runs of the static window alone, commit 0c019be with a held window added, not kept). The held charges gave a ratio of 0.693 at tt against 0.728 floating. The difference is the charge that the MSB lines couple onto a (b8 to a is 0.32 fF in the extraction). It flows through S_RA into vcm and so into the held reading, but never into C_f, because the integrator holds a on vcm through S_RA too. With it taken out, the held charges give 0.725, within 0.4 % of the floating steps. An ammeter on vcm, integrated in the control language, read 0.696 and 0.732 on two paths into the same node, because the current spikes of the plate edges are too sharp for it, so it is not used. Holding vcm ideal through the floating window moved the ratio by at most 0.04 % (0.7278, 0.7294 and 0.7179 at tt, ss_cold and ff_hot). The bench keeps its floating reading.
 - **Loop gain read high.** Voltage injection alone at the OTA input overstated the margin by 3 to 12 degrees, because the gate does not dominate the vg impedance. Fix: the `ota` bench uses double injection (voltage and current runs).
 
