@@ -18,17 +18,17 @@ It runs from 1.08 to 1.32 V over -40 to 125 C, with a 14 MHz clock and a 1.0 V r
 
 ## Results
 
-The rows below are the specification's, as locked in `signoff/thusar.limits.toml` and `signoff/thusar_cdac.limits.toml`. The converter's figures come from transistor benches that simulate the extracted DAC core (Magic, capacitance only) with every other block from its schematic, the logic figures from the controller's logic simulation. The error model is not built yet. The figures are those of the whole `.ci/run` on a clean clone of commit 3494c6d (both configurations), except where a row says otherwise.
+The rows below are the specification's, as locked in `signoff/thusar.limits.toml` and `signoff/thusar_cdac.limits.toml`. The converter's figures come from transistor benches that simulate the extracted DAC core (Magic, capacitance only) with every other block from its schematic, the logic figures from the controller's logic simulation. The error model is not built yet. The figures are those of the whole `.ci/run` on a clean clone of commit 5a5ce76 (both configurations), which ended SIGNOFF OPEN on both.
 
 | row | limit | tt | ss_cold | ff_hot | source | status |
 | --- | --- | --- | --- | --- | --- | --- |
 | `function_tt` (`dc8.max_err_lsb`) | at most 2 LSB | 0.65 | | | extracted DAC | met |
-| `dc_linearity` (`dc8.max_err_lsb`) | at most 2 LSB | 0.65 | 0.51 (a) | 0.42 | extracted DAC | met |
-| `mct_count` (`mct.count_err`) | at most 1 count | 1 | no operating point (b) | 2 | extracted DAC | open |
+| `dc_linearity` (`dc8.max_err_lsb`) | at most 2 LSB | 0.65 | 0.51 | 0.42 | extracted DAC | met |
+| `mct_count` (`mct.count_err`) | at most 1 count | 1 | 1 | 2 | extracted DAC | open |
 | `mct_count_mismatch`, three seeded samples at tt | at most 1 count | 1, 1, 0 | | | extracted DAC | met |
-| `mct_count` of the drawn core's configuration | at most 1 count | 1 | no operating point (b) | 2 | extracted DAC | open; the row itself waits for the other blocks' layout |
+| `mct_count` of the drawn core's configuration | at most 1 count | 1 | 1 | 2 | extracted DAC | open; the row itself waits for the other blocks' layout |
 | `ota_pm` (`ota.pm_deg`) | at least 60 deg | 70.5 | 71.1 | 67.5 | schematic (the OTA and integrator switches are not drawn) | met |
-| `power_conv` (`power.conv_uw`) | at most 150 uW | 49.65 (c) | | | extracted DAC, conversion logic as kit cells | met |
+| `power_conv` (`power.conv_uw`) | at most 150 uW | 49.65 (a) | | | extracted DAC, conversion logic as kit cells | met |
 | `rtl_bench` (`rtl.failures`) | 0 | 0 | | | RTL, Icarus and Verilator | met |
 | `rtl_reset` (`rtl.reset_unknowns`) | 0 | 0 | | | RTL, Icarus | met |
 | `cal_ready` (`rtl.cal_ready_clocks`) | at most 1000 | 878 | | | RTL | met |
@@ -36,25 +36,23 @@ The rows below are the specification's, as locked in `signoff/thusar.limits.toml
 | `model_agreement`, `inl_cal`, `inl_raw`, `sndr_cal` | | | | | model | not built |
 | `flow_drc`, `flow_slack_slow`, `flow_slack_fast` | | | | | flow | not built |
 
-Notes to the table:
-- (a) In the CI run `dc8` and `mct` at ss_cold found no operating point. The cause is in `doc/failures.md`, and the fix (a `.nodeset` on the C_f flip drive) came after that run: `dc8` at ss_cold with it is from `signoff sim signoff/thusar.toml dc8 --corner ss_cold` on commit 3494c6d with the `.nodeset`.
-- (b) `mct` at ss_cold has not been run whole with the fix yet.
-- (c) In the CI run the power frame stopped with a timestep too small at node clk at 556 ns, from the KLU solver's reused pivot order (`doc/failures.md`). The power figures are from `signoff sim signoff/thusar.toml power --corner tt` on commit 9972b96, where the frame runs on the default solver.
+Note to the table:
+- (a) The CI run of commit 3494c6d had stopped the power frame with a timestep too small at node clk at 556 ns, from the KLU solver's reused pivot order (`doc/failures.md`). The frame now runs on the default solver.
 
-The self-test count is now within 1 count at tt and in the three mismatch samples. At ff_hot it reads 2 high (48 against 46), where the first converter read 4 low. The chopped sequence removed most of the fixed charge a cycle, but at ff_hot that charge is about 0.8 fC and differs between the halves, and the C_f flip adds a one-off charge. `doc/failures.md` has the figures read from the integrator's output.
+The self-test count is within 1 count at tt and ss_cold (1 high and 1 low) and in the three mismatch samples. At ff_hot it reads 2 high (48 against 46), where the first converter read 4 low. The chopped sequence removed most of the fixed charge a cycle, but at ff_hot that charge is about 0.8 fC and differs between the halves, and the C_f flip adds a one-off charge. `doc/failures.md` has the figures read from the integrator's output.
 
 Other figures of the same runs:
 
 | figure | tt | ss_cold | ff_hot | run |
 | --- | --- | --- | --- | --- |
-| raw code at 0.015 V and 0.98 V | 25, 998 | 24, 997 (a) | 25, 998 | `dc8` |
-| gain and offset of the eight codes | 1008.2 codes/V, 9.60 | 1008.2 codes/V, 8.96 (a) | 1008.2 codes/V, 9.87 | `dc8` |
-| droop of x and vcmh over a frame, x near vcm | -0.046, -0.001 mV | -0.041, -0.002 mV (a) | 0.568, 0.539 mV | `dc8` |
-| static MCT 5 to reference charge ratio | 0.7276 | (b) | 0.7176 | `mct` |
-| transistor count of MCT 5 (ideal count) | 48 (47) | (b) | 48 (46) | `mct` |
+| raw code at 0.015 V and 0.98 V | 25, 998 | 24, 997 | 25, 998 | `dc8` |
+| gain and offset of the eight codes | 1008.2 codes/V, 9.60 | 1008.2 codes/V, 8.96 | 1008.2 codes/V, 9.87 | `dc8` |
+| droop of x and vcmh over a frame, x near vcm | -0.046, -0.001 mV | -0.041, -0.002 mV | 0.568, 0.539 mV | `dc8` |
+| static MCT 5 to reference charge ratio | 0.7276 | 0.7348 | 0.7176 | `mct` |
+| transistor count of MCT 5 (ideal count) | 48 (47) | 47 (48) | 48 (46) | `mct` |
 | OTA DC gain | 67.5 dB | 65.8 dB | 66.7 dB | `ota` |
 | OTA wake-up | 319 ns | 370 ns | 234 ns | `ota` |
-| power: core, reference, conversion logic, held logic | 15.70, 1.29, 32.48, 0.19 uW, 49.65 uW in all (c) | | | `power` |
+| power: core, reference, conversion logic, held logic | 15.70, 1.29, 32.48, 0.19 uW, 49.65 uW in all | | | `power` |
 
 The `hold` bench, run outside CI, shows what is left of the hold node's droop: with x at vcm, x and vcmh drift within 0.04 mV of each other over a frame at every corner, but with x held 0.45 V below or above vcm, x - vcmh moves by 1.4 and -2.3 mV at ff_hot (`doc/failures.md`). `doc/benches.md` has the records and the crossed corners.
 

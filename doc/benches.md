@@ -19,19 +19,18 @@ Every bench is a plain ngspice deck in `benches/` that `signoff` runs at the cor
 
 ## Run times
 
-Wall time of each run in the whole `.ci/run` of commit 3494c6d on a clean clone, on this machine (8 cores), with both configurations at once and up to four more simulations of the project's work beside them, so 10 to 16 runs shared the cores. This machine is about four times slower than the one of the first converter's figures: `dc8` at ff_hot of commit 1bad4cc, which had taken 261 s there, took 1025 s here with a few runs beside it.
+Wall time of each run in the whole `.ci/run` of commit 5a5ce76 on a clean clone, on this machine (8 cores), with both configurations at once and up to two more simulations of the project's work beside them for parts of the run, so 10 to 13 runs shared the cores. This machine is about four times slower than the one of the first converter's figures: `dc8` at ff_hot of commit 1bad4cc, which had taken 261 s there, took 1025 s here with a few runs beside it.
 
 | bench | tt | ss_cold | ff_hot |
 | --- | --- | --- | --- |
-| `dc8` | 2080 s | 70 s, stopped with no operating point | 1932 s |
-| `mct` | 4932 s | 69 s, stopped with no operating point | 4783 s |
-| `mct`, mismatch samples at tt | 5000 to 5012 s | | |
-| `mct` in `signoff/thusar_cdac.toml` | 5009 s | 66 s, stopped with no operating point | 4675 s |
-| `ota` | 194 s | 182 s | 156 s |
-| `power` | 1743 s, stopped at 556 ns of its frame | | |
-| `rtl` | 17 s, one run | | |
+| `dc8` | 2027 s | 2006 s | 1999 s |
+| `mct` | 4623 s | 4656 s | 4438 s |
+| `mct`, mismatch samples at tt | 4059 to 4704 s | | |
+| `mct` in `signoff/thusar_cdac.toml` | 4584 s | 4661 s | 4380 s |
+| `ota` | 148 s | 148 s | 145 s |
+| `power` | 3855 s | | |
 
-The ISD cycles of `mct` simulate at about 350 s of ngspice a microsecond on this machine, on the extraction and on the schematic alike, so one run takes about an hour of one core, and the locked rows need nine runs (`mct_count` at three corners in both configurations, `mct_count_mismatch` in three samples). The whole `.ci/run` therefore takes 87 minutes (commit 3494c6d, where the two ss_cold runs of `mct` stopped at once; with them the nine runs share the cores longer), against 30 minutes aimed for. The planted faults are aimed at short checks (`ota`, LVS) for that reason. Records of single benches: `hold` runs in about a minute, `lsbw` in about 5 s, `isd0` (both settings) in over an hour.
+The ISD cycles of `mct` simulate at about 350 s of ngspice a microsecond on this machine, on the extraction and on the schematic alike, so one run takes about an hour of one core, and the locked rows need nine runs (`mct_count` at three corners in both configurations, `mct_count_mismatch` in three samples). The power frame, on the default solver since KLU stopped it, took 64 minutes and started after the nine `mct` runs had begun. The whole `.ci/run` took 104.5 minutes (commit 5a5ce76), against 30 minutes aimed for. The planted faults are aimed at short checks (`ota`, LVS) for that reason. KLU with `pivrel=0.1` ran the same power frame in 37 minutes outside CI, and a run of `mct` on KLU is being timed. Records of single benches: `hold` runs in about a minute, `lsbw` in about 5 s, `isd0` (both settings) in over an hour, and it has not been rerun at every corner since the chopped sequence came in.
 
 ## Self-test count by half
 
