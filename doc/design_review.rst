@@ -178,10 +178,9 @@ covers each.
        controller's chopped sequence), so a fixed charge a cycle cancels.
      - Unit tests of ``thusar.isd`` (a fixed 0.042 Q_ref a cycle moves the count by 0;
        halves that differ by 20 % move it by at most 1); ``isd0`` per half in both
-       settings; ``mct`` at every corner. In the CI run of commit 3494c6d ``mct`` was
-       within 1 count at tt and in the three mismatch samples and 2 counts high at
-       ff_hot (open); ss_cold had no operating point there (fixed since, not yet run
-       whole).
+       settings; ``mct`` at every corner. In the CI run of commit 5a5ce76 ``mct`` was
+       within 1 count at tt, at ss_cold and in the three mismatch samples, and 2
+       counts high at ff_hot (open, see the causes of the second converter).
    * - 15
      - A two-step turn-off cuts too little charge or costs phase margin (a 0.4 um
        switch is about 43 kOhm at ss_cold, a 5 MHz pole with 0.7 pF on vg).
@@ -239,3 +238,31 @@ Causes found in the first converter
      - The controller is split, and the power bench runs the conversion logic alone on
        transistors.
      - ``power`` at tt.
+
+Causes found in the second converter
+------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 33 33
+
+   * - Cause
+     - Fix
+     - Covered by
+   * - The C_f flip keeps only 0.24 to 0.37 of the integrator state, because both
+       plates float during the swap and fo's switch capacitance, about as large as C_f,
+       shares the charge of the plate that joins it. The first output of the second
+       half lands 90 to 140 mV off, a one-off charge of 5 to 9 fC.
+     - Tried on branch ``flip`` (commit c6a4e7a): the flip takes a clock of its own
+       with C_f in the integrating loop, so the OTA drives fo, and the state keeps
+       1.28 to 1.43 of its size. Its ``mct`` runs are not done yet.
+     - ``flip`` bench on that branch at every corner; ``mct`` by half
+       (``doc/benches.md``).
+   * - At ff_hot the fixed charge a cycle is about 0.8 fC and differs between the
+       halves, so the mean of the halves lies 1.6 % above the static ratio.
+     - Open. A smaller fixed charge a cycle is the fix to try.
+     - ``mct`` by half at ff_hot (``doc/benches.md``).
+   * - KLU keeps the first time point's pivot order, which lost precision on a clock
+       edge of the power frame with the extracted DAC (timestep too small at 556 ns).
+     - The power frame runs on the default solver.
+     - ``power`` at tt in CI (commit 5a5ce76, 49.65 uW).
