@@ -34,7 +34,7 @@ vcs csv 0 {csr_est}
 
 .control
 save vdd vref_s tdone flip n6 n5 n4 n3 n2 n1 n0 mod xcore.out xcore.vg xcore.mclk cfv csv
-tran 2n 23.2u
+tran 2n 23.4u
 
 * CHARGE FIGURES
 * thusar.isd0 takes the integrator state at every strobe from isd0.dat, with these.

@@ -27,7 +27,7 @@ vmi0 mi0 0 {vdd}
 
 .control
 save vdd tdone irst flip n6 n5 n4 n3 n2 n1 n0 xcore.out xcore.x xcore.mclk xcore.ci xcore.st xcore.fl
-tran 2n 13.2u
+tran 2n 13.3u
 
 * STATIC WINDOW
 * Reset is held for 0.5 us, about three time constants of vcm after the power-up
@@ -96,20 +96,17 @@ meas tran out_swing_lo min v(xcore.out) from=$&t_run to=$&t_done
 meas tran out_swing_hi max v(xcore.out) from=$&t_run to=$&t_done
 
 * FLIP TIMING
-* The C_f connect switch opens on the same clock edge as flip rises. The straight
-* pair must open after it, the flipped pair close after that, and both before the
-* connect switch closes again.
+* flip rises at the start of the clock between the halves, with C_f still in the
+* integrating loop. The straight pair must open after it and the flipped pair close
+* after that, and the OTA has until the C_f connect switch opens to settle the state.
 meas tran t_flip when v(flip)=$&hv rise=1
 let t_before = t_flip - 5e-9
-meas tran t_ci_open when v(xcore.ci)=$&hv fall=1 from=$&t_before
 meas tran t_st_open when v(xcore.st)=$&hv fall=1 from=$&t_before
 meas tran t_fl_close when v(xcore.fl)=$&hv rise=1 from=$&t_before
-meas tran t_ci_close when v(xcore.ci)=$&hv rise=1 from=$&t_flip
-let flip_after_ci_ns = (t_st_open - t_ci_open) * 1e9
+meas tran t_ci_open when v(xcore.ci)=$&hv fall=1 from=$&t_flip
 let flip_gap_ns = (t_fl_close - t_st_open) * 1e9
-let flip_margin_ns = (t_ci_close - t_fl_close) * 1e9
-echo "flip_after_ci_ns = $&flip_after_ci_ns"
+let flip_settle_ns = (t_ci_open - t_fl_close) * 1e9
 echo "flip_gap_ns = $&flip_gap_ns"
-echo "flip_margin_ns = $&flip_margin_ns"
+echo "flip_settle_ns = $&flip_settle_ns"
 .endc
 .end

@@ -12,9 +12,9 @@ xpd f on f vdd sg13_lv_pmos w={wp/2} l={l}
 .ends isd_tg
 
 * FLIP SWITCH
-* Plain complementary pair with equal widths. It moves once per measurement, with
-* both of its sides floating or held by the autozero loop, so its injection enters
-* the count once and is not worth the parasitics of dummies.
+* Plain complementary pair with equal widths. It moves once per measurement, while
+* the OTA holds vg and drives fo, so its injection enters the count once and is not
+* worth the parasitics of dummies.
 .subckt isd_flip_tg t f on onb vdd vss w=4u l=0.3u
 xn t on f vss sg13_lv_nmos w={w} l={l}
 xp t onb f vdd sg13_lv_pmos w={w} l={l}

@@ -70,10 +70,11 @@ xcin cin p2_i s1 vdd vss sg13g2_and2_1
 xci cin ci cib vdd vss pg_pair
 
 * C_F FLIP
-* flip_i moves on the clock edge that starts a phase 1, the same edge that opens the
-* C_f connect switch. One delay stage later the closed pair opens, and one more stage
-* later the other pair closes, so C_f floats for about 1 ns between the two and fo has
-* been let go first. The whole swap takes under 5 ns of the 71 ns phase.
+* flip_i rises at the start of a clock of its own between the halves, in which phase 2
+* holds, so C_f stays in the integrating loop and the OTA drives both of its sides.
+* One delay stage later the closed pair opens, and one more stage later the other
+* pair closes, so C_f floats for about 1 ns. The OTA then has the rest of the clock to
+* settle the state before C_f is let go.
 xfd1 flip_i f1 vdd vss pg_delay
 xfd2 f1 f2 vdd vss pg_delay
 xstn stn f1 f2 vdd vss sg13g2_nor2_1

@@ -52,7 +52,9 @@ module thusar_conversion (
 );
 
   localparam logic [10:0] TRACK_CODE   = 11'b000_0000_1000;
-  localparam logic [7:0]  SECOND_HALF  = 8'd66;    // phase 1 of cycle 33
+  localparam logic [7:0]  FLIP_CLOCK   = 8'd66;    // hold clock between the halves
+  localparam logic [7:0]  SECOND_HALF  = 8'd67;    // phase 1 of cycle 33
+  localparam logic [7:0]  MCT_CLOCKS   = 8'd131;
   localparam logic [13:0] PEDESTAL     = 14'd32;    // 8 LSB in quarters
 
   typedef enum logic [2:0] {
@@ -125,7 +127,7 @@ module thusar_conversion (
   // EVENTS
   assign frame_end     = (mode == CONVERT) && (timer == 8'd13);
   assign test_accept   = frame_end && test_req && (mct_index <= 4'd11 || mct_index == 4'd15);
-  assign mct_end       = (mode == MEASURE) && (timer == 8'd129);
+  assign mct_end       = (mode == MEASURE) && (timer == MCT_CLOCKS - 8'd1);
   assign second_half   = (mode == MEASURE) && (timer >= SECOND_HALF);
   assign below         = second_half ? !mod : mod;
 
@@ -237,9 +239,13 @@ module thusar_conversion (
   // the first counted cycle never carries what the modulator latched in reset.
   // C_f is flipped between the halves, so in the second half a decision of 1 is
   // an integrator below its reset level. The decision itself carries over.
+  // The flip takes a clock of its own with C_f still in the integrating loop, so
+  // the OTA drives both of its sides and the state keeps its size, and the phases
+  // of the second half fall on even clocks.
   assign count_clear   = (mode == MEASURE) && (timer == 8'd1);
-  assign count_step    = (mode == MEASURE) && timer[0] && (timer >= 8'd3);
-  assign first_end     = (mode == MEASURE) && (timer == SECOND_HALF - 8'd1);
+  assign count_step    = (mode == MEASURE) && (timer >= 8'd3) &&
+                         ((timer < FLIP_CLOCK) ? timer[0] : (timer > SECOND_HALF && !timer[0]));
+  assign first_end     = (mode == MEASURE) && (timer == FLIP_CLOCK - 8'd1);
   assign decision_next = count_clear ? 1'b0  :
                          count_step  ? below : decision;
 
@@ -351,14 +357,19 @@ module thusar_conversion (
       sa      <= testing_next && lsb_setting_next;
       sp      <= !testing_next;
       ota_en  <= testing_next;
-      isd_p2  <= (mode_next == MEASURE) && timer_next[0];
+      isd_p2  <= (mode_next == MEASURE) &&
+                 ((timer_next < FLIP_CLOCK) ? timer_next[0] :
+                  (timer_next == FLIP_CLOCK) || !timer_next[0]);
       int_rst <= !counted_next;
-      flip    <= second_half_next;
+      flip    <= (mode_next == MEASURE) && (timer_next >= FLIP_CLOCK);
       code_a  <= code_a_next;
 
-      // The second half swaps the codes, so bref moves in the other sense.
+      // The second half swaps the codes, so bref moves in the other sense. Through
+      // the flip clock the plates stay where phase 2 put them.
       if (second_half_next)
         code_b <= {1'b0, precharge_next};
+      else if (mode_next == MEASURE && timer_next == FLIP_CLOCK)
+        code_b <= code_b;
       else if (counted_next)
         code_b <= {decision_next, step_next};
       else

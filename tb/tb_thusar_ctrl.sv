@@ -7,7 +7,8 @@ module tb_thusar_ctrl;
   localparam real         REFERENCE   = 1.38;      // C_sR in units of Cu
   localparam int          WAIT_LIMIT  = 2000;
   localparam int          HALF_CYCLES = 32;
-  localparam int          SECOND_HALF = 2 + 2 * HALF_CYCLES;  // MCT clock of the flip
+  localparam int          FLIP_CLOCK  = 2 + 2 * HALF_CYCLES;  // MCT clock of the flip
+  localparam int          MCT_CLOCKS  = 3 + 4 * HALF_CYCLES;
 
   // DUT PORTS
   logic        clk = 1'b0;
@@ -329,7 +330,7 @@ module tb_thusar_ctrl;
     if (calibrate) begin
       check(ota_en && !cal_ready, "calibration starts with the OTA wake-up");
       walk_run(0, 5);
-      clocks += 16 + 6 * 130;
+      clocks += 16 + 6 * MCT_CLOCKS;
     end
     while (!cal_ready && clocks < WAIT_LIMIT) begin
       next_rise();
@@ -353,26 +354,33 @@ module tb_thusar_ctrl;
     end
 
     for (int m = first; m <= last; m++) begin
-      for (int t = 0; t < 130; t++) begin
+      logic [10:0] held_code;
+      for (int t = 0; t < MCT_CLOCKS; t++) begin
         check(ota_en && !sp && !track, "OTA on in an MCT");
-        check(isd_p2 == t[0], "phases alternate");
+        check(isd_p2 == ((t < FLIP_CLOCK) ? t[0] : (t == FLIP_CLOCK || !t[0])),
+              "phases alternate, with phase 2 held through the flip clock");
         check(int_rst == (t < 2), "integrator reset only in the first cycle");
         check(sx == !lsb_setting(m) && sa == lsb_setting(m)
               && ra == !lsb_setting(m) && rx == lsb_setting(m), "setting switches");
-        check(flip == (t >= SECOND_HALF), "C_f flipped in the second half only");
+        check(flip == (t >= FLIP_CLOCK), "C_f flipped in the second half only");
         if (t < 2) begin
           check(code_a === {1'b0, precharge_of(m)}, "precharge code in the reset cycle");
           check(code_b === code_a, "code_b equals code_a in the reset cycle");
-        end else if (t < SECOND_HALF) begin
+        end else if (t < FLIP_CLOCK) begin
           check(code_a === {1'b0, precharge_of(m)}, "code_a is the precharge code in the first half");
           check(code_b === {model_decision, step_of(m)}, "code_b is the MCT code with bref in the first half");
+          held_code = code_b;
+        end else if (t == FLIP_CLOCK) begin
+          check(code_a === {1'b0, precharge_of(m)}, "code_a keeps the precharge code through the flip clock");
+          check(code_b === held_code, "the plates stay still through the flip clock");
         end else begin
           check(code_a === {model_decision, step_of(m)}, "code_a is the MCT code with bref in the second half");
           check(code_b === {1'b0, precharge_of(m)}, "code_b is the precharge code in the second half");
         end
         @(negedge clk);
         #1;
-        check(mstb == (t[0] && t >= 3), "modulator strobe in counted phase 2 only");
+        check(mstb == ((t < FLIP_CLOCK) ? (t[0] && t >= 3) : (t > FLIP_CLOCK + 1 && !t[0])),
+              "modulator strobe in counted phase 2 only");
         @(posedge clk);
         #1;
       end
