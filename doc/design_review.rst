@@ -180,7 +180,8 @@ covers each.
        halves that differ by 20 % move it by at most 1); ``isd0`` per half in both
        settings; ``mct`` at every corner. In the CI run of commit 5a5ce76 ``mct`` was
        within 1 count at tt, at ss_cold and in the three mismatch samples, and 2
-       counts high at ff_hot (open, see the causes of the second converter).
+       counts high at ff_hot; with the flip clock of the causes below, within 1 count
+       at every corner.
    * - 15
      - A two-step turn-off cuts too little charge or costs phase margin (a 0.4 um
        switch is about 43 kOhm at ss_cold, a 5 MHz pole with 0.7 pF on vg).
@@ -253,14 +254,14 @@ Causes found in the second converter
        plates float during the swap and fo's switch capacitance, about as large as C_f,
        shares the charge of the plate that joins it. The first output of the second
        half lands 90 to 140 mV off, a one-off charge of 5 to 9 fC.
-     - Tried on branch ``flip`` (commit c6a4e7a): the flip takes a clock of its own
-       with C_f in the integrating loop, so the OTA drives fo, and the state keeps
-       1.28 to 1.43 of its size. Its ``mct`` runs are not done yet.
-     - ``flip`` bench on that branch at every corner; ``mct`` by half
-       (``doc/benches.md``).
+     - The flip takes a clock of its own with C_f in the integrating loop, so the OTA
+       drives fo, and the state keeps 1.28 to 1.43 of its size (commit c6a4e7a).
+     - ``flip`` bench at every corner; ``mct`` at every corner and in the samples
+       (``signoff sim`` on commit c6a4e7a): 0, 1 and 1 count off.
    * - At ff_hot the fixed charge a cycle is about 0.8 fC and differs between the
        halves, so the mean of the halves lies 1.6 % above the static ratio.
-     - Open. A smaller fixed charge a cycle is the fix to try.
+     - Open, within the row since the flip clock. A smaller fixed charge a cycle is
+       the fix to try.
      - ``mct`` by half at ff_hot (``doc/benches.md``).
    * - KLU keeps the first time point's pivot order, which lost precision on a clock
        edge of the power frame with the extracted DAC (timestep too small at 556 ns).

@@ -13,6 +13,7 @@ Every bench is a plain ngspice deck in `benches/` that `signoff` runs at the cor
 | `lsbw` | the DAC core alone, b3 to b0 stepped one at a time against one MSB unit | `lsb_weight_b3` to `lsb_weight_b0` in units of Cu |
 | `isd0` | zero-step self-test in both settings (index 10 with S_X, index 11 with S_A) | the charge a cycle in each half and its remainder after chopping |
 | `edges` | six conversions 0.2 LSB either side of the transitions into codes 256, 512 and 768, inputs from each corner's `dc8` gain and offset | the codes, `strobe_N_bK_mv` (x - vcmh at every strobe) |
+| `flip` | the integrator alone: one cycle, the flip clock, one more cycle, from the zero state and from one unit's state | `flip_gain`, `flip_offset_mv`, `fixed_mv` |
 | `comp` | both comparators at 0.1 mV and 2 mV overdrive, energy, noise estimate from .noise, kickback | `tres_ns`, `energy_fj`, `noise_uv`, `mod_tres_ns` |
 
 `signoff run` runs the benches that carry a row (`dc8`, `mct`, `ota`, `power`, `rtl`), and the drawn block's configuration runs `mct` again on its own. The converter's benches simulate the extracted DAC core (`layout` key of `cdac`), the other blocks from their schematics. `make records` runs `hold`, `isd0`, `comp` and `edges` at every corner, and `make crossed` runs `hold`, `ota`, `comp` and `dc8` at the crossed corners of `benches/crossed.toml`.
@@ -30,7 +31,7 @@ Wall time of each run in the whole `.ci/run` of commit 5a5ce76 on a clean clone,
 | `ota` | 148 s | 148 s | 145 s |
 | `power` | 3855 s | | |
 
-The ISD cycles of `mct` simulate at about 350 s of ngspice a microsecond on this machine, on the extraction and on the schematic alike, so one run takes about an hour of one core, and the locked rows need nine runs (`mct_count` at three corners in both configurations, `mct_count_mismatch` in three samples). The power frame, on the default solver since KLU stopped it, took 64 minutes and started after the nine `mct` runs had begun. The whole `.ci/run` took 104.5 minutes (commit 5a5ce76), against 30 minutes aimed for. The planted faults are aimed at short checks (`ota`, LVS) for that reason. KLU with `pivrel=0.1` ran the same power frame in 37 minutes outside CI, and a run of `mct` on KLU is being timed. Records of single benches: `hold` runs in about a minute, `lsbw` in about 5 s, `isd0` (both settings) in over an hour, and it has not been rerun at every corner since the chopped sequence came in.
+The ISD cycles of `mct` simulate at about 350 s of ngspice a microsecond on this machine, on the extraction and on the schematic alike, so one run takes about an hour of one core, and the locked rows need nine runs (`mct_count` at three corners in both configurations, `mct_count_mismatch` in three samples). The power frame, on the default solver since KLU stopped it, took 64 minutes and started after the nine `mct` runs had begun. The whole `.ci/run` took 104.5 minutes (commit 5a5ce76), against 30 minutes aimed for. The planted faults are aimed at short checks (`ota`, LVS) for that reason. KLU with `pivrel=0.1` ran the same power frame in 37 minutes outside CI. KLU ran `mct` at ff_hot in 3349 s against 3533 s on the default solver, side by side, with the same figures, so `mct` keeps the default solver. Records of single benches: `hold` runs in about a minute, `lsbw` in about 5 s, `isd0` (both settings) in over an hour, and it has not been rerun at every corner since the chopped sequence came in.
 
 ## Self-test count by half
 
@@ -45,6 +46,8 @@ The integrator's output at the 64 strobes of `mct` gives the charges of each hal
 | ff_hot | 48 | 47 | 0.7190 | 0.6516 | 0.8091 | 0.7304 | 175.4, 172.9 |
 
 At tt and in the three samples the mean of the halves lies within 0.3 % of the static ratio, so chopping removes the fixed charge there, and the count stays 0 or 1 above the ideal count. At ff_hot the fixed charge is larger (0.079 of Q_ref a cycle against 0.046 at tt) and the halves differ, so their mean is 1.6 % above the static ratio. The first output of the second half also lies 90 to 140 mV below the mirror of the last output of the first half (tt, ff_hot and samples 1 and 2), a one-off charge at the flip of about 5 to 9 fC.
+
+With the flip in a clock of its own (commit c6a4e7a), `mct` at ff_hot counts 47 against 46, with halves of 0.6517 and 0.8104 and a mean of 0.7311. The halves are as before, and the one-off step at the flip falls from 92 to 14 mV.
 
 ## Crossed corners
 

@@ -21,12 +21,14 @@ Each failure met while designing, with its cause and the fix now in the design.
 - **PMOS current in the kit model.** A single sg13_lv_pmos wider than about 15 um carried a tenth of the expected current (34 um). Fix: every PMOS finger is 5 um or less, with m for more.
 - **Settling at ss_cold.** The on-resistance of S_X at 2/4 um against x leaves 1.45 mV on the integrator output at the strobe (0.51 mV at 3/6 um). S_X was widened, then narrowed again for the leakage of x (see DC error at ff_hot). Only the decision sees this residue, because the charge has settled by the end of phase 2.
 - **The self-test count is three low.** `mct` at tt counts 44 where an ideal ISD on the statically measured charge ratio (0.7206) counts 47. The zero-step run shows why: the integrator loses about 520 aC a cycle (2.5 counts over 64 cycles) with the plates still and with or without the modulator comparator clocked. The autozero switch gives about 360 aC of it and the C_f connect switch about 150 aC. Attempts, each a zero-step run at tt: C_f connect switch at 0.3 um instead of 1 um, -417 aC; autozero switch and its replica at 1 um, -337 aC; both, -257 aC; autozero dummies at a quarter of the switch, -185 aC; full-size dummies, -417 aC; no dummies, -306 aC (1 um) and -538 aC (2 um). Every change that helped cost phase margin: the C_f connect switch at 0.5 um drops the integrate loop with S_A to 51 degrees at ss_cold, and the autozero switch at 1 um to about 60. The injection of the autozero switch splits unlike that of its replica, because one side sees the OTA output and the other the vcm generator. Fix: the 64 cycles run as two halves of opposite sense with C_f flipped between them (four flip switches in `isd_sw`, their break-before-make drive in `phase_gen`, the chopped sequence in the controller), so a fixed charge a cycle cancels. In the CI run of commit 3494c6d `mct` counted 48 against 47 at tt and 1, 1 and 0 counts off in the three mismatch samples.
-- **The self-test count reads 2 high at ff_hot (open).** With the chopped sequence `mct` counts 48 where the static ratio (0.7176) gives 46 at ff_hot, in both configurations (CI run of commit 3494c6d, and again in a `signoff sim` run of the same deck with a longer static window). The integrator output at the 64 strobes of that run shows why. In the first half the output steps +114.3 mV when no reference is taken and -61.1 mV when it is, so the MCT charge is 0.652 of the reference charge there. In the second half the steps are -139.9 and +33.0 mV, so it is 0.809. The fixed charge a cycle is therefore about 0.079 of the reference charge (about 0.8 fC), nearly twice what the first cut lost at tt, and chopping leaves the difference between the halves: their mean, 0.7305, is 1.7 % above the static ratio. The flip adds a one-off step as well: the first output of the second half lies 92 mV (about 5 fC on C_f) below the mirror of the last output of the first half about vcm. The flip itself is the source. A deck that integrates one cycle, flips C_f and integrates another (`benches/flip.sp` on branch `flip`, commit c6a4e7a, run with the flip in phase 1 as in this design) shows that the flip keeps only 0.29, 0.37 and 0.24 of the state at tt, ss_cold and ff_hot, with an offset under 0.5 mV. C_f floats on both sides during the swap, and the capacitance of fo (four 4 um flip switches and the C_f connect switch, about as large as C_f itself) shares the charge of the plate that joins it. The ideal chopped ISD of `thusar/isd.py` with the two halves' charges counts 47, and with a one-off charge of 0.3 to 0.6 of the reference charge at the flip, 48, as the transistors do. The static ratio also lies 0.13 % below the ratio where the ideal count becomes 47, so the quantisation is at its worst there. Attempts on the flip, each run with `benches/flip.sp` at tt, ss_cold and ff_hot:
+- **The self-test count read 2 high at ff_hot.** With the chopped sequence `mct` counts 48 where the static ratio (0.7176) gives 46 at ff_hot, in both configurations (CI run of commit 3494c6d, and again in a `signoff sim` run of the same deck with a longer static window). The integrator output at the 64 strobes of that run shows why. In the first half the output steps +114.3 mV when no reference is taken and -61.1 mV when it is, so the MCT charge is 0.652 of the reference charge there. In the second half the steps are -139.9 and +33.0 mV, so it is 0.809. The fixed charge a cycle is therefore about 0.079 of the reference charge (about 0.8 fC), nearly twice what the first cut lost at tt, and chopping leaves the difference between the halves: their mean, 0.7305, is 1.7 % above the static ratio. The flip adds a one-off step as well: the first output of the second half lies 92 mV (about 5 fC on C_f) below the mirror of the last output of the first half about vcm. The flip itself is the source. A deck that integrates one cycle, flips C_f and integrates another (`benches/flip.sp` on branch `flip`, commit c6a4e7a, run with the flip in phase 1 as in this design) shows that the flip keeps only 0.29, 0.37 and 0.24 of the state at tt, ss_cold and ff_hot, with an offset under 0.5 mV. C_f floats on both sides during the swap, and the capacitance of fo (four 4 um flip switches and the C_f connect switch, about as large as C_f itself) shares the charge of the plate that joins it. The ideal chopped ISD of `thusar/isd.py` with the two halves' charges counts 47, and with a one-off charge of 0.3 to 0.6 of the reference charge at the flip, 48, as the transistors do. The static ratio also lies 0.13 % below the ratio where the ideal count becomes 47, so the quantisation is at its worst there. Attempts on the flip, each run with `benches/flip.sp` at tt, ss_cold and ff_hot:
   - The C_f reset switch pulsed between the two pairs, so that fo joins at the reset level (ff_hot only): gain 0.50, offset 7.2 mV from the reset switch.
   - The flip made while C_f stays in the integrating loop (connect switch closed, autozero open), so that the OTA drives fo and only the plate that lands on vg carries its parasitic charge: gain 1.36, 1.24 and 1.42.
   - The same with 1 um flip switches: gain 1.08, 1.04 and 1.09, but the S_A integrate loop then has 50.7 degrees of margin at ss_cold (`ota`), below the 60 of `ota_pm`.
-  - The flip in a clock of its own between the halves, phase 2 held and the plates still, with the 4 um switches (branch `flip`, commit c6a4e7a; 131 clocks an MCT, cal_ready at 884 clocks, testbench 0 failures): gain 1.37, 1.28 and 1.43, offset under 1.6 mV. Its `mct` runs are not done yet.
-  A smaller fixed charge a cycle is the other fix to try, since its state dependence is what chopping cannot remove.
+  - The flip in a clock of its own between the halves, phase 2 held and the plates still, with the 4 um switches (commit c6a4e7a; 131 clocks an MCT, cal_ready at 884 clocks, testbench 0 failures): gain 1.37, 1.28 and 1.43, offset under 1.6 mV.
+
+  Fix: the last of these. `mct` then counts 47 at tt, ss_cold and ff_hot against ideal counts of 47, 48 and 46 (`signoff sim` on commit c6a4e7a), and 49, 46 and 48 in the three mismatch samples against 49, 46 and 47. At ff_hot the halves still differ as before (0.652 and 0.810 of Q_ref), so the count sits 1 above its ideal there.
+  A smaller fixed charge a cycle would remove what is left, since its state dependence is what chopping cannot remove.
 - **Checking the static reference of `mct`.** The count is judged against the ratio of the floating x-vg node's two voltage steps. The same steps were also read as charges into the node held on vcm by an ideal integrator (runs of the static window alone, commit 0c019be with a held window added, not kept). The held charges gave a ratio of 0.693 at tt against 0.728 floating. The difference is the charge that the MSB lines couple onto a (b8 to a is 0.32 fF in the extraction). It flows through S_RA into vcm and so into the held reading, but never into C_f, because the integrator holds a on vcm through S_RA too. With it taken out, the held charges give 0.725, within 0.4 % of the floating steps. An ammeter on vcm, integrated in the control language, read 0.696 and 0.732 on two paths into the same node, because the current spikes of the plate edges are too sharp for it, so it is not used. Holding vcm ideal through the floating window moved the ratio by at most 0.04 % (0.7278, 0.7294 and 0.7179 at tt, ss_cold and ff_hot). The bench keeps its floating reading.
 - **Loop gain read high.** Voltage injection alone at the OTA input overstated the margin by 3 to 12 degrees, because the gate does not dominate the vg impedance. Fix: the `ota` bench uses double injection (voltage and current runs).
 
