@@ -46,17 +46,7 @@ vrab rab 0 0
 vpl pl 0 {vvdd}
 vb4g b4g 0 pwl(0 0 {t2a+2*tgap} 0 {t2a+2*tgap+0.5n} {ustep*vvdd} {t1b+thold+2*tgap} {ustep*vvdd} {t1b+thold+2*tgap+0.5n} 0)
 vbrg brefg 0 {vvdd}
-xd9 pl pl b9 vref vdd 0 plate_drv wn=2u wp=4u
-xd8 pl pl b8 vref vdd 0 plate_drv wn=1u wp=2u
-xd7 pl pl b7 vref vdd 0 plate_drv wn=0.5u wp=1u
-xd6 pl pl b6 vref vdd 0 plate_drv wn=0.3u wp=0.5u
-xd5 pl pl b5 vref vdd 0 plate_drv wn=0.15u wp=0.3u
-xd4 b4g b4g b4 vref vdd 0 plate_drv wn=0.15u wp=0.3u
-xd3 pl pl b3 vref vdd 0 plate_drv wn=0.15u wp=0.3u
-xd2 pl pl b2 vref vdd 0 plate_drv wn=0.15u wp=0.3u
-xd1 pl pl b1 vref vdd 0 plate_drv wn=0.15u wp=0.3u
-xd0 pl pl b0 vref vdd 0 plate_drv wn=0.15u wp=0.3u
-xdr brefg brefg bref vref vdd 0 plate_drv wn=0.15u wp=0.3u
+.include plates.inc
 
 xdac b9 b8 b7 b6 b5 b4 b3 b2 b1 b0 bref x a vg vcm vcmh sx sxb sa sab rx rxb ra rab
 + enb en vdd 0 cdac

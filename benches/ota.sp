@@ -63,17 +63,7 @@ vrab rab 0 {(1-selx)*vvdd}
 vpl pl 0 {vvdd}
 vb4g b4g 0 pulse({(1-stepping*plates)*vvdd} {vvdd} {tclk+2*tgap} 0.5n 0.5n {tclk-0.5n} {2*tclk})
 vbrg brefg 0 pwl(0 {vvdd} {5*tclk+2*tgap} {vvdd} {5*tclk+2*tgap+0.5n} {(1-stepping*plates)*vvdd})
-xd9 pl pl b9 vref vdd 0 plate_drv wn=2u wp=4u
-xd8 pl pl b8 vref vdd 0 plate_drv wn=1u wp=2u
-xd7 pl pl b7 vref vdd 0 plate_drv wn=0.5u wp=1u
-xd6 pl pl b6 vref vdd 0 plate_drv wn=0.3u wp=0.5u
-xd5 pl pl b5 vref vdd 0 plate_drv wn=0.15u wp=0.3u
-xd4 b4g b4g b4 vref vdd 0 plate_drv wn=0.15u wp=0.3u
-xd3 pl pl b3 vref vdd 0 plate_drv wn=0.15u wp=0.3u
-xd2 pl pl b2 vref vdd 0 plate_drv wn=0.15u wp=0.3u
-xd1 pl pl b1 vref vdd 0 plate_drv wn=0.15u wp=0.3u
-xd0 pl pl b0 vref vdd 0 plate_drv wn=0.15u wp=0.3u
-xdr brefg brefg bref vref vdd 0 plate_drv wn=0.15u wp=0.3u
+.include plates.inc
 
 * INTEGRATOR
 * The loop is broken at the OTA's inverting input (vgi) by vinj and iinj.
