@@ -11,7 +11,11 @@ Each failure met while designing, with its cause and the fix now in the design.
 - **Every count read failed in `mct`.** ngspice's control language takes `>` inside `let` as an output redirect. Fix: comparisons use `gt`.
 - **The static charges of `mct` came out ten times too large.** They were first read as the charge through an ammeter in the vcm line with x and vg held at vcm. The vcm generator recovers with a time constant of about 170 ns, longer than the two-clock windows, so most of each step's charge had not yet passed the ammeter and the reset transient was still decaying. Fix: x and vg are joined by S_X and left floating with the OTA off, and the ratio of the two voltage steps (MCT code, then reference plate) gives the charge ratio whatever the node's capacitance. The ammeter is gone. The node's leakage drift (about 1.3 mV/us at tt) is read before the steps and subtracted.
 - **DC error at ff_hot.** `dc8` gave 2.37 LSB at ff_hot (0.58 at tt, 1.39 at ss_cold), worst just above the major transitions at 256 and 992. The hold capacitor on vcmh was an 80 um2 thin-oxide NMOS gate, which leaks about 12 nA through the oxide at 125 C, so vcmh fell 0.73 mV a clock once S_R opened and early and late decisions of a frame saw different thresholds. Narrowing S_X and S_R (2/4 um and 1/2 um) first moved the error only from 2.50 to 2.37 LSB, and the comparator was wrongly suspected from the `edges` run. Fix: C_h is a 1.0 pF cap_cmim, and the devices on vcmh copy those on x scaled by C_h/C_x (an S_R copy for the settling, an off S_X copy for the leakage). `dc8` on the schematic DAC then gave 0.42, 0.66 and 0.53 LSB at tt, ss_cold and ff_hot, and x and vcmh drift within 0.04 mV of each other over a frame with x at vcm (`hold` at ff_hot: 0.44 and 0.49 mV).
-- **x leaks towards vcm far from it (open).** With x held 0.45 V below or above vcm for a whole frame, x - vcmh moves by 1.4 and -2.3 mV at ff_hot (`hold` on the extracted DAC) and by 17.7 and -4.4 mV at ff, 125 C and 1.08 V (crossed corner `ff_hot_lv`), against 0.2 mV aimed for. Below vcm the off NMOS of S_X and S_R conduct in weak inversion (their gate is at 0 V, their source at x, about 0.76 nA for S_X alone at 0.16 V at ff_hot, and a 1 um channel does not cut it). Above vcm the conversion comparator's input gate draws up to 4.4 nA through the oxide while it evaluates. A frame holds x that far from vcm only for its first one or two trials, so `dc8` stays within 0.7 LSB at the three sign-off corners, but the mirror on vcmh cannot follow either current. Left open; a gate drive beyond the rails for S_X and S_R, or a shorter comparator strobe, are the fixes to try.
+- **x leaks towards vcm far from it (open).** With x held 0.45 V below or above vcm for a whole frame, x - vcmh moves by 1.4 and -2.3 mV at ff_hot (`hold` on the extracted DAC) and by 17.7 and -4.4 mV at ff, 125 C and 1.08 V (crossed corner `ff_hot_lv`), against 0.2 mV aimed for. A frame holds x that far from vcm only for its first one or two trials, so `dc8` stays within 0.7 LSB at the three sign-off corners, but the mirror on vcmh sits at vcm and cannot follow a current that depends on x. Operating points of the off devices on x at ff_hot (S_X and S_R together, 3 um of NMOS and 6 um of PMOS at 0.4 um, far side at vcm), as current into x against x at vcm: at vcm - 0.49 V the NMOS channel adds 0.73 nA (gate at 0 V, source at x) and the PMOS drain junctions to their n-well 0.34 nA; at vcm + 0.5 V the PMOS junctions give 0.46 nA less and the NMOS 0.02 nA less. The PMOS body current does not move with its gate (1.214 nA with the gate at 1.32 V, 1.208 nA at 0.9 V), so it is junction leakage, not gate-induced drain leakage, and a longer channel does not reduce it. Above vcm the conversion comparator's input gate adds the rest while it evaluates. Trials at ff_hot, each a copy of the `hold` run of commit 62c6cab changed in one place (not kept):
+  - Conversion comparator strobed for 8 ns instead of the clock's low half (34.7 ns): 1.68, 0.00 and -0.65 mV below, at and above vcm. The input gate's share goes; below vcm it had partly offset the switches' leakage.
+  - The NMOS gates of S_R and S_X held at -0.2 V while off (an ideal source): 1.38 to 0.59 mV below vcm. The run stopped at 1.56 us on a timestep too small at the ideal source's step, after the first window.
+  - Both: 0.53, 0.00 and -0.67 mV. What is left, about 0.5 mV either way, is mostly the PMOS junctions on x.
+  The fix needs three parts, none built: a cut conversion strobe (as the modulator's, but long enough for 0.1 mV at ss_cold, where `comp` resolves in up to 12 ns), an NMOS gate drive below ground for S_R and S_X while x holds, and less PMOS drain area on x (a shared drain between two fingers, or narrower PMOS where the NMOS can carry the settling).
 - **No operating point at ss_cold after the C_f flip came in.** `dc8` and `mct` at ss_cold stopped before their first time step: dynamic and true gmin stepping, source stepping and the transient operating point all failed, where the same decks had converged at ss_cold before the flip. Operating-point runs of the `dc8` deck at ss_cold, each changed in one place, found the cause: with the schematic DAC in place of the extraction, or with the four flip switches replaced by wires, it still failed; with the flip drive's kit cells in `phase_gen` taken out as well, it converged. Fix: a `.nodeset` in `benches/ctrl.inc` starts the flip drive's nodes in the state that reset gives them (f1, f2, fln, stb and fl low), and the operating point converges at ss_cold with the whole design. `dc8` at ss_cold then gave 0.51 LSB on the extracted DAC (`signoff sim`, commit 3494c6d with the `.nodeset`). The CI run of commit 3494c6d was made before this fix, so there `dc8` and `mct` at ss_cold stopped without a figure. A drive from two rppd-MIM delays instead of the kit delay chains also converges (tried on a branch, not taken in).
 
 ## Integrator
