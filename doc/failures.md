@@ -16,7 +16,7 @@ Each failure met while designing, with its cause and the fix now in the design.
   - The NMOS gates of S_R and S_X held at -0.2 V while off (an ideal source): 1.38 to 0.59 mV below vcm. The run stopped at 1.56 us on a timestep too small at the ideal source's step, after the first window.
   - Both: 0.53, 0.00 and -0.67 mV. What is left, about 0.5 mV either way, is mostly the PMOS junctions on x.
   The fix needs three parts, none built: a cut conversion strobe (as the modulator's, but long enough for 0.1 mV at ss_cold, where `comp` resolves in up to 12 ns), an NMOS gate drive below ground for S_R and S_X while x holds, and less PMOS drain area on x (a shared drain between two fingers, or narrower PMOS where the NMOS can carry the settling).
-- **No operating point at ss_cold after the C_f flip came in.** `dc8` and `mct` at ss_cold stopped before their first time step: dynamic and true gmin stepping, source stepping and the transient operating point all failed, where the same decks had converged at ss_cold before the flip. Operating-point runs of the `dc8` deck at ss_cold, each changed in one place, found the cause: with the schematic DAC in place of the extraction, or with the four flip switches replaced by wires, it still failed; with the flip drive's kit cells in `phase_gen` taken out as well, it converged. Fix: a `.nodeset` in `benches/ctrl.inc` starts the flip drive's nodes in the state that reset gives them (f1, f2, fln, stb and fl low), and the operating point converges at ss_cold with the whole design. `dc8` at ss_cold then gave 0.51 LSB on the extracted DAC (`signoff sim`, commit 3494c6d with the `.nodeset`). The CI run of commit 3494c6d was made before this fix, so there `dc8` and `mct` at ss_cold stopped without a figure. A drive from two rppd-MIM delays instead of the kit delay chains also converges (tried on a branch, not taken in).
+- **No operating point at ss_cold after the C_f flip came in.** `dc8` and `mct` at ss_cold stopped before their first time step: dynamic and true gmin stepping, source stepping and the transient operating point all failed, where the same decks had converged at ss_cold before the flip. Operating-point runs of the `dc8` deck at ss_cold, each changed in one place, found the cause: with the schematic DAC in place of the extraction, or with the four flip switches replaced by wires, it still failed; with the flip drive's kit cells in `phase_gen` taken out as well, it converged. Fix: a `.nodeset` in `benches/ctrl.inc` starts the flip drive's nodes in the state that reset gives them, and the operating point converges at ss_cold with the whole design. `dc8` at ss_cold then gave 0.51 LSB on the extracted DAC (`signoff sim`, commit 3494c6d with the `.nodeset`). The CI run of commit 3494c6d was made before this fix, so there `dc8` and `mct` at ss_cold stopped without a figure. A drive from two rppd-MIM delays instead of the kit delay chains also converges (tried on a branch, not taken in). The `.nodeset` names five nodes, but ngspice applies it to the three inside `phase_gen` (f1, f2 and fln) and ignores xcore.xpg.stb and xcore.xpg.fl with a warning, since those are ports of `phase_gen` and carry the names xcore.stb and xcore.fl; the three were enough.
 
 ## Integrator
 
