@@ -28,7 +28,7 @@ The rows below are the specification's, as locked in `signoff/thusar.limits.toml
 | `mct_count_mismatch`, three seeded samples at tt | at most 1 count | 0, 0, 1 (b) | | | extracted DAC | met |
 | `mct_count` of the drawn core's configuration | at most 1 count | 0 (b) | 1 (b) | 1 (b) | extracted DAC | open; the row itself waits for the other blocks' layout |
 | `ota_pm` (`ota.pm_deg`) | at least 60 deg | 70.5 | 71.1 | 67.5 | schematic (the OTA and integrator switches are not drawn) | met |
-| `power_conv` (`power.conv_uw`) | at most 150 uW | 49.65 (a) | | | extracted DAC, conversion logic as kit cells | met |
+| `power_conv` (`power.conv_uw`) | at most 150 uW | 49.65 (a) | | | extracted DAC, conversion logic as kit cells | open (a) |
 | `rtl_bench` (`rtl.failures`) | 0 | 0 | | | RTL, Icarus and Verilator | met |
 | `rtl_reset` (`rtl.reset_unknowns`) | 0 | 0 | | | RTL, Icarus | met |
 | `cal_ready` (`rtl.cal_ready_clocks`) | at most 1000 | 884 (b) | | | RTL | met |
@@ -37,7 +37,7 @@ The rows below are the specification's, as locked in `signoff/thusar.limits.toml
 | `flow_drc`, `flow_slack_slow`, `flow_slack_fast` | | | | | flow | not built |
 
 Notes to the table:
-- (a) The CI run of commit 3494c6d had stopped the power frame with a timestep too small at node clk at 556 ns, from the KLU solver's reused pivot order (`doc/failures.md`). The frame now runs on the default solver.
+- (a) The CI run of commit 3494c6d had stopped the power frame with a timestep too small at node clk at 556 ns, from the KLU solver's reused pivot order (`doc/failures.md`). The frame now runs on the default solver. Since the flip clock came into the conversion logic, the frame stops with a timestep too small at vref on the falling clock edge at 985 ns, before the end of the frame it measures, on every solver setting tried (`doc/failures.md`), so the row is open again and 49.65 uW is the figure of commit 5a5ce76.
 - (b) After the CI run of commit 5a5ce76 the C_f flip moved into a clock of its own (`doc/failures.md`). These figures are from `signoff sim signoff/thusar.toml mct` at each corner and `make rtl-bench` on commit c6a4e7a. In the CI run of commit 5a5ce76, before the change, `mct` counted 1, 1 and 2 off, and cal_ready was 878 clocks.
 
 The self-test count is within 1 count at every corner and in the three mismatch samples. With the C_f flip between the halves in phase 1, it read 2 high at ff_hot (48 against 46), because the flip kept only a quarter to a third of the integrator state. The flip now takes a clock of its own with C_f in the integrating loop, and `mct` counts 47 at each corner against 47, 48 and 46. `doc/failures.md` has the figures read from the integrator's output.
