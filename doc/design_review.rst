@@ -267,3 +267,18 @@ Causes found in the second converter
        edge of the power frame with the extracted DAC (timestep too small at 556 ns).
      - The power frame runs on the default solver.
      - ``power`` at tt in CI (commit 5a5ce76, 49.65 uW).
+   * - With the flip clock's logic the power frame stops with a timestep too small
+       on the falling clock edge at 985 ns, on the default solver; other step
+       controls and solvers stop it on other clock edges. The cause in the circuit
+       at those edges is not found.
+     - Open; ``power_conv`` is in ``signoff/pending``.
+     - ``power`` at tt in the CI run of commit 62c6cab and in a ``signoff run`` of
+       the same commit; copies of its frame deck (``doc/failures.md``).
+   * - With x held far from vcm, the off NMOS channels and the PMOS drain junctions
+       of S_X and S_R leak into x (about 1.1 nA more than at vcm, 0.49 V below it, at
+       ff_hot), and the comparator's input gate draws while it evaluates; the mirror
+       on vcmh sits at vcm and cannot follow.
+     - Open (``hold-swing`` in ``signoff/pending``). A cut conversion strobe and an
+       NMOS gate drive below ground left about 0.5 mV either way in trials, the PMOS
+       junctions' share.
+     - ``hold`` at ff_hot and copies of its deck (``doc/failures.md``).
