@@ -18,27 +18,27 @@ It runs from 1.08 to 1.32 V over -40 to 125 C, with a 14 MHz clock and a 1.0 V r
 
 ## Results
 
-The rows below are the specification's, as locked in `signoff/thusar.limits.toml` and `signoff/thusar_cdac.limits.toml`. The converter's figures come from transistor benches that simulate the extracted DAC core (Magic, capacitance only) with every other block from its schematic, the logic figures from the controller's logic simulation. The error model is not built yet. The figures are those of the whole `.ci/run` on a clean clone of commit 5a5ce76 (both configurations), which ended SIGNOFF OPEN on both.
+The rows below are the specification's, as locked in `signoff/thusar.limits.toml` and `signoff/thusar_cdac.limits.toml`. The converter's figures come from transistor benches that simulate the extracted DAC core (Magic, capacitance only) with every other block from its schematic, the logic figures from the controller's logic simulation. The error model is not built yet. The figures are those of the whole `.ci/run` on a clean clone of commit 6e6f5d0 (both configurations), which ended SIGNOFF OPEN on both, but where a note says otherwise.
 
 | row | limit | tt | ss_cold | ff_hot | source | status |
 | --- | --- | --- | --- | --- | --- | --- |
 | `function_tt` (`dc8.max_err_lsb`) | at most 2 LSB | 0.65 | | | extracted DAC | met |
 | `dc_linearity` (`dc8.max_err_lsb`) | at most 2 LSB | 0.65 | 0.51 | 0.42 | extracted DAC | met |
-| `mct_count` (`mct.count_err`) | at most 1 count | 0 (b) | 1 (b) | 1 (b) | extracted DAC | met |
-| `mct_count_mismatch`, three seeded samples at tt | at most 1 count | 0, 0, 1 (b) | | | extracted DAC | met |
-| `mct_count` of the drawn core's configuration | at most 1 count | 0 (b) | 1 (b) | 1 (b) | extracted DAC | open; the row itself waits for the other blocks' layout |
+| `mct_count` (`mct.count_err`) (b) | at most 1 count | 0 | 1 | 1 | extracted DAC | met |
+| `mct_count_mismatch`, three seeded samples at tt | at most 1 count | 0, 0, 1 | | | extracted DAC | met |
+| `mct_count` of the drawn core's configuration | at most 1 count | 0 | 1 | 1 | extracted DAC | open; the row itself waits for the other blocks' layout |
 | `ota_pm` (`ota.pm_deg`) | at least 60 deg | 70.5 | 71.1 | 67.5 | schematic (the OTA and integrator switches are not drawn) | met |
 | `power_conv` (`power.conv_uw`) | at most 150 uW | 49.65 (a) | | | extracted DAC, conversion logic as kit cells | open (a) |
 | `rtl_bench` (`rtl.failures`) | 0 | 0 | | | RTL, Icarus and Verilator | met |
 | `rtl_reset` (`rtl.reset_unknowns`) | 0 | 0 | | | RTL, Icarus | met |
-| `cal_ready` (`rtl.cal_ready_clocks`) | at most 1000 | 884 (b) | | | RTL | met |
+| `cal_ready` (`rtl.cal_ready_clocks`) | at most 1000 | 884 | | | RTL | met |
 | DRC and LVS of `cdac` | zero errors, match | 0 errors, match | | | layout | met |
 | `model_agreement`, `inl_cal`, `inl_raw`, `sndr_cal` | | | | | model | not built |
 | `flow_drc`, `flow_slack_slow`, `flow_slack_fast` | | | | | flow | not built |
 
 Notes to the table:
-- (a) The CI run of commit 3494c6d had stopped the power frame with a timestep too small at node clk at 556 ns, from the KLU solver's reused pivot order (`doc/failures.md`). The frame now runs on the default solver. Since the flip clock came into the conversion logic, the frame stops with a timestep too small at vref on the falling clock edge at 985 ns, before the end of the frame it measures, on every solver setting tried (`doc/failures.md`), so the row is open again and 49.65 uW is the figure of commit 5a5ce76.
-- (b) After the CI run of commit 5a5ce76 the C_f flip moved into a clock of its own (`doc/failures.md`). These figures are from `signoff sim signoff/thusar.toml mct` at each corner and `make rtl-bench` on commit c6a4e7a. In the CI run of commit 5a5ce76, before the change, `mct` counted 1, 1 and 2 off, and cal_ready was 878 clocks.
+- (a) From the CI run of commit 5a5ce76, before the flip clock. The CI run of commit 3494c6d had stopped the power frame with a timestep too small at node clk at 556 ns, from the KLU solver's reused pivot order (`doc/failures.md`). The frame now runs on the default solver. Since the flip clock came into the conversion logic, the frame stops with a timestep too small at vref on the falling clock edge at 985 ns, before the end of the frame it measures, on every solver setting tried (`doc/failures.md`), so the row is open again and 49.65 uW is the figure of commit 5a5ce76.
+- (b) In the CI run of commit 5a5ce76, before the C_f flip moved into a clock of its own (`doc/failures.md`), `mct` counted 1, 1 and 2 off, and cal_ready was 878 clocks.
 
 The self-test count is within 1 count at every corner and in the three mismatch samples. With the C_f flip between the halves in phase 1, it read 2 high at ff_hot (48 against 46), because the flip kept only a quarter to a third of the integrator state. The flip now takes a clock of its own with C_f in the integrating loop, and `mct` counts 47 at each corner against 47, 48 and 46. `doc/failures.md` has the figures read from the integrator's output.
 
@@ -50,10 +50,10 @@ Other figures of the same runs:
 | gain and offset of the eight codes | 1008.2 codes/V, 9.60 | 1008.2 codes/V, 8.96 | 1008.2 codes/V, 9.87 | `dc8` |
 | droop of x and vcmh over a frame, x near vcm | -0.046, -0.001 mV | -0.041, -0.002 mV | 0.568, 0.539 mV | `dc8` |
 | static MCT 5 to reference charge ratio | 0.7276 | 0.7348 | 0.7176 | `mct` |
-| transistor count of MCT 5 (ideal count) | 47 (47) (b) | 47 (48) (b) | 47 (46) (b) | `mct` |
+| transistor count of MCT 5 (ideal count) | 47 (47) | 47 (48) | 47 (46) | `mct` |
 | OTA DC gain | 67.5 dB | 65.8 dB | 66.7 dB | `ota` |
 | OTA wake-up | 319 ns | 370 ns | 234 ns | `ota` |
-| power: core, reference, conversion logic, held logic | 15.70, 1.29, 32.48, 0.19 uW, 49.65 uW in all | | | `power` |
+| power: core, reference, conversion logic, held logic (a) | 15.70, 1.29, 32.48, 0.19 uW, 49.65 uW in all | | | `power` |
 
 The `hold` bench, run outside CI, shows what is left of the hold node's droop: with x at vcm, x and vcmh drift within 0.04 mV of each other over a frame at every corner, but with x held 0.45 V below or above vcm, x - vcmh moves by 1.4 and -2.3 mV at ff_hot (`doc/failures.md`). `doc/benches.md` has the records and the crossed corners.
 

@@ -33,6 +33,8 @@ Wall time of each run in the whole `.ci/run` of commit 5a5ce76 on a clean clone,
 
 The ISD cycles of `mct` simulate at about 350 s of ngspice a microsecond on this machine, on the extraction and on the schematic alike, so one run takes about an hour of one core, and the locked rows need nine runs (`mct_count` at three corners in both configurations, `mct_count_mismatch` in three samples). The power frame, on the default solver since KLU stopped it, took 64 minutes and started after the nine `mct` runs had begun. The whole `.ci/run` took 104.5 minutes (commit 5a5ce76), against 30 minutes aimed for. The planted faults are aimed at short checks (`ota`, LVS) for that reason. KLU with `pivrel=0.1` ran the same power frame in 37 minutes outside CI (commit 9972b96), but on the netlist of commit 62c6cab (the flip clock in the conversion logic) it stopped at 627 ns with a timestep too small at vref, after 28 minutes, so the frame keeps the default solver. KLU ran `mct` at ff_hot in 3349 s against 3533 s on the default solver, side by side, with the same figures, so `mct` keeps the default solver. Records of single benches: `hold` runs in about a minute, `lsbw` in about 5 s, `isd0` (both settings) in over an hour, and it has not been rerun at every corner since the chopped sequence came in.
 
+The whole `.ci/run` of commit 6e6f5d0 on a clean clone, with nothing else on the machine, took 99.4 minutes: the converter's configuration 5835 s of `spec` (the power frame, which started after the `dc8` runs and stopped at 985 ns, was its last run), the drawn core's 4325 s, run side by side.
+
 Where the time of `mct` goes: its run deck of commit 62c6cab at tt, cut to 3 us and ended with `rusage all` (scratch copy, 8 other runs on the machine), took 315 s for 8683 time points (2010 rejected) and 27483 iterations. Loading the matrix took 270 s of it, factoring 15 s and solving 4 s, so the device models set the time, not the matrix. The flattened deck holds 641 transistors, 459 of them in `phase_gen`: 144 in its 18 kit delay gates, 132 in its 11 kit muxes and 72 in its 12 switch-drive pairs. The same 3 us with reltol=1e-3 took 210 s (5001 time points, 904 rejected); the benches keep reltol=1e-4, since no run has shown that the count holds with the looser one. A `phase_gen` with fewer transistors (delay stages from a resistor and a MIM capacitor, as the modulator's strobe cut already is, and muxes of two transmission gates) is the way to a shorter `mct` that this shows; it is not built.
 
 ## Self-test count by half
