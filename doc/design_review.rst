@@ -272,8 +272,8 @@ Causes found in the second converter
        controls and solvers stop it on other clock edges. The cause in the circuit
        at those edges is not found.
      - Open; ``power_conv`` is in ``signoff/pending``.
-     - ``power`` at tt in the CI run of commit 62c6cab and in a ``signoff run`` of
-       the same commit; copies of its frame deck (``doc/failures.md``).
+     - ``power`` at tt in the CI runs of commits 62c6cab and 6e6f5d0 and in a
+       ``signoff run`` of 62c6cab; copies of its frame deck (``doc/failures.md``).
    * - With x held far from vcm, the off NMOS channels and the PMOS drain junctions
        of S_X and S_R leak into x (about 1.1 nA more than at vcm, 0.49 V below it, at
        ff_hot), and the comparator's input gate draws while it evaluates; the mirror

@@ -55,7 +55,7 @@ Other figures of the same runs:
 | OTA wake-up | 319 ns | 370 ns | 234 ns | `ota` |
 | power: core, reference, conversion logic, held logic (a) | 15.70, 1.29, 32.48, 0.19 uW, 49.65 uW in all | | | `power` |
 
-The `hold` bench, run outside CI, shows what is left of the hold node's droop: with x at vcm, x and vcmh drift within 0.04 mV of each other over a frame at every corner, but with x held 0.45 V below or above vcm, x - vcmh moves by 1.4 and -2.3 mV at ff_hot (`doc/failures.md`). `doc/benches.md` has the records and the crossed corners.
+The `hold` bench, run outside CI, shows what is left of the hold node's droop: with x at vcm, x and vcmh drift within 0.04 mV of each other over a frame at every corner, but with x held 0.45 V below or above vcm, x - vcmh moves by 1.38 and -2.35 mV at ff_hot (`signoff sim signoff/thusar.toml hold --corner ff_hot` on commit 62c6cab; `doc/failures.md`). `doc/benches.md` has the records and the crossed corners.
 
 ## DAC core layout
 
