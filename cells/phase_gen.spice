@@ -1,10 +1,22 @@
 * DELAY STAGES
-* Three kit delay gates: about 1.0 ns at tt, 1.3 ns at ss_cold.
+* One long-channel inverter charges 37 fF of MIM, about 1.0 ns at tt and 1.4 ns at
+* ss_cold, as three kit delay gates did with a sixth of the transistors.
 .subckt pg_delay a y vdd vss
-x0 n1 a vdd vss sg13g2_dlygate4sd3_1
-x1 n2 n1 vdd vss sg13g2_dlygate4sd3_1
-x2 y n2 vdd vss sg13g2_dlygate4sd3_1
+xn0 m a vss vss sg13_lv_nmos w=0.3u l=1u
+xp0 m a vdd vdd sg13_lv_pmos w=1.2u l=1u         ; four times the NMOS, equal edges
+xc m vss cap_cmim w=5u l=5u
+xn1 y m vss vss sg13_lv_nmos w=0.74u l=0.13u
+xp1 y m vdd vdd sg13_lv_pmos w=1.12u l=0.13u
 .ends pg_delay
+
+* CODE SELECT
+* Two transmission gates; the output drives only gate inputs of the plate logic.
+.subckt pg_mux a0 a1 s sb y vdd vss
+xn0 y sb a0 vss sg13_lv_nmos w=0.3u l=0.13u
+xp0 y s a0 vdd sg13_lv_pmos w=0.5u l=0.13u
+xn1 y s a1 vss sg13_lv_nmos w=0.3u l=0.13u
+xp1 y sb a1 vdd sg13_lv_pmos w=0.5u l=0.13u
+.ends pg_mux
 
 * SWITCH DRIVE, TRUE AND COMPLEMENT
 .subckt pg_pair a y yb vdd vss
@@ -14,22 +26,22 @@ x1 yb a vdd vss sg13g2_inv_2
 
 * MSB PLATE
 * Floats while drv_en is low (the plate tracks vin), else follows the code.
-.subckt pg_msb ca cb sel drv_en drv_enb p n vdd vss
-x0 code ca cb sel vdd vss sg13g2_mux2_1
+.subckt pg_msb ca cb sel selb drv_en drv_enb p n vdd vss
+x0 ca cb sel selb code vdd vss pg_mux
 x1 p code drv_en vdd vss sg13g2_nand2_1
 x2 n code drv_enb vdd vss sg13g2_nor2_1
 .ends pg_msb
 
 * LSB PLATE, CLEARED WITH THE TRIAL
 * Held at 0 until drv_en (bits 2 to 0); the driver input is the inverted code.
-.subckt pg_lsb ca cb sel drv_en d vdd vss
-x0 code ca cb sel vdd vss sg13g2_mux2_1
+.subckt pg_lsb ca cb sel selb drv_en d vdd vss
+x0 ca cb sel selb code vdd vss pg_mux
 x1 d code drv_en vdd vss sg13g2_nand2_1
 .ends pg_lsb
 
 * Held at 1 until drv_en (bit 3, the pedestal).
-.subckt pg_lsb_set ca cb sel drv_enb d vdd vss
-x0 code ca cb sel vdd vss sg13g2_mux2_1
+.subckt pg_lsb_set ca cb sel selb drv_enb d vdd vss
+x0 ca cb sel selb code vdd vss pg_mux
 x1 d code drv_enb vdd vss sg13g2_nor2_1
 .ends pg_lsb_set
 
@@ -64,6 +76,7 @@ xrs rst_i rst rstb vdd vss pg_pair
 * plates move after one more.
 xpd1 p2_i s1 vdd vss pg_delay
 xpd2 s1 ph2d vdd vss pg_delay
+xpdb ph2db ph2d vdd vss sg13g2_inv_2
 xazn azn p2_i s1 vdd vss sg13g2_nor2_1
 xaz azn az azb vdd vss pg_pair
 xcin cin p2_i s1 vdd vss sg13g2_and2_1
@@ -95,17 +108,17 @@ xma mpre mstb mcut vdd vss sg13g2_and2_1
 xmd mclk mpre vdd vss sg13g2_buf_2
 
 * PLATE CODES
-xb9 ca9 cb9 ph2d drv_en drv_enb p9 n9 vdd vss pg_msb
-xb8 ca8 cb8 ph2d drv_en drv_enb p8 n8 vdd vss pg_msb
-xb7 ca7 cb7 ph2d drv_en drv_enb p7 n7 vdd vss pg_msb
-xb6 ca6 cb6 ph2d drv_en drv_enb p6 n6 vdd vss pg_msb
-xb5 ca5 cb5 ph2d drv_en drv_enb p5 n5 vdd vss pg_msb
-xb4 ca4 cb4 ph2d drv_en drv_enb p4 n4 vdd vss pg_msb
-xb3 ca3 cb3 ph2d drv_enb d3 vdd vss pg_lsb_set
-xb2 ca2 cb2 ph2d drv_en d2 vdd vss pg_lsb
-xb1 ca1 cb1 ph2d drv_en d1 vdd vss pg_lsb
-xb0 ca0 cb0 ph2d drv_en d0 vdd vss pg_lsb
-xrm refc ca10 cb10 ph2d vdd vss sg13g2_mux2_1
+xb9 ca9 cb9 ph2d ph2db drv_en drv_enb p9 n9 vdd vss pg_msb
+xb8 ca8 cb8 ph2d ph2db drv_en drv_enb p8 n8 vdd vss pg_msb
+xb7 ca7 cb7 ph2d ph2db drv_en drv_enb p7 n7 vdd vss pg_msb
+xb6 ca6 cb6 ph2d ph2db drv_en drv_enb p6 n6 vdd vss pg_msb
+xb5 ca5 cb5 ph2d ph2db drv_en drv_enb p5 n5 vdd vss pg_msb
+xb4 ca4 cb4 ph2d ph2db drv_en drv_enb p4 n4 vdd vss pg_msb
+xb3 ca3 cb3 ph2d ph2db drv_enb d3 vdd vss pg_lsb_set
+xb2 ca2 cb2 ph2d ph2db drv_en d2 vdd vss pg_lsb
+xb1 ca1 cb1 ph2d ph2db drv_en d1 vdd vss pg_lsb
+xb0 ca0 cb0 ph2d ph2db drv_en d0 vdd vss pg_lsb
+xrm ca10 cb10 ph2d ph2db refc vdd vss pg_mux
 xri dref refc vdd vss sg13g2_inv_1
 
 .ends phase_gen
