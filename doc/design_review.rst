@@ -274,6 +274,14 @@ Causes found in the second converter
      - Open; ``power_conv`` is in ``signoff/pending``.
      - ``power`` at tt in the CI runs of commits 62c6cab and 6e6f5d0 and in a
        ``signoff run`` of 62c6cab; copies of its frame deck (``doc/failures.md``).
+   * - ``mct`` took about an hour of one core a run, nine runs a CI. Loading the
+       device models set the time, and 460 of the deck's 635 transistors were in
+       ``phase_gen``: kit delay gates, kit muxes and drive pairs.
+     - Delay stages of one long-channel inverter on MIM, code selects of two
+       transmission gates (commit 405c599); ``phase_gen`` has 254 transistors. The
+       longest benches come first in the configuration.
+     - ``dc8`` at every corner and ``mct`` at every corner and in the samples on
+       commit 405c599 with the figures of before (``doc/benches.md``).
    * - With x held far from vcm, the off NMOS channels and the PMOS drain junctions
        of S_X and S_R leak into x (about 1.1 nA more than at vcm, 0.49 V below it, at
        ff_hot), and the comparator's input gate draws while it evaluates; the mirror

@@ -99,7 +99,7 @@ The bridge is sized from capacitances that move with the corner, so its weight i
 | `cal_ready`, `cal_err` | out | weights in use; a count was outside its window and nominal weights are kept |
 | `test_done`, `count[6:0]` | out | test finished; the count of the MCT selected by `mct_index` |
 
-The analog core (`cells/thusar_core.spice`) and the controller (`rtl/thusar_ctrl.sv`) meet at the control lines of `phase_gen`, which turns the controller's flip-flop outputs into non-overlapping switch and plate drives through kit cells.
+The analog core (`cells/thusar_core.spice`) and the controller (`rtl/thusar_ctrl.sv`) meet at the control lines of `phase_gen`, which turns the controller's flip-flop outputs into non-overlapping switch and plate drives through kit gates, its own long-channel delay stages and transmission-gate code selects.
 
 With cal_en low the first conversion after reset release starts before vcm has recovered from the charge that the reset dumps on it (about 170 ns time constant, vcmh about 4 mV low at ff_hot). Codes are valid from the second `valid` pulse after reset release. With cal_en high the calibration run takes that time anyway.
 

@@ -35,7 +35,7 @@ The ISD cycles of `mct` simulate at about 350 s of ngspice a microsecond on this
 
 The whole `.ci/run` of commit 6e6f5d0 on a clean clone, with nothing else on the machine, took 99.4 minutes: the converter's configuration 5835 s of `spec` (the power frame, which started after the `dc8` runs and stopped at 985 ns, was its last run), the drawn core's 4325 s, run side by side.
 
-Where the time of `mct` goes: its run deck of commit 62c6cab at tt, cut to 3 us and ended with `rusage all` (scratch copy, 8 other runs on the machine), took 315 s for 8683 time points (2010 rejected) and 27483 iterations. Loading the matrix took 270 s of it, factoring 15 s and solving 4 s, so the device models set the time, not the matrix. The flattened deck holds 641 transistors, 459 of them in `phase_gen`: 144 in its 18 kit delay gates, 132 in its 11 kit muxes and 72 in its 12 switch-drive pairs. The same 3 us with reltol=1e-3 took 210 s (5001 time points, 904 rejected); the benches keep reltol=1e-4, since no run has shown that the count holds with the looser one. A `phase_gen` with fewer transistors (delay stages from a resistor and a MIM capacitor, as the modulator's strobe cut already is, and muxes of two transmission gates) is the way to a shorter `mct` that this shows; it is not built.
+Where the time of `mct` goes: its run deck of commit 62c6cab at tt, cut to 3 us and ended with `rusage all` (scratch copy, 8 other runs on the machine), took 315 s for 8683 time points (2010 rejected) and 27483 iterations. Loading the matrix took 270 s of it, factoring 15 s and solving 4 s, so the device models set the time, not the matrix. The flattened deck holds 641 transistors, 459 of them in `phase_gen`: 144 in its 18 kit delay gates, 132 in its 11 kit muxes and 72 in its 12 switch-drive pairs. The same 3 us with reltol=1e-3 took 210 s (5001 time points, 904 rejected); the benches keep reltol=1e-4, since no run has shown that the count holds with the looser one. So `phase_gen` now has fewer transistors (commit 405c599). Each delay stage is one long-channel inverter charging a 5 x 5 um MIM, followed by a restoring inverter, in place of three kit delay gates; a copy of the stage beside the old one in one deck gave 1.05 / 1.12 ns (rising / falling) at tt against 1.05 / 1.10 ns, 1.43 / 1.54 ns at ss_cold against 1.31 / 1.42 ns, and 1.02 / 0.95 ns at ff_hot against 0.98 / 1.00 ns. The code select of each plate is two transmission gates, since it drives only the gates of the plate logic. Counted the same way, the flattened `mct` deck went from 635 to 429 transistors, `phase_gen` from 460 to 254. The 3 us cut of the `mct` deck, old and new run side by side with a few other runs on the machine, took 169 s and 98 s, with 8683 and 7695 time points and 139 s and 81 s of matrix load. On the new `phase_gen`, `dc8` gave the same figures as before at all three corners (0.6513, 0.5111 and 0.4151 LSB, `signoff sim` on commit 405c599), and `mct` counted 47 at each corner (0, 1 and 1 off) with the three samples 0, 0 and 1 count off, as before, each run taking about 30 minutes with six to eight runs on the machine.
 
 ## Self-test count by half
 
