@@ -31,7 +31,7 @@ Wall time of each run in the whole `.ci/run` of commit 5a5ce76 on a clean clone,
 | `ota` | 148 s | 148 s | 145 s |
 | `power` | 3855 s | | |
 
-The ISD cycles of `mct` simulate at about 350 s of ngspice a microsecond on this machine, on the extraction and on the schematic alike, so one run takes about an hour of one core, and the locked rows need nine runs (`mct_count` at three corners in both configurations, `mct_count_mismatch` in three samples). The power frame, on the default solver since KLU stopped it, took 64 minutes and started after the nine `mct` runs had begun. The whole `.ci/run` took 104.5 minutes (commit 5a5ce76), against 30 minutes aimed for. The planted faults are aimed at short checks (`ota`, LVS) for that reason. KLU with `pivrel=0.1` ran the same power frame in 37 minutes outside CI (commit 9972b96), but on the netlist of commit 62c6cab (the flip clock in the conversion logic) it stopped at 627 ns with a timestep too small at vref, after 28 minutes, so the frame keeps the default solver. KLU ran `mct` at ff_hot in 3349 s against 3533 s on the default solver, side by side, with the same figures, so `mct` keeps the default solver. Records of single benches: `hold` runs in about a minute, `lsbw` in about 5 s, `isd0` (both settings) in over an hour, and it has not been rerun at every corner since the chopped sequence came in.
+The ISD cycles of `mct` simulate at about 350 s of ngspice a microsecond on this machine, on the extraction and on the schematic alike, so one run takes about an hour of one core, and the locked rows need nine runs (`mct_count` at three corners in both configurations, `mct_count_mismatch` in three samples). The power frame, on the default solver since KLU stopped it, took 64 minutes and started after the nine `mct` runs had begun. The whole `.ci/run` took 104.5 minutes (commit 5a5ce76), against 30 minutes aimed for. The planted faults are aimed at short checks (`ota`, LVS) for that reason. KLU with `pivrel=0.1` ran the same power frame in 37 minutes outside CI (commit 9972b96), but on the netlist of commit 62c6cab (the flip clock in the conversion logic) it stopped at 627 ns with a timestep too small at vref, after 28 minutes, so the frame keeps the default solver. KLU ran `mct` at ff_hot in 3349 s against 3533 s on the default solver, side by side, with the same figures, so `mct` keeps the default solver. Records of single benches: `hold` runs in about a minute, `lsbw` in about 5 s, `isd0` (both settings) in about 47 minutes on commit 405c599.
 
 The whole `.ci/run` of commit 6e6f5d0 on a clean clone, with nothing else on the machine, took 99.4 minutes: the converter's configuration 5835 s of `spec` (the power frame, which started after the `dc8` runs and stopped at 985 ns, was its last run), the drawn core's 4325 s, run side by side.
 
@@ -52,6 +52,21 @@ The integrator's output at the 64 strobes of `mct` gives the charges of each hal
 At tt and in the three samples the mean of the halves lies within 0.3 % of the static ratio, so chopping removes the fixed charge there, and the count stays 0 or 1 above the ideal count. At ff_hot the fixed charge is larger (0.079 of Q_ref a cycle against 0.046 at tt) and the halves differ, so their mean is 1.6 % above the static ratio. The first output of the second half also lies 90 to 140 mV below the mirror of the last output of the first half (tt, ff_hot and samples 1 and 2), a one-off charge at the flip of about 5 to 9 fC.
 
 With the flip in a clock of its own (commit c6a4e7a), `mct` at ff_hot counts 47 against 46, with halves of 0.6517 and 0.8104 and a mean of 0.7311. The halves are as before, and the one-off step at the flip falls from 92 to 14 mV.
+
+## Zero-step self-test
+
+`isd0` runs the self-test with only the reference plate moving, once with S_X closed (index 10) and once with S_A (index 11), so every charge that the integrator takes comes from its own switches. The charge a cycle of each half and what is left of it after chopping, from `signoff sim signoff/thusar.toml isd0 --corner tt,ss_cold,ff_hot` on commit 405c599 (a count is Q_ref/64 of that corner):
+
+| corner | setting | first half (aC a cycle) | second half (aC a cycle) | remainder after chopping | count |
+| --- | --- | --- | --- | --- | --- |
+| tt | S_X | -512.7 | -561.4 | 24.4 aC, 0.14 count | 0 |
+| tt | S_A | -496.3 | -498.2 | 1.0 aC, 0.01 count | 0 |
+| ss_cold | S_X | -272.4 | -278.0 | 2.8 aC, 0.02 count | 0 |
+| ss_cold | S_A | -280.6 | -249.6 | -15.5 aC, -0.08 count | 0 |
+| ff_hot | S_X | -671.7 | -935.3 | 131.8 aC, 0.85 count | 1 |
+| ff_hot | S_A | -693.8 | -855.8 | 81.0 aC, 0.52 count | 1 |
+
+Unchopped, a half's charge a cycle would move the count by 1.3 to 6.0 counts over the 64 cycles; chopping leaves a fraction of a count at tt and ss_cold. At ff_hot the two halves differ by 160 to 260 aC a cycle, and the remainder of 0.5 to 0.85 count reads as a count of 1, the same one count that `mct` reads above its ideal count there. Each run took about 47 minutes with six to eight runs on the machine.
 
 ## Crossed corners
 
