@@ -269,8 +269,10 @@ Causes found in the second converter
      - ``power`` at tt in CI (commit 5a5ce76, 49.65 uW).
    * - With the flip clock's logic the power frame stops with a timestep too small
        on the falling clock edge at 985 ns, on the default solver; other step
-       controls and solvers stop it on other clock edges. The cause in the circuit
-       at those edges is not found.
+       controls and solvers stop it on other clock edges. At the stop that was
+       traced (591.77 ns) the core stands still and only clk and the logic's
+       clock gates move, so the stop lies in the conversion logic's clock
+       network on transistors. The device at fault is not found.
      - Open; ``power_conv`` is in ``signoff/pending``.
      - ``power`` at tt in the CI runs of commits 62c6cab and 6e6f5d0 and in a
        ``signoff run`` of 62c6cab; copies of its frame deck (``doc/failures.md``).

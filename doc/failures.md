@@ -48,7 +48,7 @@ Each failure met while designing, with its cause and the fix now in the design.
 - **Synthesis of the split controller.** `read_slang` flattened the hierarchy (fixed with `--keep-hierarchy`), an instance named `cell` clashed with a SystemVerilog keyword, and renamed modules left instances on their old names until `chtype -map` mapped them.
 - **The power bench's held-logic operating point drew 1.88 mA.** Its outputs had been tied to a tie-low cell. Fix: port directions are read from the synthesised Verilog, and a tied output is refused.
 - **The power frame stopped with a timestep too small at 556 ns.** In the CI run of commit 3494c6d, with the extracted DAC, the frame stopped on the falling clock edge at 556 ns, with the step at 2.5e-21 s and trouble at node clk, so `power_conv` was not measured. Nothing in the core moved at that instant. ngspice names the first node, in its own order, that fails to converge, and clk is the first node after the sources that changes in time, as vref was in the earlier stop at 377 ns. The cause is the solver: KLU keeps the pivot order of the first time point for the whole run and reorders only on an exactly singular matrix, and with the extracted DAC that order lost the precision that reltol = 1e-4 needs. Run to 600 ns, the default solver (Sparse 1.3) and KLU with `pivrel=0.1` both passed the edge, and up to 555 ns their supply currents were within 0.1 % of those of the failed run. Fix: the frame runs on the default solver, and the held logic's operating point keeps KLU. At tt the bench then read 49.65 uW (core 15.70, reference 1.29, conversion logic 32.48, held logic 0.19 uW, code 382) in 64 minutes on a loaded machine. KLU with `pivrel=0.1` read the same currents within 0.02 % in 37 minutes. The reference's share was 0.47 uW on the schematic DAC. The rise comes with the extracted DAC, whose bottom-plate lines carry 248 fF to ground and supply in all (b9 alone 69.5 fF, Metal3 lines under the grounded Metal4 plane), and the reference charges them on every rising plate. That sum was read from the extracted netlist, and it has not been checked against the bench's currents.
-- **The power frame stopped at 985 ns after the flip clock came in (open).** The CI run of commit 62c6cab failed on `power_conv`: a `signoff run` of the same commit outside CI showed the frame, on the default solver, stop on the falling clock edge at 984.6 ns with a timestep too small at vref, 36 ns before the end of the frame it measures, after about 70 minutes. The flip clock had changed the conversion logic and `phase_gen`; the frame of commit 5a5ce76 had passed the same edge. Copies of that frame deck, each changed in one place and run outside CI: 100 Newton iterations a time point (ngspice's default is 10) stopped at the same instant; a 0.5 ns largest step stopped at 591.8 ns, with or without the 100 iterations; the trapezoidal rule at 920.7 ns; KLU with 100 iterations at 448.9 ns, and KLU with pivrel=0.1 at 627 ns. Each stop lies on a clock edge, and a small change in the step control moves it to another edge, so the frame sits at the edge of what the solver resolves, and no change of solver settings has carried it through. The cause in the circuit at those edges is not found. `power_conv` is back in `signoff/pending`, with the figure of commit 5a5ce76 (49.65 uW).
+- **The power frame stopped at 985 ns after the flip clock came in (open).** The CI run of commit 62c6cab failed on `power_conv`: a `signoff run` of the same commit outside CI showed the frame, on the default solver, stop on the falling clock edge at 984.6 ns with a timestep too small at vref, 36 ns before the end of the frame it measures, after about 70 minutes. The flip clock had changed the conversion logic and `phase_gen`; the frame of commit 5a5ce76 had passed the same edge. Copies of that frame deck, each changed in one place and run outside CI: 100 Newton iterations a time point (ngspice's default is 10) stopped at the same instant; a 0.5 ns largest step stopped at 591.8 ns, with or without the 100 iterations; the trapezoidal rule at 920.7 ns; KLU with 100 iterations at 448.9 ns, and KLU with pivrel=0.1 at 627 ns. Each stop lies on a clock edge, and a small change in the step control moves it to another edge, so the frame sits at the edge of what the solver resolves, and no change of solver settings has carried it through. Between commits 5a5ce76 and 62c6cab the frame's circuit differs only in the synthesised conversion logic, because `phase_gen` and `isd_sw` changed in their comments alone. The new logic puts the 11 code_b registers behind a fourth kit clock gate (sg13g2_lgcp_1), so 47 registers instead of 58 take clk directly. Copies of the frame deck of commit 9601da8 narrowed the stop down. vref is the first node that no source holds (the node order starts vdd, vddl, vref_s, vref), and ngspice names the first node in that order that fails its check, so a solution that goes wrong as a whole is reported at vref. A copy with a 0.5 ns largest step that saved every node from 560 ns stopped at 591.77 ns, 0.34 ns into the rising clock edge, with clk at 0.39 V. Up to its last accepted point vref stayed at 1.000 V, the reference source carried 91 pA and the core supply 10.26 uA, and no core node moved by more than 0.3 mV over the last four points. Only clk and the nodes of the five clock gates moved apart from it, while the logic returned up to 160 uA into vddl through the clock pins. That stop therefore comes while only the conversion logic's clock network moves, not the core, and the device at fault is not found. A copy that saved every node from 940 ns (`tran 2n 1040n 940n`) stopped on the falling edge at 556.02 ns instead. With ngspice's debug output on, the frame's operating point shows a NaN solution (reported at vref) on its first Newton attempts, also with the PSP induced gate noise switched off (swign=0 in a copy of the kit models), and it converges only by source stepping. Whether the transient stops are NaN as well was not seen, because ngspice prints only the first ten such warnings. `power_conv` is back in `signoff/pending`, with the figure of commit 5a5ce76 (49.65 uW).
 
 ## DAC layout
 
