@@ -1,10 +1,13 @@
 * DELAY STAGES
-* One long-channel inverter charges 37 fF of MIM, about 1.0 ns at tt and 1.4 ns at
-* ss_cold, as three kit delay gates did with a sixth of the transistors.
+* One long-channel inverter charges about 35 fF of MOS gate, 1.0 ns at tt, 1.3 ns at
+* ss_cold and 1.1 ns at ff_hot, as three kit delay gates did with a quarter of the
+* transistors. A MIM load stopped the edges bench at ss_cold (timestep too small),
+* through the 55 mOhm in series in the kit's MIM model.
 .subckt pg_delay a y vdd vss
 xn0 m a vss vss sg13_lv_nmos w=0.3u l=1u
 xp0 m a vdd vdd sg13_lv_pmos w=1.2u l=1u         ; four times the NMOS, equal edges
-xc m vss cap_cmim w=5u l=5u
+xcn vss m vss vss sg13_lv_nmos w=1.4u l=1.4u      ; NMOS and PMOS gates, so the load
+xcp vdd m vdd vdd sg13_lv_pmos w=1.4u l=1.4u      ; holds across the switching point
 xn1 y m vss vss sg13_lv_nmos w=0.74u l=0.13u
 xp1 y m vdd vdd sg13_lv_pmos w=1.12u l=0.13u
 .ends pg_delay

@@ -279,11 +279,16 @@ Causes found in the second converter
    * - ``mct`` took about an hour of one core a run, nine runs a CI. Loading the
        device models set the time, and 460 of the deck's 635 transistors were in
        ``phase_gen``: kit delay gates, kit muxes and drive pairs.
-     - Delay stages of one long-channel inverter on MIM, code selects of two
-       transmission gates (commit 405c599); ``phase_gen`` has 254 transistors. The
-       longest benches come first in the configuration.
-     - ``dc8`` at every corner and ``mct`` at every corner and in the samples on
-       commit 405c599 with the figures of before (``doc/benches.md``).
+     - Delay stages of one long-channel inverter on MOS gates, code selects of two
+       transmission gates; ``phase_gen`` has 266 transistors. The longest benches
+       come first in the configuration.
+     - ``dc8``, ``mct`` and ``ota`` at every corner and ``mct`` in the samples, in
+       CI (``doc/benches.md``).
+   * - The first cut of those delay stages, on MIM, stopped the ``edges`` bench at
+       ss_cold with a timestep too small: the kit's MIM model has 55 mOhm in series.
+     - MOS gates load the delay stages.
+     - Copies of the ``edges`` deck at ss_cold with an ideal capacitor and with the
+       MOS gates (``doc/benches.md``).
    * - With x held far from vcm, the off NMOS channels and the PMOS drain junctions
        of S_X and S_R leak into x (about 1.1 nA more than at vcm, 0.49 V below it, at
        ff_hot), and the comparator's input gate draws while it evaluates; the mirror

@@ -35,7 +35,9 @@ The ISD cycles of `mct` simulate at about 350 s of ngspice a microsecond on this
 
 The whole `.ci/run` of commit 6e6f5d0 on a clean clone, with nothing else on the machine, took 99.4 minutes: the converter's configuration 5835 s of `spec` (the power frame, which started after the `dc8` runs and stopped at 985 ns, was its last run), the drawn core's 4325 s, run side by side.
 
-Where the time of `mct` goes: its run deck of commit 62c6cab at tt, cut to 3 us and ended with `rusage all` (scratch copy, 8 other runs on the machine), took 315 s for 8683 time points (2010 rejected) and 27483 iterations. Loading the matrix took 270 s of it, factoring 15 s and solving 4 s, so the device models set the time, not the matrix. The flattened deck holds 641 transistors, 459 of them in `phase_gen`: 144 in its 18 kit delay gates, 132 in its 11 kit muxes and 72 in its 12 switch-drive pairs. The same 3 us with reltol=1e-3 took 210 s (5001 time points, 904 rejected); the benches keep reltol=1e-4, since no run has shown that the count holds with the looser one. So `phase_gen` now has fewer transistors (commit 405c599). Each delay stage is one long-channel inverter charging a 5 x 5 um MIM, followed by a restoring inverter, in place of three kit delay gates; a copy of the stage beside the old one in one deck gave 1.05 / 1.12 ns (rising / falling) at tt against 1.05 / 1.10 ns, 1.43 / 1.54 ns at ss_cold against 1.31 / 1.42 ns, and 1.02 / 0.95 ns at ff_hot against 0.98 / 1.00 ns. The code select of each plate is two transmission gates, since it drives only the gates of the plate logic. Counted the same way, the flattened `mct` deck went from 635 to 429 transistors, `phase_gen` from 460 to 254. The 3 us cut of the `mct` deck, old and new run side by side with a few other runs on the machine, took 169 s and 98 s, with 8683 and 7695 time points and 139 s and 81 s of matrix load. On the new `phase_gen`, `dc8` gave the same figures as before at all three corners (0.6513, 0.5111 and 0.4151 LSB, `signoff sim` on commit 405c599), and `mct` counted 47 at each corner (0, 1 and 1 off) with the three samples 0, 0 and 1 count off, as before, each run taking about 30 minutes with six to eight runs on the machine.
+Where the time of `mct` goes: its run deck of commit 62c6cab at tt, cut to 3 us and ended with `rusage all` (scratch copy, 8 other runs on the machine), took 315 s for 8683 time points (2010 rejected) and 27483 iterations. Loading the matrix took 270 s of it, factoring 15 s and solving 4 s, so the device models set the time, not the matrix. The flattened deck holds 641 transistors, 459 of them in `phase_gen`: 144 in its 18 kit delay gates, 132 in its 11 kit muxes and 72 in its 12 switch-drive pairs. The same 3 us with reltol=1e-3 took 210 s (5001 time points, 904 rejected); the benches keep reltol=1e-4, since no run has shown that the count holds with the looser one. So `phase_gen` now has fewer transistors. Each delay stage is one long-channel inverter charging about 35 fF of NMOS and PMOS gate, followed by a restoring inverter, in place of three kit delay gates, and the code select of each plate is two transmission gates, since it drives only the gates of the plate logic. Copies of the stage beside the old one in one deck gave 1.04 / 1.13 ns (rising / falling) at tt against 1.05 / 1.10 ns, 1.25 / 1.35 ns at ss_cold against 1.31 / 1.42 ns, and 1.16 / 1.10 ns at ff_hot against 0.98 / 1.00 ns. Counted the same way, the flattened `mct` deck went from 635 to 441 transistors, `phase_gen` from 460 to 266.
+
+The first cut of these stages (commit 405c599) loaded each with a 5 x 5 um MIM instead of the MOS gates. The 3 us cut of the `mct` deck, old and new run side by side with a few other runs on the machine, took 169 s and 98 s, with 8683 and 7695 time points and 139 s and 81 s of matrix load. On that cut, `dc8` gave the same figures as before at all three corners (0.6513, 0.5111 and 0.4151 LSB) and at the four crossed corners (0.4151, 0.5158, 0.6513 and 0.6729 LSB at `ss_cold_hv`, `ff_hot_lv`, `ss_cold_rcbest` and `ff_hot_rcworst`), `mct` counted 47 at each corner (0, 1 and 1 off) with the three samples 0, 0 and 1 count off, as before, each run taking about 30 minutes with six to eight runs on the machine, and `isd0` gave the figures below (`signoff sim` on commit 405c599). `edges` converted at tt and ff_hot, but at ss_cold it stopped at 783.9 ns with a timestep too small while the conversion comparator resolved, where the kit delay gates had run through (commit 9601da8). A copy of that deck with each MIM of the delay stages replaced by an ideal capacitor of the same value (42.05 fF at this corner) ran through the same instant, so the trigger was the 55 mOhm that the kit's MIM model puts in series with the plate. The MOS gate load replaced the MIM, and a copy of the same deck with it also ran through.
 
 ## Self-test count by half
 
@@ -55,7 +57,7 @@ With the flip in a clock of its own (commit c6a4e7a), `mct` at ff_hot counts 47 
 
 ## Zero-step self-test
 
-`isd0` runs the self-test with only the reference plate moving, once with S_X closed (index 10) and once with S_A (index 11), so every charge that the integrator takes comes from its own switches. The charge a cycle of each half and what is left of it after chopping, from `signoff sim signoff/thusar.toml isd0 --corner tt,ss_cold,ff_hot` on commit 405c599 (a count is Q_ref/64 of that corner):
+`isd0` runs the self-test with only the reference plate moving, once with S_X closed (index 10) and once with S_A (index 11), so every charge that the integrator takes comes from its own switches. The charge a cycle of each half and what is left of it after chopping, from `signoff sim signoff/thusar.toml isd0 --corner tt,ss_cold,ff_hot` on commit 405c599, with the MIM delay stages of the first cut (a count is Q_ref/64 of that corner):
 
 | corner | setting | first half (aC a cycle) | second half (aC a cycle) | remainder after chopping | count |
 | --- | --- | --- | --- | --- | --- |
@@ -66,7 +68,7 @@ With the flip in a clock of its own (commit c6a4e7a), `mct` at ff_hot counts 47 
 | ff_hot | S_X | -671.7 | -935.3 | 131.8 aC, 0.85 count | 1 |
 | ff_hot | S_A | -693.8 | -855.8 | 81.0 aC, 0.52 count | 1 |
 
-Unchopped, a half's charge a cycle would move the count by 1.3 to 6.0 counts over the 64 cycles; chopping leaves a fraction of a count at tt and ss_cold. At ff_hot the two halves differ by 160 to 260 aC a cycle, and the remainder of 0.5 to 0.85 count reads as a count of 1, the same one count that `mct` reads above its ideal count there. Each run took about 47 minutes with six to eight runs on the machine.
+Unchopped, a half's charge a cycle would move the count by 1.3 to 6.0 counts over the 64 cycles; chopping leaves a fraction of a count at tt and ss_cold. At ff_hot the two halves differ by 160 to 260 aC a cycle, and the remainder of 0.5 to 0.85 count reads as a count of 1, the same one count that `mct` reads above its ideal count there. Each run took about 47 minutes with six to eight runs on the machine. It has not been rerun with the MOS gate load.
 
 ## Crossed corners
 
