@@ -274,16 +274,17 @@ Causes found in the second converter
        clock gates move, so the stop lies in the conversion logic's clock
        network on transistors. The device at fault is not found.
      - Open; ``power_conv`` is in ``signoff/pending``.
-     - ``power`` at tt in the CI runs of commits 62c6cab and 6e6f5d0 and in a
-       ``signoff run`` of 62c6cab; copies of its frame deck (``doc/failures.md``).
+     - ``power`` at tt in the CI runs of commits 62c6cab, 6e6f5d0 and a0e998a
+       and in a ``signoff run`` of 62c6cab; copies of its frame deck
+       (``doc/failures.md``).
    * - ``mct`` took about an hour of one core a run, nine runs a CI. Loading the
        device models set the time, and 460 of the deck's 635 transistors were in
        ``phase_gen``: kit delay gates, kit muxes and drive pairs.
      - Delay stages of one long-channel inverter on MOS gates, code selects of two
-       transmission gates; ``phase_gen`` has 266 transistors. The longest benches
-       come first in the configuration.
+       transmission gates; ``phase_gen`` has 266 transistors.
      - ``dc8``, ``mct`` and ``ota`` at every corner and ``mct`` in the samples, in
-       CI (``doc/benches.md``).
+       the CI run of commit a0e998a, with the figures of before and ``mct`` about
+       38 % faster (``doc/benches.md``).
    * - The first cut of those delay stages, on MIM, stopped the ``edges`` bench at
        ss_cold with a timestep too small: the kit's MIM model has 55 mOhm in series.
      - MOS gates load the delay stages.

@@ -20,24 +20,28 @@ Every bench is a plain ngspice deck in `benches/` that `signoff` runs at the cor
 
 ## Run times
 
-Wall time of each run in the whole `.ci/run` of commit 5a5ce76 on a clean clone, on this machine (8 cores), with both configurations at once and up to two more simulations of the project's work beside them for parts of the run, so 10 to 13 runs shared the cores. This machine is about four times slower than the one of the first converter's figures: `dc8` at ff_hot of commit 1bad4cc, which had taken 261 s there, took 1025 s here with a few runs beside it.
+Wall time of each run in the whole `.ci/run` of commit a0e998a on a clean clone, on this machine (8 cores), with both configurations at once, so about eleven runs shared the cores, and up to six simulations of the project's work beside them for parts of the run. The figure in parentheses is the same run in the CI run of commit 5a5ce76, before `phase_gen` lost its kit delay gates and muxes. This machine is about four times slower than the one of the first converter's figures: `dc8` at ff_hot of commit 1bad4cc, which had taken 261 s there, took 1025 s here with a few runs beside it.
 
 | bench | tt | ss_cold | ff_hot |
 | --- | --- | --- | --- |
-| `dc8` | 2027 s | 2006 s | 1999 s |
-| `mct` | 4623 s | 4656 s | 4438 s |
-| `mct`, mismatch samples at tt | 4059 to 4704 s | | |
-| `mct` in `signoff/thusar_cdac.toml` | 4584 s | 4661 s | 4380 s |
-| `ota` | 148 s | 148 s | 145 s |
-| `power` | 3855 s | | |
+| `dc8` | 1528 s (2027 s) | 1484 s (2006 s) | 1523 s (1999 s) |
+| `mct` | 2895 s (4623 s) | 2851 s (4656 s) | 2738 s (4438 s) |
+| `mct`, mismatch samples at tt | 1993 to 2847 s (4059 to 4704 s) | | |
+| `mct` in `signoff/thusar_cdac.toml` | 2840 s (4584 s) | 2843 s (4661 s) | 2721 s (4380 s) |
+| `ota` | 151 s (148 s) | 149 s (148 s) | 171 s (145 s) |
+| `power` | stopped at 270 ns after 1237 s (3855 s) | | |
 
-The ISD cycles of `mct` simulate at about 350 s of ngspice a microsecond on this machine, on the extraction and on the schematic alike, so one run takes about an hour of one core, and the locked rows need nine runs (`mct_count` at three corners in both configurations, `mct_count_mismatch` in three samples). The power frame, on the default solver since KLU stopped it, took 64 minutes and started after the nine `mct` runs had begun. The whole `.ci/run` took 104.5 minutes (commit 5a5ce76), against 30 minutes aimed for. The planted faults are aimed at short checks (`ota`, LVS) for that reason. KLU with `pivrel=0.1` ran the same power frame in 37 minutes outside CI (commit 9972b96), but on the netlist of commit 62c6cab (the flip clock in the conversion logic) it stopped at 627 ns with a timestep too small at vref, after 28 minutes, so the frame keeps the default solver. KLU ran `mct` at ff_hot in 3349 s against 3533 s on the default solver, side by side, with the same figures, so `mct` keeps the default solver. Records of single benches: `hold` runs in about a minute, `lsbw` in about 5 s, `isd0` (both settings) in about 47 minutes on commit 405c599.
+The whole `.ci/run` of commit a0e998a took 61.3 minutes: the converter's configuration 3478 s of `spec`, the drawn core's 2846 s, side by side. In this run and in that of commit 6e6f5d0, signoff started the third mismatch sample and the power frame only when the `dc8` runs had ended, whatever the order of the benches in the configuration, and here the third sample was the last run. That is still twice the 30 minutes aimed for.
+
+Before the slimmer `phase_gen`, the ISD cycles of `mct` simulated at about 350 s of ngspice a microsecond on this machine, on the extraction and on the schematic alike, so one run took about an hour of one core, and the locked rows need nine runs (`mct_count` at three corners in both configurations, `mct_count_mismatch` in three samples). The power frame, on the default solver since KLU stopped it, took 64 minutes and started after the nine `mct` runs had begun. The whole `.ci/run` took 104.5 minutes (commit 5a5ce76), against 30 minutes aimed for. The planted faults are aimed at short checks (`ota`, LVS) for that reason. KLU with `pivrel=0.1` ran the same power frame in 37 minutes outside CI (commit 9972b96), but on the netlist of commit 62c6cab (the flip clock in the conversion logic) it stopped at 627 ns with a timestep too small at vref, after 28 minutes, so the frame keeps the default solver. KLU ran `mct` at ff_hot in 3349 s against 3533 s on the default solver, side by side, with the same figures, so `mct` keeps the default solver. Records of single benches: `hold` runs in about a minute, `lsbw` in about 5 s, `isd0` (both settings) in about 47 minutes on commit 405c599.
 
 The whole `.ci/run` of commit 6e6f5d0 on a clean clone, with nothing else on the machine, took 99.4 minutes: the converter's configuration 5835 s of `spec` (the power frame, which started after the `dc8` runs and stopped at 985 ns, was its last run), the drawn core's 4325 s, run side by side.
 
 Where the time of `mct` goes: its run deck of commit 62c6cab at tt, cut to 3 us and ended with `rusage all` (scratch copy, 8 other runs on the machine), took 315 s for 8683 time points (2010 rejected) and 27483 iterations. Loading the matrix took 270 s of it, factoring 15 s and solving 4 s, so the device models set the time, not the matrix. The flattened deck holds 641 transistors, 459 of them in `phase_gen`: 144 in its 18 kit delay gates, 132 in its 11 kit muxes and 72 in its 12 switch-drive pairs. The same 3 us with reltol=1e-3 took 210 s (5001 time points, 904 rejected); the benches keep reltol=1e-4, since no run has shown that the count holds with the looser one. So `phase_gen` now has fewer transistors. Each delay stage is one long-channel inverter charging about 35 fF of NMOS and PMOS gate, followed by a restoring inverter, in place of three kit delay gates, and the code select of each plate is two transmission gates, since it drives only the gates of the plate logic. Copies of the stage beside the old one in one deck gave 1.04 / 1.13 ns (rising / falling) at tt against 1.05 / 1.10 ns, 1.25 / 1.35 ns at ss_cold against 1.31 / 1.42 ns, and 1.16 / 1.10 ns at ff_hot against 0.98 / 1.00 ns. Counted the same way, the flattened `mct` deck went from 635 to 441 transistors, `phase_gen` from 460 to 266.
 
 The first cut of these stages (commit 405c599) loaded each with a 5 x 5 um MIM instead of the MOS gates. The 3 us cut of the `mct` deck, old and new run side by side with a few other runs on the machine, took 169 s and 98 s, with 8683 and 7695 time points and 139 s and 81 s of matrix load. On that cut, `dc8` gave the same figures as before at all three corners (0.6513, 0.5111 and 0.4151 LSB) and at the four crossed corners (0.4151, 0.5158, 0.6513 and 0.6729 LSB at `ss_cold_hv`, `ff_hot_lv`, `ss_cold_rcbest` and `ff_hot_rcworst`), `mct` counted 47 at each corner (0, 1 and 1 off) with the three samples 0, 0 and 1 count off, as before, each run taking about 30 minutes with six to eight runs on the machine, and `isd0` gave the figures below (`signoff sim` on commit 405c599). `edges` converted at tt and ff_hot, but at ss_cold it stopped at 783.9 ns with a timestep too small while the conversion comparator resolved, where the kit delay gates had run through (commit 9601da8). A copy of that deck with each MIM of the delay stages replaced by an ideal capacitor of the same value (42.05 fF at this corner) ran through the same instant, so the trigger was the 55 mOhm that the kit's MIM model puts in series with the plate. The MOS gate load replaced the MIM, and a copy of the same deck with it also ran through.
+
+With the MOS gate load (commit a0e998a) the CI run gave the same `dc8` figures (0.6513, 0.5111 and 0.4151 LSB) and `mct` counts (47 at each corner, 0, 1 and 1 off), and the three samples 1, 0 and 1 count off (48 against 47, 51 against 51, 48 against 47). The operating point of `mct` at tt and in the third sample converged only through ngspice's transient fallback after gmin and source stepping failed, which signoff notes; the other runs of `mct`, `dc8` and `ota` found it directly. The transient starts in reset, so the nodes settle before the first frame, and the counts of both runs are within the row. `edges` ran through at all three corners (below).
 
 ## Self-test count by half
 
@@ -54,6 +58,18 @@ The integrator's output at the 64 strobes of `mct` gives the charges of each hal
 At tt and in the three samples the mean of the halves lies within 0.3 % of the static ratio, so chopping removes the fixed charge there, and the count stays 0 or 1 above the ideal count. At ff_hot the fixed charge is larger (0.079 of Q_ref a cycle against 0.046 at tt) and the halves differ, so their mean is 1.6 % above the static ratio. The first output of the second half also lies 90 to 140 mV below the mirror of the last output of the first half (tt, ff_hot and samples 1 and 2), a one-off charge at the flip of about 5 to 9 fC.
 
 With the flip in a clock of its own (commit c6a4e7a), `mct` at ff_hot counts 47 against 46, with halves of 0.6517 and 0.8104 and a mean of 0.7311. The halves are as before, and the one-off step at the flip falls from 92 to 14 mV.
+
+## Codes either side of the major transitions
+
+`edges` converts six inputs 0.2 LSB below and above the transitions into codes 256, 512 and 768, placed from each corner's `dc8` gain and offset, and prints x - vcmh at every strobe. From `signoff sim signoff/thusar.toml edges` on commit a0e998a:
+
+| corner | below and above 256 | below and above 512 | below and above 768 |
+| --- | --- | --- | --- |
+| tt | 255, 255 | 511, 511 | 767, 767 |
+| ss_cold | 255, 255 | 511, 512 | 767, 768 |
+| ff_hot | 255, 255 | 511, 511 | 767, 767 |
+
+Where both inputs read the lower code, the transition lies more than 0.2 LSB above the one that the linear fit of the eight `dc8` codes predicts; the worst error of those eight codes after the fit is 0.65 LSB (tt). No code is more than one away from the code that the fit expects.
 
 ## Zero-step self-test
 

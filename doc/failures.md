@@ -17,6 +17,7 @@ Each failure met while designing, with its cause and the fix now in the design.
   - Both: 0.53, 0.00 and -0.67 mV. What is left, about 0.5 mV either way, is mostly the PMOS junctions on x.
   The fix needs three parts, none built: a cut conversion strobe (as the modulator's, but long enough for 0.1 mV at ss_cold, where `comp` resolves in up to 12 ns), an NMOS gate drive below ground for S_R and S_X while x holds, and less PMOS drain area on x (a shared drain between two fingers, or narrower PMOS where the NMOS can carry the settling).
 - **No operating point at ss_cold after the C_f flip came in.** `dc8` and `mct` at ss_cold stopped before their first time step: dynamic and true gmin stepping, source stepping and the transient operating point all failed, where the same decks had converged at ss_cold before the flip. Operating-point runs of the `dc8` deck at ss_cold, each changed in one place, found the cause: with the schematic DAC in place of the extraction, or with the four flip switches replaced by wires, it still failed; with the flip drive's kit cells in `phase_gen` taken out as well, it converged. Fix: a `.nodeset` in `benches/ctrl.inc` starts the flip drive's nodes in the state that reset gives them, and the operating point converges at ss_cold with the whole design. `dc8` at ss_cold then gave 0.51 LSB on the extracted DAC (`signoff sim`, commit 3494c6d with the `.nodeset`). The CI run of commit 3494c6d was made before this fix, so there `dc8` and `mct` at ss_cold stopped without a figure. A drive from two rppd-MIM delays instead of the kit delay chains also converges (tried on a branch, not taken in). The `.nodeset` names five nodes, but ngspice applies it to the three inside `phase_gen` (f1, f2 and fln) and ignores xcore.xpg.stb and xcore.xpg.fl with a warning, since those are ports of `phase_gen` and carry the names xcore.stb and xcore.fl; the three were enough.
+- **The edges bench stopped at ss_cold with MIM delay stages.** The first cut of the slimmer `phase_gen` (commit 405c599) loaded each delay stage with a 5 x 5 um MIM. `edges` at ss_cold then stopped at 783.9 ns with a timestep too small, with no node named, while the conversion comparator resolved a 14 mV input; the kit delay gates had run through (commit 9601da8). A copy of the deck run to 790 ns with every delay-stage MIM replaced by an ideal 42.05 fF capacitor (the MIM's value at that corner) ran through, so the trigger was the 55 mOhm that the kit's MIM model puts in series with the plate, not the delay. Fix: the stages load about 35 fF of NMOS and PMOS gate instead (commit a0e998a), and a copy of the deck with them ran through the same instant.
 
 ## Integrator
 
@@ -48,7 +49,7 @@ Each failure met while designing, with its cause and the fix now in the design.
 - **Synthesis of the split controller.** `read_slang` flattened the hierarchy (fixed with `--keep-hierarchy`), an instance named `cell` clashed with a SystemVerilog keyword, and renamed modules left instances on their old names until `chtype -map` mapped them.
 - **The power bench's held-logic operating point drew 1.88 mA.** Its outputs had been tied to a tie-low cell. Fix: port directions are read from the synthesised Verilog, and a tied output is refused.
 - **The power frame stopped with a timestep too small at 556 ns.** In the CI run of commit 3494c6d, with the extracted DAC, the frame stopped on the falling clock edge at 556 ns, with the step at 2.5e-21 s and trouble at node clk, so `power_conv` was not measured. Nothing in the core moved at that instant. ngspice names the first node, in its own order, that fails to converge, and clk is the first node after the sources that changes in time, as vref was in the earlier stop at 377 ns. The cause is the solver: KLU keeps the pivot order of the first time point for the whole run and reorders only on an exactly singular matrix, and with the extracted DAC that order lost the precision that reltol = 1e-4 needs. Run to 600 ns, the default solver (Sparse 1.3) and KLU with `pivrel=0.1` both passed the edge, and up to 555 ns their supply currents were within 0.1 % of those of the failed run. Fix: the frame runs on the default solver, and the held logic's operating point keeps KLU. At tt the bench then read 49.65 uW (core 15.70, reference 1.29, conversion logic 32.48, held logic 0.19 uW, code 382) in 64 minutes on a loaded machine. KLU with `pivrel=0.1` read the same currents within 0.02 % in 37 minutes. The reference's share was 0.47 uW on the schematic DAC. The rise comes with the extracted DAC, whose bottom-plate lines carry 248 fF to ground and supply in all (b9 alone 69.5 fF, Metal3 lines under the grounded Metal4 plane), and the reference charges them on every rising plate. That sum was read from the extracted netlist, and it has not been checked against the bench's currents.
-- **The power frame stopped at 985 ns after the flip clock came in (open).** The CI run of commit 62c6cab failed on `power_conv`: a `signoff run` of the same commit outside CI showed the frame, on the default solver, stop on the falling clock edge at 984.6 ns with a timestep too small at vref, 36 ns before the end of the frame it measures, after about 70 minutes. The flip clock had changed the conversion logic and `phase_gen`; the frame of commit 5a5ce76 had passed the same edge. Copies of that frame deck, each changed in one place and run outside CI: 100 Newton iterations a time point (ngspice's default is 10) stopped at the same instant; a 0.5 ns largest step stopped at 591.8 ns, with or without the 100 iterations; the trapezoidal rule at 920.7 ns; KLU with 100 iterations at 448.9 ns, and KLU with pivrel=0.1 at 627 ns. Each stop lies on a clock edge, and a small change in the step control moves it to another edge, so the frame sits at the edge of what the solver resolves, and no change of solver settings has carried it through. Between commits 5a5ce76 and 62c6cab the frame's circuit differs only in the synthesised conversion logic, because `phase_gen` and `isd_sw` changed in their comments alone. The new logic puts the 11 code_b registers behind a fourth kit clock gate (sg13g2_lgcp_1), so 47 registers instead of 58 take clk directly. Copies of the frame deck of commit 9601da8 narrowed the stop down. vref is the first node that no source holds (the node order starts vdd, vddl, vref_s, vref), and ngspice names the first node in that order that fails its check, so a solution that goes wrong as a whole is reported at vref. A copy with a 0.5 ns largest step that saved every node from 560 ns stopped at 591.77 ns, 0.34 ns into the rising clock edge, with clk at 0.39 V. Up to its last accepted point vref stayed at 1.000 V, the reference source carried 91 pA and the core supply 10.26 uA, and no core node moved by more than 0.3 mV over the last four points. Only clk and the nodes of the five clock gates moved apart from it, while the logic returned up to 160 uA into vddl through the clock pins. That stop therefore comes while only the conversion logic's clock network moves, not the core, and the device at fault is not found. A copy that saved every node from 940 ns (`tran 2n 1040n 940n`) stopped on the falling edge at 556.02 ns instead. With ngspice's debug output on, the frame's operating point shows a NaN solution (reported at vref) on its first Newton attempts, also with the PSP induced gate noise switched off (swign=0 in a copy of the kit models), and it converges only by source stepping. Whether the transient stops are NaN as well was not seen, because ngspice prints only the first ten such warnings. `power_conv` is back in `signoff/pending`, with the figure of commit 5a5ce76 (49.65 uW).
+- **The power frame stopped at 985 ns after the flip clock came in (open).** The CI run of commit 62c6cab failed on `power_conv`: a `signoff run` of the same commit outside CI showed the frame, on the default solver, stop on the falling clock edge at 984.6 ns with a timestep too small at vref, 36 ns before the end of the frame it measures, after about 70 minutes. The flip clock had changed the conversion logic and `phase_gen`; the frame of commit 5a5ce76 had passed the same edge. Copies of that frame deck, each changed in one place and run outside CI: 100 Newton iterations a time point (ngspice's default is 10) stopped at the same instant; a 0.5 ns largest step stopped at 591.8 ns, with or without the 100 iterations; the trapezoidal rule at 920.7 ns; KLU with 100 iterations at 448.9 ns, and KLU with pivrel=0.1 at 627 ns. Each stop lies on a clock edge, and a small change in the step control moves it to another edge, so the frame sits at the edge of what the solver resolves, and no change of solver settings has carried it through. Between commits 5a5ce76 and 62c6cab the frame's circuit differs only in the synthesised conversion logic, because `phase_gen` and `isd_sw` changed in their comments alone. The new logic puts the 11 code_b registers behind a fourth kit clock gate (sg13g2_lgcp_1), so 47 registers instead of 58 take clk directly. Copies of the frame deck of commit 9601da8 narrowed the stop down. vref is the first node that no source holds (the node order starts vdd, vddl, vref_s, vref), and ngspice names the first node in that order that fails its check, so a solution that goes wrong as a whole is reported at vref. A copy with a 0.5 ns largest step that saved every node from 560 ns stopped at 591.77 ns, 0.34 ns into the rising clock edge, with clk at 0.39 V. Up to its last accepted point vref stayed at 1.000 V, the reference source carried 91 pA and the core supply 10.26 uA, and no core node moved by more than 0.3 mV over the last four points. Only clk and the nodes of the five clock gates moved apart from it, while the logic returned up to 160 uA into vddl through the clock pins. That stop therefore comes while only the conversion logic's clock network moves, not the core, and the device at fault is not found. A copy that saved every node from 940 ns (`tran 2n 1040n 940n`) stopped on the falling edge at 556.02 ns instead. With ngspice's debug output on, the frame's operating point shows a NaN solution (reported at vref) on its first Newton attempts, also with the PSP induced gate noise switched off (swign=0 in a copy of the kit models), and it converges only by source stepping. Whether the transient stops are NaN as well was not seen, because ngspice prints only the first ten such warnings. With the first cut of the slimmer `phase_gen` (MIM delay stages, commit 405c599) the frame stopped on a clock edge at 234.6 ns with trouble at clk (`signoff sim`). A copy of that frame deck with every MIM of the design modelled without the 55 mOhm series resistor of the kit's model stopped at 627.4 ns with trouble at vref, so that resistor, the trigger of the `edges` stop at ss_cold (Whole converter), is not the cause here. In the CI run of commit a0e998a (MOS gate delay stages) the frame stopped at 270.4 ns with trouble at vref. `power_conv` is back in `signoff/pending`, with the figure of commit 5a5ce76 (49.65 uW).
 
 ## DAC layout
 
