@@ -97,7 +97,7 @@ The sign-off corners pair slow transistors with cold, low supply and worst-case 
 | `ss_cold_rcbest` | ss | 1.08 V | -40 C | bcs |
 | `ff_hot_rcworst` | ff | 1.32 V | 125 C | wcs |
 
-Figures from `signoff sim benches/crossed.toml BENCH --corner CORNER`. The `ota` and `hold` figures come from commit 30e56b2 (chopped ISD, extracted DAC), the `comp` figures from commit 8bc542a (the comparators have not changed since), the `dc8` figures from commit 30e56b2 (`ff_hot_lv`, `ff_hot_rcworst`) and commit 3fb6e98 (`ss_cold_hv`, `ss_cold_rcbest`, with the flip drive's `.nodeset`).
+Figures from `signoff sim benches/crossed.toml BENCH --corner CORNER`. The `ota` and `hold` figures come from commit 30e56b2 (chopped ISD, extracted DAC), the `comp` figures from commit 8bc542a (the comparators have not changed since), the `dc8` figures from commit a0e998a (the slimmer `phase_gen`; 0.4151, 0.5158, 0.6513 and 0.6729 LSB, the same to two decimals as on commits 30e56b2 and 3fb6e98 with the kit delay gates).
 
 | bench, figure | ss_cold_hv | ff_hot_lv | ss_cold_rcbest | ff_hot_rcworst |
 | --- | --- | --- | --- | --- |
