@@ -41,7 +41,7 @@ Where the time of `mct` goes: its run deck of commit 62c6cab at tt, cut to 3 us 
 
 The first cut of these stages (commit 405c599) loaded each with a 5 x 5 um MIM instead of the MOS gates. The 3 us cut of the `mct` deck, old and new run side by side with a few other runs on the machine, took 169 s and 98 s, with 8683 and 7695 time points and 139 s and 81 s of matrix load. On that cut, `dc8` gave the same figures as before at all three corners (0.6513, 0.5111 and 0.4151 LSB) and at the four crossed corners (0.4151, 0.5158, 0.6513 and 0.6729 LSB at `ss_cold_hv`, `ff_hot_lv`, `ss_cold_rcbest` and `ff_hot_rcworst`), `mct` counted 47 at each corner (0, 1 and 1 off) with the three samples 0, 0 and 1 count off, as before, each run taking about 30 minutes with six to eight runs on the machine, and `isd0` gave the figures below (`signoff sim` on commit 405c599). `edges` converted at tt and ff_hot, but at ss_cold it stopped at 783.9 ns with a timestep too small while the conversion comparator resolved, where the kit delay gates had run through (commit 9601da8). A copy of that deck with each MIM of the delay stages replaced by an ideal capacitor of the same value (42.05 fF at this corner) ran through the same instant, so the trigger was the 55 mOhm that the kit's MIM model puts in series with the plate. The MOS gate load replaced the MIM, and a copy of the same deck with it also ran through.
 
-With the MOS gate load (commit a0e998a) the CI run gave the same `dc8` figures (0.6513, 0.5111 and 0.4151 LSB) and `mct` counts (47 at each corner, 0, 1 and 1 off), and the three samples 1, 0 and 1 count off (48 against 47, 51 against 51, 48 against 47). The operating point of `mct` at tt and in the third sample converged only through ngspice's transient fallback after gmin and source stepping failed, which signoff notes; the other runs of `mct`, `dc8` and `ota` found it directly. The transient starts in reset, so the nodes settle before the first frame, and the counts of both runs are within the row. An operating point alone of the CI's `mct` deck at tt failed gmin and source stepping in the same way, and a copy of it without the MOS gate loads of the delay stages converged by source stepping, so those loads make the operating point harder to find; no fix is built. `edges` ran through at all three corners (below).
+With the MOS gate load (commit a0e998a) the CI run gave the same `dc8` figures (0.6513, 0.5111 and 0.4151 LSB) and `mct` counts (47 at each corner, 0, 1 and 1 off), and the three samples 1, 0 and 1 count off (48 against 47, 51 against 51, 48 against 47). The operating point of `mct` at tt and in the third sample converged only through ngspice's transient fallback after gmin and source stepping failed, which signoff notes; the other runs of `mct`, `dc8` and `ota` found it directly. The transient starts in reset, so the nodes settle before the first frame, and the counts of both runs are within the row. An operating point alone of the CI's `mct` deck at tt failed gmin and source stepping in the same way, and a copy of it without the MOS gate loads of the delay stages converged by source stepping, so those loads make the operating point harder to find. Two other loads were tried in the same copy: an NMOS gate alone, and MOS devices with their gates on the rails and their channels on the stage's node (NMOS gate on vdd, PMOS gate on vss). With either, the operating point converged by dynamic gmin stepping. The second gave delays of 1.07 / 1.08 ns at tt, 1.22 / 1.29 ns at ss_cold and 1.20 / 1.06 ns at ff_hot at 1.4 x 1.4 um each; it is not built into `phase_gen` yet. `edges` ran through at all three corners (below).
 
 ## Self-test count by half
 
