@@ -274,8 +274,8 @@ Causes found in the second converter
        clock gates move, so the stop lies in the conversion logic's clock
        network on transistors. The device at fault is not found.
      - Open; ``power_conv`` is in ``signoff/pending``.
-     - ``power`` at tt in the CI runs of commits 62c6cab, 6e6f5d0 and a0e998a
-       and in a ``signoff run`` of 62c6cab; copies of its frame deck
+     - ``power`` at tt in the CI runs of commits 62c6cab, 6e6f5d0, a0e998a and
+       5d215f6 and in a ``signoff run`` of 62c6cab; copies of its frame deck
        (``doc/failures.md``).
    * - ``mct`` took about an hour of one core a run, nine runs a CI. Loading the
        device models set the time, and 460 of the deck's 635 transistors were in
@@ -284,7 +284,9 @@ Causes found in the second converter
        transmission gates; ``phase_gen`` has 266 transistors.
      - ``dc8``, ``mct`` and ``ota`` at every corner and ``mct`` in the samples, in
        the CI run of commit a0e998a, with the figures of before and ``mct`` about
-       38 % faster (``doc/benches.md``).
+       38 % faster. With ``mct`` at reltol 1e-3 (commit 5d215f6, the same counts
+       at every corner in copies run at both tolerances) CI took 40 minutes
+       (``doc/benches.md``).
    * - The first cut of those delay stages, on MIM, stopped the ``edges`` bench at
        ss_cold with a timestep too small: the kit's MIM model has 55 mOhm in series.
      - MOS gates load the delay stages.

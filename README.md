@@ -18,7 +18,7 @@ It runs from 1.08 to 1.32 V over -40 to 125 C, with a 14 MHz clock and a 1.0 V r
 
 ## Results
 
-The rows below are the specification's, as locked in `signoff/thusar.limits.toml` and `signoff/thusar_cdac.limits.toml`. The converter's figures come from transistor benches that simulate the extracted DAC core (Magic, capacitance only) with every other block from its schematic, the logic figures from the controller's logic simulation. The error model is not built yet. The figures are those of the whole `.ci/run` on a clean clone of commit a0e998a (both configurations), which ended SIGNOFF OPEN on both, but where a note says otherwise.
+The rows below are the specification's, as locked in `signoff/thusar.limits.toml` and `signoff/thusar_cdac.limits.toml`. The converter's figures come from transistor benches that simulate the extracted DAC core (Magic, capacitance only) with every other block from its schematic, the logic figures from the controller's logic simulation. The error model is not built yet. The figures are those of the whole `.ci/run` on a clean clone of commit 5d215f6 (both configurations), which ended SIGNOFF OPEN on both, but where a note says otherwise. The CI run of commit a0e998a, with `mct` at reltol 1e-4, gave the same rows.
 
 | row | limit | tt | ss_cold | ff_hot | source | status |
 | --- | --- | --- | --- | --- | --- | --- |
@@ -37,7 +37,7 @@ The rows below are the specification's, as locked in `signoff/thusar.limits.toml
 | `flow_drc`, `flow_slack_slow`, `flow_slack_fast` | | | | | flow | not built |
 
 Notes to the table:
-- (a) From the CI run of commit 5a5ce76, before the flip clock. The CI run of commit 3494c6d had stopped the power frame with a timestep too small at node clk at 556 ns, from the KLU solver's reused pivot order (`doc/failures.md`). The frame now runs on the default solver. Since the flip clock came into the conversion logic, the frame stops with a timestep too small on a clock edge before the end of the frame it measures (at 985 ns in the CI runs of commits 62c6cab and 6e6f5d0, at 270 ns in that of a0e998a), on every solver setting tried (`doc/failures.md`), so the row is open again and 49.65 uW is the figure of commit 5a5ce76.
+- (a) From the CI run of commit 5a5ce76, before the flip clock. The CI run of commit 3494c6d had stopped the power frame with a timestep too small at node clk at 556 ns, from the KLU solver's reused pivot order (`doc/failures.md`). The frame now runs on the default solver. Since the flip clock came into the conversion logic, the frame stops with a timestep too small on a clock edge before the end of the frame it measures (at 985 ns in the CI runs of commits 62c6cab and 6e6f5d0, at 270 ns in those of a0e998a and 5d215f6), on every solver setting tried (`doc/failures.md`), so the row is open again and 49.65 uW is the figure of commit 5a5ce76.
 - (b) In the CI run of commit 5a5ce76, before the C_f flip moved into a clock of its own (`doc/failures.md`), `mct` counted 1, 1 and 2 off, and cal_ready was 878 clocks.
 
 The self-test count is within 1 count at every corner and in the three mismatch samples. With the C_f flip between the halves in phase 1, it read 2 high at ff_hot (48 against 46), because the flip kept only a quarter to a third of the integrator state. The flip now takes a clock of its own with C_f in the integrating loop, and `mct` counts 47 at each corner against 47, 48 and 46. `doc/failures.md` has the figures read from the integrator's output.
@@ -49,7 +49,7 @@ Other figures of the same runs:
 | raw code at 0.015 V and 0.98 V | 25, 998 | 24, 997 | 25, 998 | `dc8` |
 | gain and offset of the eight codes | 1008.2 codes/V, 9.60 | 1008.2 codes/V, 8.96 | 1008.2 codes/V, 9.87 | `dc8` |
 | droop of x and vcmh over a frame, x near vcm | -0.046, -0.001 mV | -0.041, -0.002 mV | 0.568, 0.539 mV | `dc8` |
-| static MCT 5 to reference charge ratio | 0.7279 | 0.7348 | 0.7176 | `mct` |
+| static MCT 5 to reference charge ratio | 0.7276 | 0.7348 | 0.7176 | `mct` |
 | transistor count of MCT 5 (ideal count) | 47 (47) | 47 (48) | 47 (46) | `mct` |
 | OTA DC gain | 67.5 dB | 65.8 dB | 66.7 dB | `ota` |
 | OTA wake-up | 319 ns | 370 ns | 234 ns | `ota` |
@@ -118,7 +118,7 @@ make test    # unit tests, controller testbench, then signoff run on each config
 
 `make test` installs the Python test runner from `requirements.txt` when it is missing, and runs the two configurations at once. `make layout` draws the DAC core into `build/layout/cdac.gds` (every bench needs it, and the bench targets make it first), and `make layout-png` the picture below. `make records` runs the benches that carry no row (`hold`, `isd0`, `comp`, `edges`) at every corner, `make crossed` each block's shortest bench at the crossed corners of `benches/crossed.toml`, and `make power` the power bench alone. The results are recorded in `doc/benches.md`.
 
-On this machine one `mct` run takes about 47 minutes of ngspice beside ten others, and the locked rows need nine of them (three corners and three mismatch samples in `signoff/thusar.toml`, three corners in `signoff/thusar_cdac.toml`). The whole `.ci/run` of commit a0e998a took 61 minutes on 8 cores (see `doc/benches.md`).
+On this machine one `mct` run takes about 26 minutes of ngspice beside ten others, and the locked rows need nine of them (three corners and three mismatch samples in `signoff/thusar.toml`, three corners in `signoff/thusar_cdac.toml`). The whole `.ci/run` of commit 5d215f6 took 40 minutes on 8 cores (see `doc/benches.md`).
 
 ## Layout of the repository
 

@@ -20,28 +20,30 @@ Every bench is a plain ngspice deck in `benches/` that `signoff` runs at the cor
 
 ## Run times
 
-Wall time of each run in the whole `.ci/run` of commit a0e998a on a clean clone, on this machine (8 cores), with both configurations at once, so about eleven runs shared the cores, and up to six simulations of the project's work beside them for parts of the run. The figure in parentheses is the same run in the CI run of commit 5a5ce76, before `phase_gen` lost its kit delay gates and muxes. This machine is about four times slower than the one of the first converter's figures: `dc8` at ff_hot of commit 1bad4cc, which had taken 261 s there, took 1025 s here with a few runs beside it.
+Wall time of each run in the whole `.ci/run` of commit 5d215f6 on a clean clone, on this machine (8 cores), with both configurations at once, so about eleven runs shared the cores, and three `isd0` runs beside them for the first half hour. The first figure in parentheses is the same run in the CI run of commit a0e998a (the slimmer `phase_gen`, `mct` still at reltol 1e-4), the second that of commit 5a5ce76 (kit delay gates and muxes). This machine is about four times slower than the one of the first converter's figures: `dc8` at ff_hot of commit 1bad4cc, which had taken 261 s there, took 1025 s here with a few runs beside it.
 
 | bench | tt | ss_cold | ff_hot |
 | --- | --- | --- | --- |
-| `dc8` | 1528 s (2027 s) | 1484 s (2006 s) | 1523 s (1999 s) |
-| `mct` | 2895 s (4623 s) | 2851 s (4656 s) | 2738 s (4438 s) |
-| `mct`, mismatch samples at tt | 1993 to 2847 s (4059 to 4704 s) | | |
-| `mct` in `signoff/thusar_cdac.toml` | 2840 s (4584 s) | 2843 s (4661 s) | 2721 s (4380 s) |
-| `ota` | 151 s (148 s) | 149 s (148 s) | 171 s (145 s) |
-| `power` | stopped at 270 ns after 1237 s (3855 s) | | |
+| `dc8` | 1363 s (1528, 2027) | 1342 s (1484, 2006) | 1331 s (1523, 1999) |
+| `mct` | 1587 s (2895, 4623) | 1583 s (2851, 4656) | 1519 s (2738, 4438) |
+| `mct`, mismatch samples at tt | 825 to 1582 s (1993 to 2847, 4059 to 4704) | | |
+| `mct` in `signoff/thusar_cdac.toml` | 1568 s (2840, 4584) | 1582 s (2843, 4661) | 1564 s (2721, 4380) |
+| `ota` | 132 s (151, 148) | 129 s (149, 148) | 137 s (171, 145) |
+| `power` | stopped at 270 ns after 804 s (1237 s, 3855 s to the end) | | |
 
-The whole `.ci/run` of commit a0e998a took 61.3 minutes: the converter's configuration 3478 s of `spec`, the drawn core's 2846 s, side by side. In this run and in that of commit 6e6f5d0, signoff started the third mismatch sample and the power frame only when the `dc8` runs had ended, whatever the order of the benches in the configuration, and here the third sample was the last run. That is still twice the 30 minutes aimed for.
+The whole `.ci/run` of commit 5d215f6 took 40.4 minutes (converter 2298 s of `spec`, drawn core 1584 s), that of commit a0e998a 61.3 minutes (3478 s and 2846 s) and that of commit 6e6f5d0 99.4 minutes. In the last two and in that of commit 5d215f6, signoff started the third mismatch sample and the power frame only when the `dc8` runs had ended, whatever the order of the benches in the configuration, so the path is one `dc8` run followed by the third sample or the power frame. That is still above the 30 minutes aimed for.
 
 Before the slimmer `phase_gen`, the ISD cycles of `mct` simulated at about 350 s of ngspice a microsecond on this machine, on the extraction and on the schematic alike, so one run took about an hour of one core, and the locked rows need nine runs (`mct_count` at three corners in both configurations, `mct_count_mismatch` in three samples). The power frame, on the default solver since KLU stopped it, took 64 minutes and started after the nine `mct` runs had begun. The whole `.ci/run` took 104.5 minutes (commit 5a5ce76), against 30 minutes aimed for. The planted faults are aimed at short checks (`ota`, LVS) for that reason. KLU with `pivrel=0.1` ran the same power frame in 37 minutes outside CI (commit 9972b96), but on the netlist of commit 62c6cab (the flip clock in the conversion logic) it stopped at 627 ns with a timestep too small at vref, after 28 minutes, so the frame keeps the default solver. KLU ran `mct` at ff_hot in 3349 s against 3533 s on the default solver, side by side, with the same figures, so `mct` keeps the default solver. Records of single benches: `hold` runs in about a minute, `lsbw` in about 5 s, `isd0` (both settings) in about 47 minutes on commit 405c599.
 
 The whole `.ci/run` of commit 6e6f5d0 on a clean clone, with nothing else on the machine, took 99.4 minutes: the converter's configuration 5835 s of `spec` (the power frame, which started after the `dc8` runs and stopped at 985 ns, was its last run), the drawn core's 4325 s, run side by side.
 
-Where the time of `mct` goes: its run deck of commit 62c6cab at tt, cut to 3 us and ended with `rusage all` (scratch copy, 8 other runs on the machine), took 315 s for 8683 time points (2010 rejected) and 27483 iterations. Loading the matrix took 270 s of it, factoring 15 s and solving 4 s, so the device models set the time, not the matrix. The flattened deck holds 641 transistors, 459 of them in `phase_gen`: 144 in its 18 kit delay gates, 132 in its 11 kit muxes and 72 in its 12 switch-drive pairs. The same 3 us with reltol=1e-3 took 210 s (5001 time points, 904 rejected); the benches keep reltol=1e-4, since no run has shown that the count holds with the looser one. So `phase_gen` now has fewer transistors. Each delay stage is one long-channel inverter charging about 35 fF of NMOS and PMOS gate, followed by a restoring inverter, in place of three kit delay gates, and the code select of each plate is two transmission gates, since it drives only the gates of the plate logic. Copies of the stage beside the old one in one deck gave 1.04 / 1.13 ns (rising / falling) at tt against 1.05 / 1.10 ns, 1.25 / 1.35 ns at ss_cold against 1.31 / 1.42 ns, and 1.16 / 1.10 ns at ff_hot against 0.98 / 1.00 ns. Counted the same way, the flattened `mct` deck went from 635 to 441 transistors, `phase_gen` from 460 to 266.
+Where the time of `mct` goes: its run deck of commit 62c6cab at tt, cut to 3 us and ended with `rusage all` (scratch copy, 8 other runs on the machine), took 315 s for 8683 time points (2010 rejected) and 27483 iterations. Loading the matrix took 270 s of it, factoring 15 s and solving 4 s, so the device models set the time, not the matrix. The flattened deck holds 641 transistors, 459 of them in `phase_gen`: 144 in its 18 kit delay gates, 132 in its 11 kit muxes and 72 in its 12 switch-drive pairs. The same 3 us with reltol=1e-3 took 210 s (5001 time points, 904 rejected). So `phase_gen` now has fewer transistors. Each delay stage is one long-channel inverter charging about 35 fF of NMOS and PMOS gate, followed by a restoring inverter, in place of three kit delay gates, and the code select of each plate is two transmission gates, since it drives only the gates of the plate logic. Copies of the stage beside the old one in one deck gave 1.04 / 1.13 ns (rising / falling) at tt against 1.05 / 1.10 ns, 1.25 / 1.35 ns at ss_cold against 1.31 / 1.42 ns, and 1.16 / 1.10 ns at ff_hot against 0.98 / 1.00 ns. Counted the same way, the flattened `mct` deck went from 635 to 441 transistors, `phase_gen` from 460 to 266.
 
-The first cut of these stages (commit 405c599) loaded each with a 5 x 5 um MIM instead of the MOS gates. The 3 us cut of the `mct` deck, old and new run side by side with a few other runs on the machine, took 169 s and 98 s, with 8683 and 7695 time points and 139 s and 81 s of matrix load. On that cut, `dc8` gave the same figures as before at all three corners (0.6513, 0.5111 and 0.4151 LSB) and at the four crossed corners (0.4151, 0.5158, 0.6513 and 0.6729 LSB at `ss_cold_hv`, `ff_hot_lv`, `ss_cold_rcbest` and `ff_hot_rcworst`), `mct` counted 47 at each corner (0, 1 and 1 off) with the three samples 0, 0 and 1 count off, as before, each run taking about 30 minutes with six to eight runs on the machine, and `isd0` gave the figures below (`signoff sim` on commit 405c599). `edges` converted at tt and ff_hot, but at ss_cold it stopped at 783.9 ns with a timestep too small while the conversion comparator resolved, where the kit delay gates had run through (commit 9601da8). A copy of that deck with each MIM of the delay stages replaced by an ideal capacitor of the same value (42.05 fF at this corner) ran through the same instant, so the trigger was the 55 mOhm that the kit's MIM model puts in series with the plate. The MOS gate load replaced the MIM, and a copy of the same deck with it also ran through.
+The first cut of these stages (commit 405c599) loaded each with a 5 x 5 um MIM instead of the MOS gates. The 3 us cut of the `mct` deck, old and new run side by side with a few other runs on the machine, took 169 s and 98 s, with 8683 and 7695 time points and 139 s and 81 s of matrix load. On that cut, `dc8` gave the same figures as before at all three corners (0.6513, 0.5111 and 0.4151 LSB) and at the four crossed corners (0.4151, 0.5158, 0.6513 and 0.6729 LSB at `ss_cold_hv`, `ff_hot_lv`, `ss_cold_rcbest` and `ff_hot_rcworst`), `mct` counted 47 at each corner (0, 1 and 1 off) with the three samples 0, 0 and 1 count off, as before, each run taking about 30 minutes with six to eight runs on the machine, and `isd0` gave the figures below within 4 aC (`signoff sim` on commit 405c599). `edges` converted at tt and ff_hot, but at ss_cold it stopped at 783.9 ns with a timestep too small while the conversion comparator resolved, where the kit delay gates had run through (commit 9601da8). A copy of that deck with each MIM of the delay stages replaced by an ideal capacitor of the same value (42.05 fF at this corner) ran through the same instant, so the trigger was the 55 mOhm that the kit's MIM model puts in series with the plate. The MOS gate load replaced the MIM, and a copy of the same deck with it also ran through.
 
 With the MOS gate load (commit a0e998a) the CI run gave the same `dc8` figures (0.6513, 0.5111 and 0.4151 LSB) and `mct` counts (47 at each corner, 0, 1 and 1 off), and the three samples 1, 0 and 1 count off (48 against 47, 51 against 51, 48 against 47). The operating point of `mct` at tt and in the third sample converged only through ngspice's transient fallback after gmin and source stepping failed, which signoff notes; the other runs of `mct`, `dc8` and `ota` found it directly. The transient starts in reset, so the nodes settle before the first frame, and the counts of both runs are within the row. An operating point alone of the CI's `mct` deck at tt failed gmin and source stepping in the same way, and a copy of it without the MOS gate loads of the delay stages converged by source stepping, so those loads make the operating point harder to find. Two other loads were tried in the same copy: an NMOS gate alone, and MOS devices with their gates on the rails and their channels on the stage's node (NMOS gate on vdd, PMOS gate on vss). With either, the operating point converged by dynamic gmin stepping. The second gave delays of 1.07 / 1.08 ns at tt, 1.22 / 1.29 ns at ss_cold and 1.20 / 1.06 ns at ff_hot at 1.4 x 1.4 um each; it is not built into `phase_gen` yet. `edges` ran through at all three corners (below).
+
+`mct` now runs at reltol 1e-3 against the common 1e-4 (commit 5d215f6). Copies of the CI's `mct` decks of commit a0e998a at tt, ss_cold and ff_hot with only that option changed, run side by side outside CI with three other runs on the machine, each took about 11 minutes and counted 47, as at 1e-4. Their static ratios were 0.72756, 0.73478 and 0.71755 against 0.72794, 0.73479 and 0.71756, so the ideal counts stayed 47, 48 and 46, and the integrator's range in each half moved by at most 6 mV (tt, the second half's minimum 0.463 V against 0.469 V), against a step of about 175 mV a reference charge. The mismatch samples were not run at 1e-3 outside CI. At 1e-3 the operating point at tt converged by gmin stepping, and in the CI run of commit 5d215f6 every `mct` run found its operating point without the transient fallback, with the same counts as the CI run of commit a0e998a (samples 1, 0 and 1 off).
 
 ## Self-test count by half
 
@@ -73,18 +75,18 @@ Where both inputs read the lower code, the transition lies more than 0.2 LSB abo
 
 ## Zero-step self-test
 
-`isd0` runs the self-test with only the reference plate moving, once with S_X closed (index 10) and once with S_A (index 11), so every charge that the integrator takes comes from its own switches. The charge a cycle of each half and what is left of it after chopping, from `signoff sim signoff/thusar.toml isd0 --corner tt,ss_cold,ff_hot` on commit 405c599, with the MIM delay stages of the first cut (a count is Q_ref/64 of that corner):
+`isd0` runs the self-test with only the reference plate moving, once with S_X closed (index 10) and once with S_A (index 11), so every charge that the integrator takes comes from its own switches. The charge a cycle of each half and what is left of it after chopping, from `signoff sim signoff/thusar.toml isd0 --corner tt,ss_cold,ff_hot` on commit a0e998a (a count is Q_ref/64 of that corner):
 
 | corner | setting | first half (aC a cycle) | second half (aC a cycle) | remainder after chopping | count |
 | --- | --- | --- | --- | --- | --- |
-| tt | S_X | -512.7 | -561.4 | 24.4 aC, 0.14 count | 0 |
-| tt | S_A | -496.3 | -498.2 | 1.0 aC, 0.01 count | 0 |
-| ss_cold | S_X | -272.4 | -278.0 | 2.8 aC, 0.02 count | 0 |
-| ss_cold | S_A | -280.6 | -249.6 | -15.5 aC, -0.08 count | 0 |
+| tt | S_X | -509.7 | -557.9 | 24.1 aC, 0.14 count | 0 |
+| tt | S_A | -495.1 | -497.5 | 1.2 aC, 0.01 count | 0 |
+| ss_cold | S_X | -272.6 | -278.2 | 2.8 aC, 0.02 count | 0 |
+| ss_cold | S_A | -280.7 | -249.6 | -15.5 aC, -0.08 count | 0 |
 | ff_hot | S_X | -671.7 | -935.3 | 131.8 aC, 0.85 count | 1 |
 | ff_hot | S_A | -693.8 | -855.8 | 81.0 aC, 0.52 count | 1 |
 
-Unchopped, a half's charge a cycle would move the count by 1.3 to 6.0 counts over the 64 cycles; chopping leaves a fraction of a count at tt and ss_cold. At ff_hot the two halves differ by 160 to 260 aC a cycle, and the remainder of 0.5 to 0.85 count reads as a count of 1, the same one count that `mct` reads above its ideal count there. Each run took about 47 minutes with six to eight runs on the machine. It has not been rerun with the MOS gate load.
+Unchopped, a half's charge a cycle would move the count by 1.3 to 6.0 counts over the 64 cycles; chopping leaves a fraction of a count at tt and ss_cold. At ff_hot the two halves differ by 160 to 260 aC a cycle, and the remainder of 0.5 to 0.85 count reads as a count of 1, the same one count that `mct` reads above its ideal count there. On the MIM delay stages of commit 405c599 the same runs gave these figures within 4 aC. Each run took about 47 minutes with six to eight runs on the machine, and about an hour with up to fourteen.
 
 ## Crossed corners
 
