@@ -31,13 +31,13 @@ Wall time of each run in the whole `.ci/run` of commit 5d215f6 on a clean clone,
 | `ota` | 132 s (151, 148) | 129 s (149, 148) | 137 s (171, 145) |
 | `power` | stopped at 270 ns after 804 s (1237 s, 3855 s to the end) | | |
 
-The whole `.ci/run` of commit 5d215f6 took 40.4 minutes (converter 2298 s of `spec`, drawn core 1584 s), that of commit a0e998a 61.3 minutes (3478 s and 2846 s) and that of commit 6e6f5d0 99.4 minutes. In the last two and in that of commit 5d215f6, signoff started the third mismatch sample and the power frame only when the `dc8` runs had ended, whatever the order of the benches in the configuration, so the path is one `dc8` run followed by the third sample or the power frame. That is still above the 30 minutes aimed for.
+The whole `.ci/run` of commit 5d215f6 took 40.4 minutes (converter 2298 s of `spec`, drawn core 1584 s), that of commit a0e998a 61.3 minutes (3478 s and 2846 s) and that of commit 6e6f5d0 99.4 minutes. In all three, signoff started the third mismatch sample and the power frame only when the `dc8` runs had ended, whatever the order of the benches in the configuration, so the path is one `dc8` run followed by the third sample or the power frame. That is still above the 30 minutes aimed for.
 
 Before the slimmer `phase_gen`, the ISD cycles of `mct` simulated at about 350 s of ngspice a microsecond on this machine, on the extraction and on the schematic alike, so one run took about an hour of one core, and the locked rows need nine runs (`mct_count` at three corners in both configurations, `mct_count_mismatch` in three samples). The power frame, on the default solver since KLU stopped it, took 64 minutes and started after the nine `mct` runs had begun. The whole `.ci/run` took 104.5 minutes (commit 5a5ce76), against 30 minutes aimed for. The planted faults are aimed at short checks (`ota`, LVS) for that reason. KLU with `pivrel=0.1` ran the same power frame in 37 minutes outside CI (commit 9972b96), but on the netlist of commit 62c6cab (the flip clock in the conversion logic) it stopped at 627 ns with a timestep too small at vref, after 28 minutes, so the frame keeps the default solver. KLU ran `mct` at ff_hot in 3349 s against 3533 s on the default solver, side by side, with the same figures, so `mct` keeps the default solver. Records of single benches: `hold` runs in about a minute, `lsbw` in about 5 s, `isd0` (both settings) in about 47 minutes on commit 405c599.
 
 The whole `.ci/run` of commit 6e6f5d0 on a clean clone, with nothing else on the machine, took 99.4 minutes: the converter's configuration 5835 s of `spec` (the power frame, which started after the `dc8` runs and stopped at 985 ns, was its last run), the drawn core's 4325 s, run side by side.
 
-Where the time of `mct` goes: its run deck of commit 62c6cab at tt, cut to 3 us and ended with `rusage all` (scratch copy, 8 other runs on the machine), took 315 s for 8683 time points (2010 rejected) and 27483 iterations. Loading the matrix took 270 s of it, factoring 15 s and solving 4 s, so the device models set the time, not the matrix. The flattened deck holds 641 transistors, 459 of them in `phase_gen`: 144 in its 18 kit delay gates, 132 in its 11 kit muxes and 72 in its 12 switch-drive pairs. The same 3 us with reltol=1e-3 took 210 s (5001 time points, 904 rejected). So `phase_gen` now has fewer transistors. Each delay stage is one long-channel inverter charging about 35 fF of NMOS and PMOS gate, followed by a restoring inverter, in place of three kit delay gates, and the code select of each plate is two transmission gates, since it drives only the gates of the plate logic. Copies of the stage beside the old one in one deck gave 1.04 / 1.13 ns (rising / falling) at tt against 1.05 / 1.10 ns, 1.25 / 1.35 ns at ss_cold against 1.31 / 1.42 ns, and 1.16 / 1.10 ns at ff_hot against 0.98 / 1.00 ns. Counted the same way, the flattened `mct` deck went from 635 to 441 transistors, `phase_gen` from 460 to 266.
+Where the time of `mct` goes: its run deck of commit 62c6cab at tt, cut to 3 us and ended with `rusage all` (scratch copy, 8 other runs on the machine), took 315 s for 8683 time points (2010 rejected) and 27483 iterations. Loading the matrix took 270 s of it, factoring 15 s and solving 4 s, so the device models set the time, not the matrix. The flattened deck holds 635 transistors, 460 of them in `phase_gen`: 144 in its 18 kit delay gates, 132 in its 11 kit muxes and 72 in its 12 switch-drive pairs. The same 3 us with reltol=1e-3 took 210 s (5001 time points, 904 rejected). So `phase_gen` now has fewer transistors. Each delay stage is one long-channel inverter charging about 35 fF of NMOS and PMOS gate, followed by a restoring inverter, in place of three kit delay gates, and the code select of each plate is two transmission gates, since it drives only the gates of the plate logic. Copies of the stage beside the old one in one deck gave 1.04 / 1.13 ns (rising / falling) at tt against 1.05 / 1.10 ns, 1.25 / 1.35 ns at ss_cold against 1.31 / 1.42 ns, and 1.16 / 1.10 ns at ff_hot against 0.98 / 1.00 ns. The flattened `mct` deck went from 635 to 441 transistors, `phase_gen` from 460 to 266.
 
 The first cut of these stages (commit 405c599) loaded each with a 5 x 5 um MIM instead of the MOS gates. The 3 us cut of the `mct` deck, old and new run side by side with a few other runs on the machine, took 169 s and 98 s, with 8683 and 7695 time points and 139 s and 81 s of matrix load. On that cut, `dc8` gave the same figures as before at all three corners (0.6513, 0.5111 and 0.4151 LSB) and at the four crossed corners (0.4151, 0.5158, 0.6513 and 0.6729 LSB at `ss_cold_hv`, `ff_hot_lv`, `ss_cold_rcbest` and `ff_hot_rcworst`), `mct` counted 47 at each corner (0, 1 and 1 off) with the three samples 0, 0 and 1 count off, as before, each run taking about 30 minutes with six to eight runs on the machine, and `isd0` gave the figures below within 4 aC (`signoff sim` on commit 405c599). `edges` converted at tt and ff_hot, but at ss_cold it stopped at 783.9 ns with a timestep too small while the conversion comparator resolved, where the kit delay gates had run through (commit 9601da8). A copy of that deck with each MIM of the delay stages replaced by an ideal capacitor of the same value (42.05 fF at this corner) ran through the same instant, so the trigger was the 55 mOhm that the kit's MIM model puts in series with the plate. The MOS gate load replaced the MIM, and a copy of the same deck with it also ran through.
 
