@@ -6,7 +6,7 @@ RTL := rtl/thusar_ctrl.sv rtl/thusar_conversion.sv rtl/thusar_held.sv rtl/thusar
 CONFIGS := $(wildcard signoff/*.toml)
 export TMPDIR ?= /tmp
 
-.PHONY: all rtl synth layout layout-png tb rtl-bench unit dc8 records crossed power signoff test deps clean
+.PHONY: all rtl synth layout layout-png tb rtl-bench unit dc8 records crossed power power-whole signoff test deps clean
 
 all: rtl synth
 
@@ -79,8 +79,13 @@ crossed: rtl layout
 	  for corner in $(CROSSED); do signoff sim benches/crossed.toml $$bench --corner $$corner; done; \
 	done
 
-power: synth layout
+power: rtl synth layout
 	signoff sim signoff/thusar.toml power --corner tt
+
+# The same frame with the core and the logic in one deck, to check the split (about
+# 45 minutes of one thread).
+power-whole: rtl synth layout
+	signoff sim signoff/thusar.toml power --corner tt -D power_frame=whole --out $(BUILD)/signoff/power-whole
 
 # Both configurations at once: their longest runs (mct, about an hour each on this
 # machine) then share the cores instead of following one another.

@@ -1,5 +1,5 @@
-"""Conversion power at 1 MS/s: one frame of the core and the conversion logic on
-transistors, and the held logic's leakage from its operating point."""
+"""Conversion power at 1 MS/s: one frame of the core and one of the conversion logic,
+run side by side on transistors, and the held logic's leakage from its operating point."""
 
 import os
 import re
@@ -10,18 +10,36 @@ from pathlib import Path
 from thusar.logfile import FigureError, read_figures
 
 CLOCK_NS = 1000.0 / 14.0
+CLOCK_DELAY_NS = 20.0                     # first rising edge, 1 ns long
 FRAME_CLOCKS = 14
+FIRST_STROBE_CLOCK = 3                    # falling edges of clocks 3 to 12 strobe bits 9 to 0
 VALID_CLOCK = 13                          # valid rises on the rising edge of frame clock 13
-RESET_RELEASE_NS = 5.0                    # before the first rising clock edge, at 20.5 ns
-STOP_NS = 1040.0
-# Converts to 382 at tt. Half an LSB lower (0.3690 V) the frame stopped at 306 ns
-# with a timestep too small on vref under the looser step control of an earlier cut.
-VIN = 0.3695
-CODE_TOLERANCE = 4                        # LSB between the frame's code and 8 + 1008 vin
+STOP_NS = 1110.0
+
+# Reset is released after the first falling edge, so the frame starts on the second
+# rising edge. Icarus applies an asynchronous reset only on an event, and a release
+# before any clock edge left the controller in d_cosim unknown (no strobe at all).
+RESET_RELEASE_NS = 60.0
+FRAME_START_NS = CLOCK_DELAY_NS + 0.5 + CLOCK_NS
+
+# The frame converts code 682 (1010101010) at tt, half an LSB from both its transitions
+# (dc8 at tt: 1008.2 codes/V, offset 9.6 codes). Every trial after the first is kept
+# or cleared in turn, so the SAR register, the plate codes and the bottom plates switch
+# as for a busy input.
+VIN = 0.6669
+PATTERN_CODE = 682
+CODE_TOLERANCE = 1                        # LSB between the core's code and the pattern
+CMP_DELAY_NS = 3.0                        # strobe to cmp, for the logic run's pattern
+
+# Estimated wire of a logic net: a stub plus a share for every pin on it.
+WIRE_BASE_FF = 0.5
+WIRE_PIN_FF = 0.7
 
 SYNTH_NETLIST = "build/synth/thusar_ctrl.spice"
 SYNTH_VERILOG = "build/synth/thusar_ctrl.v"
 CORE_WIRING = "benches/core.inc"
+CONTROLLER_WIRING = "benches/ctrl.inc"
+COSIM_CONTROLLER = "build/rtl/thusar_ctrl.vvp"
 KIT_CELLS = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 
 # The held logic gives the conversion logic these weights, static while converting.
@@ -33,8 +51,15 @@ GATE_NODES = {"gclk": "held_clk", "enable": "held_enable"}
 SUPPLY_NAMES = {"VDD", "VSS"}
 
 RAW_BITS = [f"raw_{bit}" for bit in range(9, -1, -1)]
-FRAME_FIGURES = ["i_core", "i_logic", "i_ref", "t_start"] + RAW_BITS
+CORE_BIT_NODES = [f"r{bit}" for bit in range(9, -1, -1)]
+CORE_CURRENTS = {"i_core": "vdd", "i_ref": "vrefs"}
+LOGIC_CURRENTS = {"i_logic": "vddl"}
+WHOLE_CURRENTS = {**CORE_CURRENTS, **LOGIC_CURRENTS}
 HELD_FIGURES = ["i_held"]
+
+
+def frame_figures(currents):
+    return list(currents) + ["t_start"] + RAW_BITS
 
 
 class NetlistError(ValueError):
@@ -126,6 +151,36 @@ def subcircuit_text(name, ports, body):
     return "\n".join([f".subckt {name} {' '.join(ports)}", *body, f".ends {name}"]) + "\n"
 
 
+def instance_pins(body):
+    """{net: number of instance pins on it} of a subcircuit body."""
+    pins = {}
+    for line in body:
+        words = line.split()
+        if not words or words[0][0] not in "xX":
+            continue
+        nodes = [word for word in words[1:] if "=" not in word][:-1]
+        if not nodes:
+            raise NetlistError(f"an instance without nodes: {line!r}")
+        for node in nodes:
+            pins[node] = pins.get(node, 0) + 1
+    return pins
+
+
+def wire_loads(body):
+    """Capacitor lines, one a logic net, for its estimated wire: WIRE_BASE_FF plus
+    WIRE_PIN_FF for every pin on it. Supplies get none. Returns (lines, total in fF)."""
+    lines = []
+    total = 0.0
+    pins = instance_pins(body)
+    for index, net in enumerate(sorted(pins)):
+        if net in SUPPLY_NAMES:
+            continue
+        value = WIRE_BASE_FF + WIRE_PIN_FF * pins[net]
+        lines.append(f"cwire{index} {net} VSS {value:.2f}f")
+        total += value
+    return lines, total
+
+
 # CONNECTIONS
 def logic_node(port, supply):
     """Bench node of a port of the synthesised logic."""
@@ -161,61 +216,91 @@ def instance_line(instance, name, ports, node_of):
 
 
 # DECKS
-def frame_measurements(vdd, stop_ns):
+def frame_measurements(vdd, stop_ns, currents, bit_nodes=RAW_BITS):
     """Average supply currents over the first frame after reset, from the rising edge
-    of its clock 0 to that of the next frame."""
+    of its clock 0 to that of the next frame, and the raw code's bits after valid.
+    currents maps each figure to its voltage source."""
     clock = CLOCK_NS * 1e-9
-    bits = " ".join(RAW_BITS)
-    reads = "".join(f"meas tran {bit} find v({bit}) at=$&t_read\necho \"{bit} = $&{bit}\"\n"
-                    for bit in RAW_BITS)
-    return f"""save vdd#branch vddl#branch vrefs#branch valid {bits}
+    saves = " ".join([f"{source}#branch" for source in currents.values()] + ["valid"] + bit_nodes)
+    reads = "".join(f"meas tran {bit} find v({node}) at=$&t_read\necho \"{bit} = $&{bit}\"\n"
+                    for bit, node in zip(RAW_BITS, bit_nodes))
+    averages = "".join(f"meas tran {name} avg {source}#branch from=$&t_start to=$&t_stop\n"
+                       f"echo \"{name} = $&{name}\"\n" for name, source in currents.items())
+    return f"""save {saves}
 tran 2n {stop_ns}n
 meas tran t_valid when v(valid)={vdd / 2} rise=1
 let t_start = t_valid - {VALID_CLOCK} * {clock:.6e}
 let t_stop = t_start + {FRAME_CLOCKS * clock:.6e}
 let t_read = t_valid + {clock / 2:.6e}
-meas tran i_core avg vdd#branch from=$&t_start to=$&t_stop
-meas tran i_logic avg vddl#branch from=$&t_start to=$&t_stop
-meas tran i_ref avg vrefs#branch from=$&t_start to=$&t_stop
 echo "t_start = $&t_start"
-echo "i_core = $&i_core"
-echo "i_logic = $&i_logic"
-echo "i_ref = $&i_ref"
-{reads}"""
+{averages}{reads}"""
 
 
-def frame_deck(header, netlist, root, conversion_ports, gate_ports, vdd):
+def clock_sources():
+    """Clock and reset through their source impedances, with 1 ns edges."""
     clock = CLOCK_NS
-    measurements = frame_measurements(vdd, STOP_NS)
+    return f"""vclks clk_s 0 pulse(0 {{vdd}} {CLOCK_DELAY_NS}n 1n 1n {clock / 2 - 1:.3f}n {clock:.3f}n)
+rclk clk_s clk 50
+vrsts rst_s 0 pwl(0 0 {RESET_RELEASE_NS}n 0 {RESET_RELEASE_NS + 1}n {{vdd}})
+rrst rst_s rst_n 1k"""
+
+
+def strobe_times_ns():
+    """Middle of the falling clock edge of each bit's strobe, bit 9 first."""
+    return [FRAME_START_NS + (FIRST_STROBE_CLOCK + index + 0.5) * CLOCK_NS for index in range(10)]
+
+
+def pattern_source(code, vdd):
+    """PWL of the comparator decisions that convert to code: each bit's level 1 ns
+    after CMP_DELAY_NS past its strobe, held until the next decision."""
+    if not 0 <= code < 1024:
+        raise ValueError(f"code {code} is not a 10-bit code")
+    points = ["0 0"]
+    level = 0.0
+    for strobe, bit in zip(strobe_times_ns(), f"{code:010b}"):
+        start = strobe + CMP_DELAY_NS
+        points.append(f"{start:.3f}n {level:g}")
+        level = vdd * int(bit)
+        points.append(f"{start + 1:.3f}n {level:g}")
+    return f"pwl({' '.join(points)})"
+
+
+def core_deck(header, netlist, root, vdd, vin=VIN):
+    return f"""power core: the core for one frame with the controller in d_cosim
+.include {header}
+.include {netlist}
+
+* SUPPLIES AND SOURCES
+vdd vdd 0 {{vdd}}
+vrefs vref_s 0 {{vref}}
+rref vref_s vref 50
+{clock_sources()}
+vins vin_s 0 {vin}
+rin vin_s vin 1k
+
+* CONTROLLER AND CORE
+vcal cal 0 0
+vtreq treq 0 0
+vmi3 mi3 0 0
+vmi2 mi2 0 0
+vmi1 mi1 0 0
+vmi0 mi0 0 0
+.model ctrl d_cosim simulation="ivlng" sim_args=["{root}/{COSIM_CONTROLLER}"]
+.include {root}/{CONTROLLER_WIRING}
+.include {root}/{CORE_WIRING}
+
+.control
+{frame_measurements(vdd, STOP_NS, CORE_CURRENTS, CORE_BIT_NODES)}.endc
+.end
+"""
+
+
+def logic_instances(conversion_ports, gate_ports):
     conversion = instance_line("xconversion", "thusar_conversion", conversion_ports,
                                lambda port: logic_node(port, "vddl"))
     gate = instance_line("xgate", "thusar_clock_gate", gate_ports,
                          lambda port: logic_node(port, "vddl"))
-    return f"""power frame: core and conversion logic on transistors, one frame at 1 MS/s
-.include {header}
-.include {netlist}
-.include frame_cells.spice
-.include frame_logic.spice
-
-* The frame keeps the default solver, although KLU is faster. KLU keeps the pivot order
-* of the first time point for the whole run, and with the extracted DAC that order lost
-* precision on the falling clock edge at 556 ns (timestep too small at clk). The step
-* control stays the project's: trtol=20 with a 5 ns largest step read the core 10 % high.
-
-* SUPPLIES AND SOURCES
-* The conversion logic has its own supply source, so that its share is measured apart.
-vdd vdd 0 {{vdd}}
-vddl vddl 0 {{vdd}}
-vrefs vref_s 0 {{vref}}
-rref vref_s vref 50
-vclks clk_s 0 pulse(0 {{vdd}} 20n 1n 1n {clock / 2 - 1:.3f}n {clock:.3f}n)
-rclk clk_s clk 50
-vrsts rst_s 0 pwl(0 0 {RESET_RELEASE_NS}n 0 {RESET_RELEASE_NS + 1}n {{vdd}})
-rrst rst_s rst_n 1k
-vins vin_s 0 {VIN}
-rin vin_s vin 1k
-
-* WEIGHTS AND MODE INPUTS
+    return f"""* WEIGHTS AND MODE INPUTS
 * The held logic's outputs are static in conversion, so kit tie cells stand in for
 * them at the nominal weights. Their own supply keeps them out of the logic's share.
 vtie vtie 0 {{vdd}}
@@ -224,13 +309,70 @@ xlo lo vtie 0 sg13g2_tielo
 
 * CONVERSION LOGIC AND THE HELD LOGIC'S CLOCK GATE
 {conversion}
-{gate}
+{gate}"""
+
+
+def logic_deck(header, netlist, conversion_ports, gate_ports, vdd, code=PATTERN_CODE):
+    return f"""power logic: the conversion logic as kit cells for one frame, loaded by phase_gen
+.include {header}
+.include {netlist}
+.include frame_cells.spice
+.include frame_logic.spice
+
+* SUPPLIES AND SOURCES
+* phase_gen and the cmp buffer have their own supply: the core run counts them.
+vddl vddl 0 {{vdd}}
+vddp vddp 0 {{vdd}}
+{clock_sources()}
+vpattern pattern 0 {pattern_source(code, vdd)}
+xcmpb cmp pattern vddp 0 sg13g2_buf_1
+xmodt mod vtie 0 sg13g2_tielo
+
+{logic_instances(conversion_ports, gate_ports)}
+
+* LOAD
+* The logic drives phase_gen's inputs as in the core; its outputs are left open.
+xpg track rx ra sx sa sp ota p2 irst mstb cstb flip
++ ca10 ca9 ca8 ca7 ca6 ca5 ca4 ca3 ca2 ca1 ca0
++ cb10 cb9 cb8 cb7 cb6 cb5 cb4 cb3 cb2 cb1 cb0
++ prx prxb pra prab psx psxb psa psab ppk ppkb ptg ptgb paz pazb pci pcib prst prstb
++ pst pstb pfl pflb pen penb pcclk pmclk pp9 pp8 pp7 pp6 pp5 pp4 pn9 pn8 pn7 pn6 pn5 pn4
++ pd3 pd2 pd1 pd0 pdref vddp 0 phase_gen
+.nodeset v(xpg.f1)=0 v(xpg.f2)=0 v(xpg.fln)=0
+
+.control
+{frame_measurements(vdd, STOP_NS, LOGIC_CURRENTS)}.endc
+.end
+"""
+
+
+def whole_deck(header, netlist, root, conversion_ports, gate_ports, vdd, vin=VIN):
+    return f"""power whole: core and conversion logic on transistors in one run, one frame
+.include {header}
+.include {netlist}
+.include frame_cells.spice
+.include frame_logic.spice
+
+* The frame keeps the default solver. KLU keeps the pivot order of the first time
+* point for the whole run, and with the extracted DAC that order lost precision on a
+* clock edge (timestep too small at clk).
+
+* SUPPLIES AND SOURCES
+vdd vdd 0 {{vdd}}
+vddl vddl 0 {{vdd}}
+vrefs vref_s 0 {{vref}}
+rref vref_s vref 50
+{clock_sources()}
+vins vin_s 0 {vin}
+rin vin_s vin 1k
+
+{logic_instances(conversion_ports, gate_ports)}
 
 * CORE
 .include {root}/{CORE_WIRING}
 
 .control
-{measurements}.endc
+{frame_measurements(vdd, STOP_NS, WHOLE_CURRENTS)}.endc
 .end
 """
 
@@ -275,7 +417,7 @@ echo "i_held = $&i_held"
 
 # FIGURES
 def power_figures(frame, held, vdd, vref):
-    """Power in uW from the currents of the two runs (ngspice's source currents are
+    """Power in uW from the currents of the runs (ngspice's source currents are
     negative when the source delivers power)."""
     if vdd <= 0 or vref <= 0:
         raise FigureError("supply and reference must be positive")
@@ -292,24 +434,24 @@ def power_figures(frame, held, vdd, vref):
     return figures
 
 
-def frame_code(frame, vdd, vin=VIN):
-    """Raw code of the frame from its bit levels; a code far from 8 + 1008 vin means
-    the conversion logic did not convert, and fails."""
+def frame_code(frame, vdd, expected=PATTERN_CODE, tolerance=CODE_TOLERANCE):
+    """Raw code of a frame from its bit levels; a code more than tolerance from the
+    expected one means the runs did not convert the same frame, and fails."""
     code = 0
     for bit in RAW_BITS:
         level = frame[bit]
         if vdd * 0.1 < level < vdd * 0.9:
             raise FigureError(f"{bit} sits at {level:.3f} V, between the rails")
         code = 2 * code + (level > vdd / 2)
-    expected = 8 + 1008 * vin
-    if abs(code - expected) > CODE_TOLERANCE:
-        raise FigureError(f"the frame converted {vin} V to {code}, not near {expected:.1f}")
+    if abs(code - expected) > tolerance:
+        raise FigureError(f"the frame converted to {code}, not within {tolerance} of {expected}")
     return code
 
 
 # RUN
 def write_inputs(folder, root, netlist_path, kit_root):
-    """The logic's subcircuits and the kit cells that each deck lacks; returns the design."""
+    """The logic's subcircuits, each logic net with its wire load, and the kit cells
+    that each deck lacks; returns the design and the conversion logic's wire in fF."""
     design = subcircuits((root / SYNTH_NETLIST).read_text())
     for name in ("thusar_conversion", "thusar_held", "thusar_clock_gate"):
         if name not in design:
@@ -321,19 +463,50 @@ def write_inputs(folder, root, netlist_path, kit_root):
 
     # The held deck has no cell netlist, so it gets every kit cell it uses.
     files = {
-        "frame": (["thusar_conversion", "thusar_clock_gate"], ["sg13g2_tiehi", "sg13g2_tielo"], defined),
+        "frame": (["thusar_conversion", "thusar_clock_gate"],
+                  ["sg13g2_tiehi", "sg13g2_tielo", "sg13g2_buf_1"], defined),
         "held": (["thusar_held"], ["sg13g2_tielo"], {}),
     }
+    wire_ff = 0.0
     for deck, (logic, ties, present) in files.items():
         cells = needed_cells(logic + ties, design, kit, present)
-        (folder / f"{deck}_logic.spice").write_text(
-            "".join(subcircuit_text(name, *design[name]) for name in logic))
+        texts = []
+        for name in logic:
+            ports, body = design[name]
+            if deck == "frame":
+                loads, total = wire_loads(body)
+                body = body + loads
+                wire_ff += total
+            texts.append(subcircuit_text(name, ports, body))
+        (folder / f"{deck}_logic.spice").write_text("".join(texts))
         (folder / f"{deck}_cells.spice").write_text(
             "".join(subcircuit_text(name, *kit[name]) for name in cells))
-    return design
+    return design, wire_ff
+
+
+def run_decks(folder, decks):
+    """Every deck at once, one ngspice thread each; False if any fails."""
+    runs = {}
+    for deck in decks:
+        log = open(folder / deck.replace(".sp", ".log"), "w")
+        runs[deck] = (subprocess.Popen(["ngspice", "-b", deck], cwd=folder, stdout=log,
+                                       stderr=subprocess.STDOUT), log)
+    failed = False
+    for deck, (run, log) in runs.items():
+        code = run.wait()
+        log.close()
+        if code != 0:
+            print(f"power: ngspice exited with {code} on {deck}", file=sys.stderr)
+            failed = True
+    return not failed
 
 
 def main(argv):
+    # --frame whole runs the core and the logic in one deck, to check the split once.
+    if len(argv) != 3 or argv[1] != "--frame" or argv[2] not in ("split", "whole"):
+        print("power: usage: python3 -m thusar.power --frame split|whole", file=sys.stderr)
+        return 2
+    whole = argv[2] == "whole"
     try:
         folder = Path(os.environ["SIGNOFF_DIR"])
         header = os.environ["SIGNOFF_HEADER"]
@@ -347,47 +520,45 @@ def main(argv):
     root = Path.cwd()
 
     try:
-        design = write_inputs(folder, root, netlist, kit_root)
-    except (OSError, NetlistError) as problem:
-        print(f"power: {problem}", file=sys.stderr)
-        return 1
-    try:
+        design, wire_ff = write_inputs(folder, root, netlist, kit_root)
         verilog = (root / SYNTH_VERILOG).read_text()
         held_directions = port_directions(verilog, "thusar_held")
         check_ties(design["thusar_conversion"][0], port_directions(verilog, "thusar_conversion"))
-        held = held_deck(header, design["thusar_held"][0], held_directions)
+        if not (root / COSIM_CONTROLLER).is_file():
+            raise NetlistError(f"{COSIM_CONTROLLER} is missing; run make rtl")
     except (OSError, NetlistError) as problem:
         print(f"power: {problem}", file=sys.stderr)
         return 1
-    (folder / "held.sp").write_text(held)
-    (folder / "frame.sp").write_text(frame_deck(header, netlist, root, design["thusar_conversion"][0],
-                                                design["thusar_clock_gate"][0], vdd))
-
-    # The two runs go side by side, one thread each.
-    runs = {}
-    for deck in ("held.sp", "frame.sp"):
-        log = open(folder / deck.replace(".sp", ".log"), "w")
-        runs[deck] = (subprocess.Popen(["ngspice", "-b", deck], cwd=folder, stdout=log,
-                                       stderr=subprocess.STDOUT), log)
-    failed = False
-    for deck, (run, log) in runs.items():
-        code = run.wait()
-        log.close()
-        if code != 0:
-            print(f"power: ngspice exited with {code} on {deck}", file=sys.stderr)
-            failed = True
-    if failed:
+    conversion_ports = design["thusar_conversion"][0]
+    gate_ports = design["thusar_clock_gate"][0]
+    decks = {"held.sp": held_deck(header, design["thusar_held"][0], held_directions)}
+    if whole:
+        decks["whole.sp"] = whole_deck(header, netlist, root, conversion_ports, gate_ports, vdd)
+    else:
+        decks["core.sp"] = core_deck(header, netlist, root, vdd)
+        decks["logic.sp"] = logic_deck(header, netlist, conversion_ports, gate_ports, vdd)
+    for name, text in decks.items():
+        (folder / name).write_text(text)
+    if not run_decks(folder, list(decks)):
         return 1
 
     try:
         held = read_figures(folder / "held.log", HELD_FIGURES)
-        frame = read_figures(folder / "frame.log", FRAME_FIGURES)
+        if whole:
+            frame = read_figures(folder / "whole.log", frame_figures(WHOLE_CURRENTS))
+            code = frame_code(frame, vdd)
+        else:
+            core = read_figures(folder / "core.log", frame_figures(CORE_CURRENTS))
+            logic = read_figures(folder / "logic.log", frame_figures(LOGIC_CURRENTS))
+            code = frame_code(core, vdd)
+            frame_code(logic, vdd, tolerance=0)
+            frame = {**core, **logic}
         figures = power_figures(frame, held, vdd, vref)
-        code = frame_code(frame, vdd)
     except (OSError, FigureError) as problem:
         print(f"power: {problem}", file=sys.stderr)
         return 1
     print(f"raw_code = {code}")
+    print(f"logic_wire_ff = {wire_ff:.1f}")
     for name in ("core_uw", "ref_uw", "logic_uw", "held_uw", "conv_uw"):
         print(f"{name} = {figures[name]:.4g}")
     return 0

@@ -42,7 +42,7 @@ def test_log_without_a_current_fails(tmp_path):
     log = tmp_path / "frame.log"
     log.write_text("t_start = 1e-07\ni_core = -5e-05\ni_logic = -3e-05\n")
     with pytest.raises(FigureError):
-        read_figures(log, power.FRAME_FIGURES)
+        read_figures(log, power.frame_figures(power.WHOLE_CURRENTS))
 
 
 def test_garbled_current_fails(tmp_path):
@@ -116,12 +116,27 @@ def option_lines(deck):
     return [line.lower().split()[1:] for line in deck.splitlines() if line.lower().startswith(".option")]
 
 
-def test_frame_runs_on_the_default_solver():
-    deck = power.frame_deck("header.spice", "cells.spice", "/root", ["clk", "VDD", "VSS"],
+def test_frame_decks_run_on_the_default_solver():
+    decks = [power.whole_deck("header.spice", "cells.spice", "/root", ["clk", "VDD", "VSS"],
+                              ["clk", "gclk", "VDD", "VSS"], 1.2),
+             power.logic_deck("header.spice", "cells.spice", ["clk", "VDD", "VSS"],
+                              ["clk", "gclk", "VDD", "VSS"], 1.2),
+             power.core_deck("header.spice", "cells.spice", "/root", 1.2)]
+    for deck in decks:
+        assert not any("klu" in words for words in option_lines(deck))
+    assert "xconversion clk vddl 0 thusar_conversion" in decks[0]
+    assert "xconversion clk vddl 0 thusar_conversion" in decks[1]
+    assert "thusar_conversion" not in decks[2]
+    assert "/root/build/rtl/thusar_ctrl.vvp" in decks[2]
+
+
+def test_logic_run_drives_phase_gen_on_its_own_supply():
+    deck = power.logic_deck("header.spice", "cells.spice", ["clk", "VDD", "VSS"],
                             ["clk", "gclk", "VDD", "VSS"], 1.2)
-    assert not any("klu" in words for words in option_lines(deck))
-    assert "xconversion clk vddl 0 thusar_conversion" in deck
-    assert "tran 2n 1040.0n" in deck
+    load = [line for line in deck.splitlines() if line.startswith("+") and line.endswith("phase_gen")]
+    assert load and load[0].split()[-3:] == ["vddp", "0", "phase_gen"]
+    assert "xcmpb cmp pattern vddp 0 sg13g2_buf_1" in deck
+    assert "avg vddl#branch" in deck and "avg vddp#branch" not in deck
 
 
 def test_held_operating_point_keeps_klu():
@@ -155,19 +170,19 @@ vrefs vrefs 0 1.0
 iref vrefs 0 5u
 vvalid valid 0 pwl(0 0 {valid - 0.5}n 0 {valid + 0.5}n 1.2)
 {bit_sources}.control
-{power.frame_measurements(1.2, stop + 2 * clock)}.endc
+{power.frame_measurements(1.2, stop + 2 * clock, power.WHOLE_CURRENTS)}.endc
 .end
 """
     (tmp_path / "window.sp").write_text(deck)
     with open(tmp_path / "window.log", "w") as log:
         subprocess.run(["ngspice", "-b", "window.sp"], cwd=tmp_path, stdout=log,
                        stderr=subprocess.STDOUT, check=True)
-    figures = read_figures(tmp_path / "window.log", power.FRAME_FIGURES)
+    figures = read_figures(tmp_path / "window.log", power.frame_figures(power.WHOLE_CURRENTS))
     assert figures["t_start"] == pytest.approx(start * 1e-9, abs=0.2e-9)
     assert figures["i_core"] == pytest.approx(-100e-6, rel=1e-3)
     assert figures["i_logic"] == pytest.approx(-20e-6, rel=0.02)
     assert figures["i_ref"] == pytest.approx(-5e-6, rel=1e-3)
-    assert power.frame_code(figures, 1.2, vin=373 / 1008) == 381
+    assert power.frame_code(figures, 1.2, expected=381) == 381
 
 
 def levels(code, vdd=1.2):
@@ -175,20 +190,77 @@ def levels(code, vdd=1.2):
 
 
 def test_frame_code_reads_msb_first():
-    assert power.frame_code(levels(381), 1.2, vin=373 / 1008) == 381
+    assert power.frame_code(levels(381), 1.2, expected=381) == 381
     with pytest.raises(FigureError):
-        power.frame_code(levels(int(f"{381:010b}"[::-1], 2)), 1.2, vin=373 / 1008)
+        power.frame_code(levels(int(f"{381:010b}"[::-1], 2)), 1.2, expected=381)
 
 
-def test_frame_code_far_from_the_input_fails():
+def test_frame_code_far_from_the_pattern_fails():
+    assert power.frame_code(levels(683), 1.2) == 683
+    assert power.frame_code(levels(681), 1.2) == 681
     with pytest.raises(FigureError):
-        power.frame_code(levels(390), 1.2, vin=373 / 1008)
+        power.frame_code(levels(684), 1.2)
+    with pytest.raises(FigureError):
+        power.frame_code(levels(683), 1.2, tolerance=0)
 
 
 def test_bit_between_the_rails_fails():
     frame = dict(levels(381), raw_4=0.6)
     with pytest.raises(FigureError):
-        power.frame_code(frame, 1.2, vin=373 / 1008)
+        power.frame_code(frame, 1.2, expected=381)
+
+
+# WIRE LOADS
+BODY = ["X0 n1 a VDD VSS sg13g2_inv_1",
+        "X1 b n1 VDD VSS sg13g2_inv_1",
+        "X2 y n1 b VDD VSS sg13g2_nand2_1",
+        "R0 y z 1k"]
+
+
+def test_wire_load_grows_with_the_pins_of_its_net():
+    lines, total = power.wire_loads(BODY)
+    values = {line.split()[1]: float(line.split()[3].rstrip("f")) for line in lines}
+    assert values == {"a": pytest.approx(1.2), "b": pytest.approx(1.9),
+                      "n1": pytest.approx(2.6), "y": pytest.approx(1.2)}
+    assert total == pytest.approx(6.9)
+    assert all(line.split()[2] == "VSS" for line in lines)
+
+
+def test_instance_without_nodes_fails():
+    with pytest.raises(power.NetlistError):
+        power.wire_loads(["X0 sg13g2_inv_1"])
+
+
+# COMPARATOR PATTERN
+def pattern_points(text):
+    words = text[text.index("(") + 1:text.rindex(")")].split()
+    return [(float(time.rstrip("n")), float(value)) for time, value in zip(words[::2], words[1::2])]
+
+
+def level_at(points, time):
+    level = points[0][1]
+    for when, value in points:
+        if when <= time:
+            level = value
+    return level
+
+
+def test_pattern_gives_each_bit_between_its_strobe_and_the_next_edge():
+    points = pattern_points(power.pattern_source(682, 1.2))
+    clock = power.CLOCK_NS
+    first_rise = power.CLOCK_DELAY_NS + 0.5 + clock
+    for index, bit in enumerate(f"{682:010b}"):
+        strobe = first_rise + (power.FIRST_STROBE_CLOCK + index + 0.5) * clock
+        assert level_at(points, strobe + clock / 2 - 1) == pytest.approx(1.2 * int(bit))
+        if index:
+            before = f"{682:010b}"[index - 1]
+            assert level_at(points, strobe) == pytest.approx(1.2 * int(before))
+    assert level_at(points, first_rise + power.FIRST_STROBE_CLOCK * clock) == 0
+
+
+def test_pattern_of_a_code_out_of_range_fails():
+    with pytest.raises(ValueError):
+        power.pattern_source(1024, 1.2)
 
 
 VERILOG = """module other(a, y);
@@ -225,6 +297,9 @@ def test_tying_an_output_fails():
 
 
 # SETTINGS AND INPUTS
+ARGV = ["power", "--frame", "split"]
+
+
 def settings(tmp_path):
     return {"SIGNOFF_DIR": str(tmp_path), "SIGNOFF_HEADER": str(tmp_path / "header.spice"),
             "SIGNOFF_NETLIST": str(tmp_path / "cells.spice"), "SIGNOFF_VDD": "1.2",
@@ -235,6 +310,13 @@ def test_missing_setting_fails(tmp_path, monkeypatch):
     for name, value in settings(tmp_path).items():
         monkeypatch.setenv(name, value)
     monkeypatch.delenv("SIGNOFF_NETLIST")
+    assert power.main(ARGV) == 2
+
+
+def test_unknown_frame_fails(tmp_path, monkeypatch):
+    for name, value in settings(tmp_path).items():
+        monkeypatch.setenv(name, value)
+    assert power.main(["power", "--frame", "half"]) == 2
     assert power.main(["power"]) == 2
 
 
@@ -242,14 +324,14 @@ def test_garbled_supply_fails(tmp_path, monkeypatch):
     for name, value in settings(tmp_path).items():
         monkeypatch.setenv(name, value)
     monkeypatch.setenv("SIGNOFF_VDD", "typical")
-    assert power.main(["power"]) == 2
+    assert power.main(ARGV) == 2
 
 
 def test_missing_synthesised_netlist_fails(tmp_path, monkeypatch):
     for name, value in settings(tmp_path).items():
         monkeypatch.setenv(name, value)
     monkeypatch.chdir(tmp_path)
-    assert power.main(["power"]) == 1
+    assert power.main(ARGV) == 1
 
 
 def test_netlist_without_the_held_logic_fails(tmp_path, monkeypatch):
@@ -258,4 +340,4 @@ def test_netlist_without_the_held_logic_fails(tmp_path, monkeypatch):
     monkeypatch.chdir(tmp_path)
     (tmp_path / "build" / "synth").mkdir(parents=True)
     (tmp_path / power.SYNTH_NETLIST).write_text(NETLIST)
-    assert power.main(["power"]) == 1
+    assert power.main(ARGV) == 1
