@@ -6,7 +6,7 @@ RTL := rtl/thusar_ctrl.sv rtl/thusar_conversion.sv rtl/thusar_held.sv rtl/thusar
 CONFIGS := $(wildcard signoff/*.toml)
 export TMPDIR ?= /tmp
 
-.PHONY: all rtl synth layout layout-png tb rtl-bench unit dc8 records crossed power signoff test deps clean
+.PHONY: all rtl synth flow layout layout-png tb rtl-bench unit dc8 records crossed power signoff test deps clean
 
 all: rtl synth
 
@@ -28,6 +28,12 @@ synth: $(BUILD)/synth/thusar_ctrl.spice
 $(BUILD)/synth/thusar_ctrl.spice: $(RTL) flow/synth.ys
 	mkdir -p $(@D)
 	yosys -q -s flow/synth.ys -l $(BUILD)/synth/yosys.log
+
+# CONTROLLER FLOW
+# The synthesised netlist through ORFS to a routed design, then OpenSTA at the
+# slow and fast corners (about 10 minutes on 3 cores).
+flow:
+	flow/flow.sh
 
 # DAC CORE LAYOUT
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc

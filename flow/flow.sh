@@ -1,0 +1,44 @@
+#!/bin/bash
+set -euo pipefail
+cd "$(dirname "$0")/.."
+root=$PWD
+work=$root/build/flow
+liberty=$FLOW_HOME/platforms/ihp-sg13g2/lib
+
+fail() {
+  echo "flow: $1" >&2
+  [ -f "${2:-}" ] && tail -30 "$2" >&2
+  exit 1
+}
+
+# NETLIST
+make -s synth > /dev/null || fail "make synth failed"
+
+# ROUTED DESIGN
+# Every run starts afresh, so that no step of an older netlist is reused.
+rm -rf "$work"
+mkdir -p "$work/sta"
+start=$SECONDS
+(cd "$work" && env -u MAKEFLAGS -u MAKELEVEL -u MFLAGS \
+  make -f "$FLOW_HOME/Makefile" DESIGN_CONFIG="$root/flow/config.mk" WORK_HOME="$work" NUM_CORES=3 finish) \
+  > "$work/orfs.log" 2>&1 || fail "ORFS stopped" "$work/orfs.log"
+flow_seconds=$((SECONDS - start))
+
+# SIGN-OFF TIMING
+# One corner a session, slow then fast, on the routed netlist and its parasitics.
+results=$work/results/ihp-sg13g2/thusar_ctrl/base
+for corner in slow fast; do
+  case $corner in
+    slow) lib=$liberty/sg13g2_stdcell_slow_1p08V_125C.lib ;;
+    fast) lib=$liberty/sg13g2_stdcell_fast_1p32V_m40C.lib ;;
+  esac
+  table=()
+  [ $corner = slow ] && table=(NET_TABLE="$work/sta/nets.txt")
+  env RESULTS_DIR="$results" CORNER=$corner LIBERTY="$lib" THUSAR_SDC="$root/flow/thusar_ctrl.sdc" "${table[@]}" \
+    sta -no_splash -exit "$root/flow/sta.tcl" > "$work/sta/$corner.log" 2>&1 \
+    || fail "OpenSTA stopped at the $corner corner" "$work/sta/$corner.log"
+done
+
+# FIGURES
+python3 -m thusar.flow "$work" || exit 1
+echo "flow_seconds = $flow_seconds"
