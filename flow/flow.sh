@@ -39,6 +39,19 @@ for corner in slow fast; do
     || fail "OpenSTA stopped at the $corner corner" "$work/sta/$corner.log"
 done
 
+# LIBERTY POWER
+# One conversion frame of the synthesised netlist in Icarus gives the activity,
+# and OpenSTA the routed controller's power at typical.
+cells=$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog
+mkdir -p "$work/power"
+iverilog -g2012 -o "$work/power/frame.vvp" tb/tb_frame.sv build/synth/thusar_ctrl.v \
+  "$cells/sg13g2_udp.v" "$cells/sg13g2_stdcell.v" 2> "$work/power/compile.log" \
+  || fail "the frame bench does not compile" "$work/power/compile.log"
+(cd "$work/power" && vvp -n frame.vvp > frame.log 2>&1) || fail "the frame bench failed" "$work/power/frame.log"
+env RESULTS_DIR="$results" LIBERTY="$liberty/sg13g2_stdcell_typ_1p20V_25C.lib" THUSAR_SDC="$root/flow/thusar_ctrl.sdc" \
+  FRAME_VCD="$work/power/frame.vcd" sta -no_splash -exit "$root/flow/power.tcl" > "$work/sta/power.log" 2>&1 \
+  || fail "OpenSTA stopped in the power report" "$work/sta/power.log"
+
 # FIGURES
 python3 -m thusar.flow "$work" || exit 1
 echo "flow_seconds = $flow_seconds"

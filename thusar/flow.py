@@ -69,6 +69,23 @@ def worst_slack(figures):
     return min(figures["setup_slack"], figures["hold_slack"])
 
 
+def liberty_power_uw(text):
+    """Total of OpenSTA's report_power in uW, once the frame's VCD has annotated some pins."""
+    annotated = re.search(r"^vcd\s+(\d+)\s*$", text, re.MULTILINE)
+    if not annotated or int(annotated.group(1)) == 0:
+        raise FigureError("the frame's VCD annotated no pin")
+    total = re.search(r"^Total((?:\s+\S+){4})\s+100\.0%\s*$", text, re.MULTILINE)
+    if not total:
+        raise FigureError("the power report has no total")
+    try:
+        watts = float(total.group(1).split()[3])
+    except ValueError:
+        raise FigureError(f"the power total is not a number: {total.group(1).split()[3]!r}") from None
+    if not math.isfinite(watts) or watts <= 0:
+        raise FigureError(f"the power total {watts} W is not a power")
+    return watts * 1e6
+
+
 # NETS
 @dataclass
 class Net:
@@ -181,6 +198,7 @@ def figures(work):
         result[f"hold_slack_{corner}_ns"] = timing[corner]["hold_slack"]
         result[f"slack_{corner}_ns"] = worst_slack(timing[corner])
     result.update(net_figures(read_net_table((work / "sta" / "nets.txt").read_text())))
+    result["liberty_power_uw"] = liberty_power_uw((work / "sta" / "power.log").read_text())
     return result
 
 

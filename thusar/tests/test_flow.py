@@ -89,6 +89,32 @@ def test_unconstrained_paths_fail():
         flow.read_sta_log(sta_log(0.4, 0.3, problems=3))
 
 
+POWER_REPORT = """Annotated 5308 pin activities.
+vcd          5308
+unannotated   764
+Group                    Internal    Switching      Leakage        Total
+                            Power        Power        Power        Power (Watts)
+------------------------------------------------------------------------
+Sequential           5.520350e-05 8.838291e-07 1.563865e-07 5.624371e-05  47.4%
+Total                9.609785e-05 2.223697e-05 4.272059e-07 1.187620e-04 100.0%
+                            80.9%        18.7%         0.4%
+"""
+
+
+def test_liberty_power_is_the_total_in_microwatts():
+    assert flow.liberty_power_uw(POWER_REPORT) == pytest.approx(118.762)
+
+
+def test_power_without_annotation_fails():
+    with pytest.raises(FigureError):
+        flow.liberty_power_uw(POWER_REPORT.replace("vcd          5308", "vcd          0"))
+
+
+def test_power_without_total_fails():
+    with pytest.raises(FigureError):
+        flow.liberty_power_uw(POWER_REPORT.replace("Total    ", "Sum      "))
+
+
 # NETS
 def test_conversion_nets_leave_out_the_held_clock():
     clocks, others = flow.conversion_nets(flow.read_net_table(NET_TABLE))
@@ -131,6 +157,7 @@ def write_run(work, slow, fast, drc=""):
     (work / "sta" / "slow.log").write_text(slow)
     (work / "sta" / "fast.log").write_text(fast)
     (work / "sta" / "nets.txt").write_text(NET_TABLE)
+    (work / "sta" / "power.log").write_text(POWER_REPORT)
 
 
 def test_each_corner_keeps_its_own_slack(tmp_path):
