@@ -34,11 +34,14 @@ The rows below are the specification's, as locked in `signoff/thusar.limits.toml
 | `cal_ready` (`rtl.cal_ready_clocks`) | at most 1000 | 884 | | | RTL | met |
 | DRC and LVS of `cdac` | zero errors, match | 0 errors, match | | | layout | met |
 | `model_agreement`, `inl_cal`, `inl_raw`, `sndr_cal` | | | | | model | not built |
-| `flow_drc`, `flow_slack_slow`, `flow_slack_fast` | | | | | flow | not built |
+| `flow_drc` (`flow.violations`) (c) | 0 | 0 | | | routed controller | met |
+| `flow_slack_slow` (`flow.slack_slow_ns`) (c) | at least 0 ns | 0.289 | | | routed controller, slow Liberty | met |
+| `flow_slack_fast` (`flow.slack_fast_ns`) (c) | at least 0 ns | 0.119 | | | routed controller, fast Liberty | met |
 
 Notes to the table:
 - (a) From the CI run of commit 5a5ce76, before the flip clock. The CI run of commit 3494c6d had stopped the power frame with a timestep too small at node clk at 556 ns, from the KLU solver's reused pivot order (`doc/failures.md`). The frame now runs on the default solver. Since the flip clock came into the conversion logic, the frame stops with a timestep too small on a clock edge before the end of the frame it measures (at 985 ns in the CI runs of commits 62c6cab and 6e6f5d0, at 270 ns in those of a0e998a and 5d215f6), on every solver setting tried (`doc/failures.md`), so the row is open again and 49.65 uW is the figure of commit 5a5ce76.
 - (b) In the CI run of commit 5a5ce76, before the C_f flip moved into a clock of its own (`doc/failures.md`), `mct` counted 1, 1 and 2 off, and cal_ready was 878 clocks.
+- (c) From `signoff sim signoff/thusar.toml flow` on commit 7212b69, not from a CI run. The flow script times the slow and fast Liberty corners itself, so the rows stand in the tt column.
 
 The self-test count is within 1 count at every corner and in the three mismatch samples. With the C_f flip between the halves in phase 1, it read 2 high at ff_hot (48 against 46), because the flip kept only a quarter to a third of the integrator state. The flip now takes a clock of its own with C_f in the integrating loop, and `mct` counts 47 at each corner against 47, 48 and 46. `doc/failures.md` has the figures read from the integrator's output.
 
@@ -81,6 +84,39 @@ These come from the extraction at tt (`signoff extract signoff/thusar_cdac.toml 
 | ff_hot | 0.4915 | 0.2454 | 0.1229 | 0.0614 |
 
 The bridge is sized from capacitances that move with the corner, so its weight is exact at one corner only (-0.45 % at tt, +0.6 % at ss_cold, -1.7 % at ff_hot).
+
+## Controller flow
+
+`make flow` runs `flow/flow.sh`, which takes the netlist of `flow/synth.ys` with its clock gates through ORFS on ihp-sg13g2 to a routed design in `build/flow`. ORFS runs no synthesis of its own: with SYNTH_NETLIST_FILES set, its synthesis step copies the netlist to `1_2_yosys.v`. The tree is built for CORNERS = slow fast with at most 8 sinks a leaf, and the SDC is read again after the tree so that the port budgets count from the registers' mean clock arrival (`flow/post_cts.tcl`). OpenSTA then times the routed netlist with the flow's extracted parasitics, one corner a session, and the figures are read by `thusar/flow.py`.
+
+The SDC (`flow/thusar_ctrl.sdc`) has the 14 MHz clock, a 5 % derate early and late, and these budgets:
+
+| ports | budget |
+| --- | --- |
+| `code_a`, `code_b`, `track`, `rx`, `ra`, `sx`, `sa`, `sp`, `ota_en`, `isd_p2`, `int_rst`, `flip` | at the port 10 ns after the rising edge |
+| `cstb`, `mstb` | set 5 ns after the falling edge, cleared 5 ns after the rising edge |
+| `cmp`, `mod` | 30 ns after the falling edge (strobe and 25 ns of comparator at slow); hold from the rising edge, where the strobe clears |
+| `rst_n`, `cal_en`, `test_req`, `mct_index` | 20 ns after the rising edge |
+| `dout`, `raw`, `valid`, `cal_ready`, `cal_err`, `test_done`, `count` | 20 ns before the next rising edge |
+
+`violations` adds the detailed router's DRC violations (checked against its log), the antenna violations after routing and the slew, capacitance and fanout violations at both corners. The worst setup path at slow runs from `mod` through the held logic's count window into the sequencer. The wire figures are for the conversion logic: its clock nets are the tree from `clk` to the conversion registers and gates and the gated clocks behind them, and its other nets are those with a pin on a conversion cell. The estimate is the transistor benches' 0.5 fF plus 0.7 fF a pin, from the routed netlist's pin counts. `liberty_power_uw` is a Liberty estimate at typical, with the activity of one conversion frame (cal_en low, input at code 600) from an Icarus run of the synthesised netlist.
+
+Figures of `signoff sim signoff/thusar.toml flow` on commit 7212b69:
+
+| figure | value |
+| --- | --- |
+| violations (DRC, antenna, electrical) | 0 (0, 0, 0) |
+| setup and hold slack, slow | 0.386, 0.289 ns |
+| setup and hold slack, fast | 3.499, 0.119 ns |
+| conversion clock nets, routed wire | 51 nets, 290.1 fF |
+| conversion clock nets, estimate | 172.5 fF |
+| conversion nets, routed wire | 824 nets, 3373.5 fF |
+| conversion nets, estimate | 2336.3 fF |
+| mean routed wire of the other conversion nets | 3.99 fF |
+| Liberty power of the controller, typical | 118.76 uW |
+| ORFS run time, 3 cores | 701 s |
+
+The flow's parasitics come from one set of extraction rules, used at both corners. The clock tree is built from sg13g2_buf_8, and the clock group takes 52.8 uW of the Liberty power.
 
 ## Ports
 
