@@ -7,13 +7,11 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from thusar.logfile import FigureError
+from thusar.power import WIRE_BASE_FF, WIRE_PIN_FF
 
 DESIGN_PATH = "ihp-sg13g2/thusar_ctrl/base"
 CORNERS = ("slow", "fast")
 
-# Estimated wire of a logic net in the transistor benches
-WIRE_BASE_FF = 0.5
-WIRE_PIN_FF = 0.7
 
 CONVERSION_PREFIX = "conversion/"
 HELD_GATE = "held_gate/latch_gate"
