@@ -26,6 +26,9 @@ export FASTROUTE_TCL = $(ROOT)/flow/fastroute.tcl
 # Liberty's fanout limit of 8 binds the tree's leaves too.
 export CTS_CLUSTER_SIZE = 8
 export CTS_BUF_DISTANCE = 100
+# Small tree buffers: with sg13g2_buf_8 the clock group took 52.8 uW of the
+# controller's 118.8 uW of Liberty power, with buf_2 and buf_4 32.7 of 98.2 uW.
+export CTS_BUF_LIST = sg13g2_buf_2 sg13g2_buf_4
 export SKIP_CTS_REPAIR_TIMING = 1
 export POST_CTS_TCL = $(ROOT)/flow/post_cts.tcl
 

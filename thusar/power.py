@@ -31,9 +31,11 @@ PATTERN_CODE = 682
 CODE_TOLERANCE = 1                        # LSB between the core's code and the pattern
 CMP_DELAY_NS = 3.0                        # strobe to cmp, for the logic run's pattern
 
-# Estimated wire of a logic net: a stub plus a share for every pin on it.
+# Estimated wire of a logic net: a stub plus a share for every pin on it. The routed
+# controller's conversion nets carry 3254 fF on 2739 pins of 819 nets (flow bench),
+# 1.04 fF a pin over the stub; its clock nets 1.29 fF a pin.
 WIRE_BASE_FF = 0.5
-WIRE_PIN_FF = 0.7
+WIRE_PIN_FF = 1.0
 
 SYNTH_NETLIST = "build/synth/thusar_ctrl.spice"
 SYNTH_VERILOG = "build/synth/thusar_ctrl.v"
@@ -53,7 +55,7 @@ SUPPLY_NAMES = {"VDD", "VSS"}
 RAW_BITS = [f"raw_{bit}" for bit in range(9, -1, -1)]
 CORE_BIT_NODES = [f"r{bit}" for bit in range(9, -1, -1)]
 CORE_CURRENTS = {"i_core": "vdd", "i_ref": "vrefs"}
-LOGIC_CURRENTS = {"i_logic": "vddl"}
+LOGIC_CURRENTS = {"i_logic": "vddl", "i_clock": "vclks"}
 WHOLE_CURRENTS = {**CORE_CURRENTS, **LOGIC_CURRENTS}
 HELD_FIGURES = ["i_held"]
 
@@ -319,10 +321,16 @@ def logic_deck(header, netlist, conversion_ports, gate_ports, vdd, code=PATTERN_
 .include frame_cells.spice
 .include frame_logic.spice
 
+* KLU ran this deck in 27 minutes against 45 on the default solver, with the logic's
+* current within 0.04 %. Its pivot order only failed with the extracted DAC in the deck.
+.option klu
+
 * SUPPLIES AND SOURCES
 * phase_gen and the cmp buffer have their own supply: the core run counts them.
 vddl vddl 0 {{vdd}}
 vddp vddp 0 {{vdd}}
+* The clock source charges the logic's clock pins and wire, which the macro's clock
+* tree would draw from vdd, so its power is counted with the logic's.
 {clock_sources()}
 vpattern pattern 0 {pattern_source(code, vdd)}
 xcmpb cmp pattern vddp 0 sg13g2_buf_1
@@ -425,6 +433,7 @@ def power_figures(frame, held, vdd, vref):
         "core_uw": -frame["i_core"] * vdd * 1e6,
         "ref_uw": -frame["i_ref"] * vref * 1e6,
         "logic_uw": -frame["i_logic"] * vdd * 1e6,
+        "clock_uw": -frame["i_clock"] * vdd * 1e6,
         "held_uw": -held["i_held"] * vdd * 1e6,
     }
     for name, value in figures.items():
@@ -559,7 +568,7 @@ def main(argv):
         return 1
     print(f"raw_code = {code}")
     print(f"logic_wire_ff = {wire_ff:.1f}")
-    for name in ("core_uw", "ref_uw", "logic_uw", "held_uw", "conv_uw"):
+    for name in ("core_uw", "ref_uw", "logic_uw", "clock_uw", "held_uw", "conv_uw"):
         print(f"{name} = {figures[name]:.4g}")
     return 0
 

@@ -129,8 +129,8 @@ def test_net_figures():
     assert figures["logic_wire_ff"] == pytest.approx(24.0)
     assert figures["mean_net_ff"] == pytest.approx(4.0)
     # pins: clk 1, clknet 4, gclk 2, _5_ 3, weight 2
-    assert figures["estimate_clock_ff"] == pytest.approx(3 * 0.5 + 7 * 0.7)
-    assert figures["estimate_total_ff"] == pytest.approx(5 * 0.5 + 12 * 0.7)
+    assert figures["estimate_clock_ff"] == pytest.approx(3 * 0.5 + 7 * 1.0)
+    assert figures["estimate_total_ff"] == pytest.approx(5 * 0.5 + 12 * 1.0)
 
 
 def test_garbled_net_line_fails():

@@ -6,7 +6,7 @@ import pytest
 from thusar import power
 from thusar.logfile import FigureError, read_figures
 
-FRAME = {"i_core": -50e-6, "i_logic": -30e-6, "i_ref": -10e-6, "t_start": 1e-7}
+FRAME = {"i_core": -50e-6, "i_logic": -30e-6, "i_clock": -4e-6, "i_ref": -10e-6, "t_start": 1e-7}
 HELD = {"i_held": -0.1e-6}
 
 
@@ -16,8 +16,9 @@ def test_known_currents_give_known_power():
     assert figures["core_uw"] == pytest.approx(60.0, rel=1e-9)
     assert figures["logic_uw"] == pytest.approx(36.0, rel=1e-9)
     assert figures["ref_uw"] == pytest.approx(10.0, rel=1e-9)
+    assert figures["clock_uw"] == pytest.approx(4.8, rel=1e-9)
     assert figures["held_uw"] == pytest.approx(0.12, rel=1e-9)
-    assert figures["conv_uw"] == pytest.approx(106.12, rel=1e-9)
+    assert figures["conv_uw"] == pytest.approx(110.92, rel=1e-9)
 
 
 def test_reference_power_uses_the_reference_voltage():
@@ -30,7 +31,7 @@ def test_doubled_current_doubles_its_share_only():
     doubled = dict(FRAME, i_logic=2 * FRAME["i_logic"])
     figures = power.power_figures(doubled, HELD, vdd=1.2, vref=1.0)
     assert figures["logic_uw"] == pytest.approx(72.0, rel=1e-9)
-    assert figures["conv_uw"] == pytest.approx(142.12, rel=1e-9)
+    assert figures["conv_uw"] == pytest.approx(146.92, rel=1e-9)
 
 
 def test_a_supply_taking_power_back_fails():
@@ -116,14 +117,15 @@ def option_lines(deck):
     return [line.lower().split()[1:] for line in deck.splitlines() if line.lower().startswith(".option")]
 
 
-def test_frame_decks_run_on_the_default_solver():
+def test_decks_with_the_dac_run_on_the_default_solver():
     decks = [power.whole_deck("header.spice", "cells.spice", "/root", ["clk", "VDD", "VSS"],
                               ["clk", "gclk", "VDD", "VSS"], 1.2),
              power.logic_deck("header.spice", "cells.spice", ["clk", "VDD", "VSS"],
                               ["clk", "gclk", "VDD", "VSS"], 1.2),
              power.core_deck("header.spice", "cells.spice", "/root", 1.2)]
-    for deck in decks:
+    for deck in (decks[0], decks[2]):
         assert not any("klu" in words for words in option_lines(deck))
+    assert ["klu"] in option_lines(decks[1])
     assert "xconversion clk vddl 0 thusar_conversion" in decks[0]
     assert "xconversion clk vddl 0 thusar_conversion" in decks[1]
     assert "thusar_conversion" not in decks[2]
@@ -168,6 +170,8 @@ iinside vddl 0 pwl(0 0 {start - clock}n 0 {start - clock + 0.01}n 1m {start - 0.
 + {start}n 20u {stop - 0.01}n 20u {stop}n 1m {stop + clock - 0.01}n 1m {stop + clock}n 0)
 vrefs vrefs 0 1.0
 iref vrefs 0 5u
+vclks clks 0 1.2
+rclks clks 0 400k
 vvalid valid 0 pwl(0 0 {valid - 0.5}n 0 {valid + 0.5}n 1.2)
 {bit_sources}.control
 {power.frame_measurements(1.2, stop + 2 * clock, power.WHOLE_CURRENTS)}.endc
@@ -182,6 +186,7 @@ vvalid valid 0 pwl(0 0 {valid - 0.5}n 0 {valid + 0.5}n 1.2)
     assert figures["i_core"] == pytest.approx(-100e-6, rel=1e-3)
     assert figures["i_logic"] == pytest.approx(-20e-6, rel=0.02)
     assert figures["i_ref"] == pytest.approx(-5e-6, rel=1e-3)
+    assert figures["i_clock"] == pytest.approx(-3e-6, rel=1e-3)
     assert power.frame_code(figures, 1.2, expected=381) == 381
 
 
@@ -220,9 +225,9 @@ BODY = ["X0 n1 a VDD VSS sg13g2_inv_1",
 def test_wire_load_grows_with_the_pins_of_its_net():
     lines, total = power.wire_loads(BODY)
     values = {line.split()[1]: float(line.split()[3].rstrip("f")) for line in lines}
-    assert values == {"a": pytest.approx(1.2), "b": pytest.approx(1.9),
-                      "n1": pytest.approx(2.6), "y": pytest.approx(1.2)}
-    assert total == pytest.approx(6.9)
+    assert values == {"a": pytest.approx(1.5), "b": pytest.approx(2.5),
+                      "n1": pytest.approx(3.5), "y": pytest.approx(1.5)}
+    assert total == pytest.approx(9.0)
     assert all(line.split()[2] == "VSS" for line in lines)
 
 
