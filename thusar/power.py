@@ -30,6 +30,7 @@ VIN = 0.6669
 PATTERN_CODE = 682
 CODE_TOLERANCE = 1                        # LSB between the core's code and the pattern
 CMP_DELAY_NS = 3.0                        # strobe to cmp, for the logic run's pattern
+CLOCK_ROOT = "clk_root"                   # the logic's clock before its root buffer
 
 # Estimated wire of a logic net: a stub plus a share for every pin on it. The routed
 # controller's conversion nets carry 3254 fF on 2739 pins of 819 nets (flow bench),
@@ -55,7 +56,7 @@ SUPPLY_NAMES = {"VDD", "VSS"}
 RAW_BITS = [f"raw_{bit}" for bit in range(9, -1, -1)]
 CORE_BIT_NODES = [f"r{bit}" for bit in range(9, -1, -1)]
 CORE_CURRENTS = {"i_core": "vdd", "i_ref": "vrefs"}
-LOGIC_CURRENTS = {"i_logic": "vddl", "i_clock": "vclks"}
+LOGIC_CURRENTS = {"i_logic": "vddl"}
 WHOLE_CURRENTS = {**CORE_CURRENTS, **LOGIC_CURRENTS}
 HELD_FIGURES = ["i_held"]
 
@@ -238,11 +239,11 @@ echo "t_start = $&t_start"
 {averages}{reads}"""
 
 
-def clock_sources():
+def clock_sources(clock_node="clk"):
     """Clock and reset through their source impedances, with 1 ns edges."""
     clock = CLOCK_NS
     return f"""vclks clk_s 0 pulse(0 {{vdd}} {CLOCK_DELAY_NS}n 1n 1n {clock / 2 - 1:.3f}n {clock:.3f}n)
-rclk clk_s clk 50
+rclk clk_s {clock_node} 50
 vrsts rst_s 0 pwl(0 0 {RESET_RELEASE_NS}n 0 {RESET_RELEASE_NS + 1}n {{vdd}})
 rrst rst_s rst_n 1k"""
 
@@ -298,6 +299,9 @@ vmi0 mi0 0 0
 
 
 def logic_instances(conversion_ports, gate_ports):
+    # The clock reaches the logic through one kit buffer on the logic's supply, so
+    # that the charge of its clock pins and wire comes from vddl, as from the macro's
+    # clock tree, and not from the bench's source.
     conversion = instance_line("xconversion", "thusar_conversion", conversion_ports,
                                lambda port: logic_node(port, "vddl"))
     gate = instance_line("xgate", "thusar_clock_gate", gate_ports,
@@ -310,6 +314,7 @@ xhi hi vtie 0 sg13g2_tiehi
 xlo lo vtie 0 sg13g2_tielo
 
 * CONVERSION LOGIC AND THE HELD LOGIC'S CLOCK GATE
+xclockroot clk {CLOCK_ROOT} vddl 0 sg13g2_buf_4
 {conversion}
 {gate}"""
 
@@ -329,9 +334,7 @@ def logic_deck(header, netlist, conversion_ports, gate_ports, vdd, code=PATTERN_
 * phase_gen and the cmp buffer have their own supply: the core run counts them.
 vddl vddl 0 {{vdd}}
 vddp vddp 0 {{vdd}}
-* The clock source charges the logic's clock pins and wire, which the macro's clock
-* tree would draw from vdd, so its power is counted with the logic's.
-{clock_sources()}
+{clock_sources(CLOCK_ROOT)}
 vpattern pattern 0 {pattern_source(code, vdd)}
 xcmpb cmp pattern vddp 0 sg13g2_buf_1
 xmodt mod vtie 0 sg13g2_tielo
@@ -370,7 +373,7 @@ vdd vdd 0 {{vdd}}
 vddl vddl 0 {{vdd}}
 vrefs vref_s 0 {{vref}}
 rref vref_s vref 50
-{clock_sources()}
+{clock_sources(CLOCK_ROOT)}
 vins vin_s 0 {vin}
 rin vin_s vin 1k
 
@@ -433,7 +436,6 @@ def power_figures(frame, held, vdd, vref):
         "core_uw": -frame["i_core"] * vdd * 1e6,
         "ref_uw": -frame["i_ref"] * vref * 1e6,
         "logic_uw": -frame["i_logic"] * vdd * 1e6,
-        "clock_uw": -frame["i_clock"] * vdd * 1e6,
         "held_uw": -held["i_held"] * vdd * 1e6,
     }
     for name, value in figures.items():
@@ -473,7 +475,7 @@ def write_inputs(folder, root, netlist_path, kit_root):
     # The held deck has no cell netlist, so it gets every kit cell it uses.
     files = {
         "frame": (["thusar_conversion", "thusar_clock_gate"],
-                  ["sg13g2_tiehi", "sg13g2_tielo", "sg13g2_buf_1"], defined),
+                  ["sg13g2_tiehi", "sg13g2_tielo", "sg13g2_buf_1", "sg13g2_buf_4"], defined),
         "held": (["thusar_held"], ["sg13g2_tielo"], {}),
     }
     wire_ff = 0.0
@@ -568,7 +570,7 @@ def main(argv):
         return 1
     print(f"raw_code = {code}")
     print(f"logic_wire_ff = {wire_ff:.1f}")
-    for name in ("core_uw", "ref_uw", "logic_uw", "clock_uw", "held_uw", "conv_uw"):
+    for name in ("core_uw", "ref_uw", "logic_uw", "held_uw", "conv_uw"):
         print(f"{name} = {figures[name]:.4g}")
     return 0
 

@@ -6,7 +6,7 @@ import pytest
 from thusar import power
 from thusar.logfile import FigureError, read_figures
 
-FRAME = {"i_core": -50e-6, "i_logic": -30e-6, "i_clock": -4e-6, "i_ref": -10e-6, "t_start": 1e-7}
+FRAME = {"i_core": -50e-6, "i_logic": -30e-6, "i_ref": -10e-6, "t_start": 1e-7}
 HELD = {"i_held": -0.1e-6}
 
 
@@ -16,9 +16,8 @@ def test_known_currents_give_known_power():
     assert figures["core_uw"] == pytest.approx(60.0, rel=1e-9)
     assert figures["logic_uw"] == pytest.approx(36.0, rel=1e-9)
     assert figures["ref_uw"] == pytest.approx(10.0, rel=1e-9)
-    assert figures["clock_uw"] == pytest.approx(4.8, rel=1e-9)
     assert figures["held_uw"] == pytest.approx(0.12, rel=1e-9)
-    assert figures["conv_uw"] == pytest.approx(110.92, rel=1e-9)
+    assert figures["conv_uw"] == pytest.approx(106.12, rel=1e-9)
 
 
 def test_reference_power_uses_the_reference_voltage():
@@ -31,7 +30,7 @@ def test_doubled_current_doubles_its_share_only():
     doubled = dict(FRAME, i_logic=2 * FRAME["i_logic"])
     figures = power.power_figures(doubled, HELD, vdd=1.2, vref=1.0)
     assert figures["logic_uw"] == pytest.approx(72.0, rel=1e-9)
-    assert figures["conv_uw"] == pytest.approx(146.92, rel=1e-9)
+    assert figures["conv_uw"] == pytest.approx(142.12, rel=1e-9)
 
 
 def test_a_supply_taking_power_back_fails():
@@ -138,6 +137,8 @@ def test_logic_run_drives_phase_gen_on_its_own_supply():
     load = [line for line in deck.splitlines() if line.startswith("+") and line.endswith("phase_gen")]
     assert load and load[0].split()[-3:] == ["vddp", "0", "phase_gen"]
     assert "xcmpb cmp pattern vddp 0 sg13g2_buf_1" in deck
+    assert "xclockroot clk clk_root vddl 0 sg13g2_buf_4" in deck
+    assert "rclk clk_s clk_root 50" in deck
     assert "avg vddl#branch" in deck and "avg vddp#branch" not in deck
 
 
@@ -170,8 +171,6 @@ iinside vddl 0 pwl(0 0 {start - clock}n 0 {start - clock + 0.01}n 1m {start - 0.
 + {start}n 20u {stop - 0.01}n 20u {stop}n 1m {stop + clock - 0.01}n 1m {stop + clock}n 0)
 vrefs vrefs 0 1.0
 iref vrefs 0 5u
-vclks clks 0 1.2
-rclks clks 0 400k
 vvalid valid 0 pwl(0 0 {valid - 0.5}n 0 {valid + 0.5}n 1.2)
 {bit_sources}.control
 {power.frame_measurements(1.2, stop + 2 * clock, power.WHOLE_CURRENTS)}.endc
@@ -186,7 +185,6 @@ vvalid valid 0 pwl(0 0 {valid - 0.5}n 0 {valid + 0.5}n 1.2)
     assert figures["i_core"] == pytest.approx(-100e-6, rel=1e-3)
     assert figures["i_logic"] == pytest.approx(-20e-6, rel=0.02)
     assert figures["i_ref"] == pytest.approx(-5e-6, rel=1e-3)
-    assert figures["i_clock"] == pytest.approx(-3e-6, rel=1e-3)
     assert power.frame_code(figures, 1.2, expected=381) == 381
 
 
