@@ -46,9 +46,11 @@ First review
      - serious
      - Cu of about 8 fF, complementary switches with half-size dummies, the autozero
        replica on vp.
-     - ``isd0`` (zero step, charge per cycle) and ``mct`` at every corner. Not met:
-       the integrator loses 314 to 427 aC a cycle (ss_cold to tt), against 68 aC for
-       the two switch lines of the budget, and ``mct`` counts 2 to 4 low.
+     - ``isd0`` (zero step, charge per cycle) and ``mct`` at every corner. The
+       budget is not met: the integrator loses 250 to 940 aC a cycle (``isd0`` on
+       commit a0e998a), against 68 aC for the two switch lines. The chopped count of
+       finding 14 cancels the fixed part, and ``mct`` counts within 1 of its ideal
+       count at every corner and in the three samples (CI run of commit 5d215f6).
    * - 5
      - The modulator comparator's kickback was frozen into C_f.
      - serious
@@ -204,7 +206,7 @@ covers each.
        conversion logic runs on transistors in the frame, and the held logic's leakage
        comes from an operating point with its reset held.
      - ``power`` at tt prints ``logic_uw`` and ``held_uw`` apart.
-   * - 18
+   * - minor
      - The vcmh copy of S_R was half the size of x's on twice the capacitance, so
        vcmh settled about 3.5 times slower than x.
      - minor
@@ -272,8 +274,8 @@ Causes found in the second converter
        controls and solvers stop it on other clock edges. At the stop that was
        traced (591.77 ns) the core stands still and only clk and the logic's
        clock gates move, so the stop lies in the conversion logic's clock
-       network on transistors. The device at fault is not found.
-     - Open; ``power_conv`` is in ``signoff/pending``.
+       network on transistors.
+     - The cause was found at the review of the drawn converter (below).
      - ``power`` at tt in the CI runs of commits 62c6cab, 6e6f5d0, a0e998a and
        5d215f6 and in a ``signoff run`` of 62c6cab; copies of its frame deck
        (``doc/failures.md``).
@@ -300,3 +302,74 @@ Causes found in the second converter
        NMOS gate drive below ground left about 0.5 mV either way in trials, the PMOS
        junctions' share.
      - ``hold`` at ff_hot and copies of its deck (``doc/failures.md``).
+
+Causes found at the review of the drawn converter
+-------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 33 33
+
+   * - Cause
+     - Fix
+     - Covered by
+   * - The drawn core's configuration listed the eight blocks around the DAC with an
+       empty layout, so signoff judged its ``mct_count`` row on the schematic only.
+     - The configuration lists ``cdac`` alone, and its deck (``benches/mct_drawn.sp``)
+       includes the other blocks' schematics.
+     - ``signoff sim signoff/thusar_cdac.toml mct`` at tt on commit 68f8901: 47
+       counts, 0 off, judged on the extracted netlist; the CI run below at every
+       corner.
+   * - The synthesised conversion logic had no wire capacitance, so every logic net
+       was loaded by its pins alone and stiff on every clock edge, and the frame
+       stopped on clock edges.
+     - Every net of the conversion logic carries 0.5 fF plus 1.0 fF a pin, from the
+       routed controller's nets.
+     - ``power`` at tt: the frame runs through (``doc/benches.md``).
+
+Review of the milestone-3 plan
+------------------------------
+
+The plan for the error model, the linearity code, the controller flow and the power
+bench was read before they were built. The findings on parts that have landed are
+kept here, with the run or test that covers each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 18
+     - CI could not stay near 30 minutes: nine ``mct`` runs, three ``dc8``, a power
+       frame of about an hour and the model runs add to about 330 core-minutes, and
+       signoff started the power frame only after the ``dc8`` runs.
+     - The power bench runs the core with the controller in d_cosim and the
+       conversion logic alone as kit cells side by side and adds their supplies.
+       ``doc/benches.md`` keeps the CI budget in core-minutes and its longest
+       chain.
+     - The two runs against one run of the whole frame (53.11 against 53.79 uW at
+       the earlier wire estimate, ``doc/benches.md``); the recorded CI time and
+       budget.
+   * - 20
+     - One output budget for every port could not time both the plate outputs,
+       due 10 ns after the rising edge, and the strobes made on the falling edge.
+     - Each port has its own budget in ``flow/thusar_ctrl.sdc``: plate codes and
+       switch controls 10 ns after the rising edge, strobes within 5 ns of the
+       edge that makes each of their edges, ``cmp`` and ``mod`` 30 ns after the
+       falling edge.
+     - ``flow`` bench: slack at the slow and the fast corner.
+   * - 21
+     - ORFS's own synthesis adds no clock gates, so the routed controller would not
+       be the one whose power is simulated, and a wire check by the mean net
+       would miss the clock nets, where the switching power is.
+     - The flow takes the netlist of ``flow/synth.ys`` (SYNTH_NETLIST_FILES), and
+       the flow bench prints the conversion logic's routed clock wire, its total
+       and the mean of its other nets beside the power bench's estimate.
+     - ``flow`` bench: 299 fF on 52 clock nets and 3254 fF on 819 nets routed,
+       against 174 and 2327 fF estimated at 0.7 fF a pin, which set the estimate
+       to 1.0 fF a pin. The tree's buffers are not in the transistor frame; the
+       Liberty estimate of the routed controller stands beside it.

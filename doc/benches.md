@@ -7,7 +7,8 @@ Every bench is a plain ngspice deck in `benches/` that `signoff` runs at the cor
 | `dc8` | whole converter and controller, eight DC inputs through 1 kOhm, cal_en low | `max_err_lsb`, the codes, `gain_codes_per_v`, `offset_codes`, `x_droop_mv`, `vcmh_droop_mv`, extremes of x, a and vg |
 | `mct` | static ratio of the MCT 5 charge to the reference charge on the floating x-vg node, then MCT 5 through the test entry with the chopped sequence | `count`, `count_ideal`, `count_err`, the integrator's range in each half, the flip's timing |
 | `ota` | integrator loop gain in both phases with S_X and with S_A, in both C_f flip states, wake-up, settling | `pm_deg` and its parts, `gain_db`, `wake_ns` |
-| `power` | command: one conversion frame of the core with the conversion logic as kit cells on transistors, and the held logic's leakage from its operating point | `conv_uw`, `core_uw`, `ref_uw`, `logic_uw`, `held_uw` |
+| `power` | command: one conversion frame in two transistor runs side by side, the core with the controller in d_cosim and the conversion logic alone as kit cells with estimated wire loads, and the held logic's leakage from its operating point | `conv_uw`, `core_uw`, `ref_uw`, `logic_uw`, `clock_uw`, `held_uw`, `raw_code`, `logic_wire_ff` |
+| `flow` | command: the synthesised controller through ORFS to a routed design, then OpenSTA at the slow and the fast corner, one corner a session | `violations`, `slack_slow_ns`, `slack_fast_ns`, routed and estimated wire of the conversion logic, `liberty_power_uw` |
 | `rtl` | controller testbench in Icarus and Verilator (`make rtl-bench`) | `failures`, `reset_unknowns`, `cal_ready_clocks` |
 | `hold` | the DAC core alone, x held for nine clocks at vcm - 0.45 V, vcm and vcm + 0.45 V with the comparator strobing | `x_droop_*_mv`, `vcmh_droop_*_mv`, `diff_droop_*_mv` |
 | `lsbw` | the DAC core alone, b3 to b0 stepped one at a time against one MSB unit | `lsb_weight_b3` to `lsb_weight_b0` in units of Cu |
@@ -16,7 +17,7 @@ Every bench is a plain ngspice deck in `benches/` that `signoff` runs at the cor
 | `flip` | the integrator alone: one cycle, the flip clock, one more cycle, from the zero state and from one unit's state | `flip_gain`, `flip_offset_mv`, `fixed_mv` |
 | `comp` | both comparators at 0.1 mV and 2 mV overdrive, energy, noise estimate from .noise, kickback | `tres_ns`, `energy_fj`, `noise_uv`, `mod_tres_ns` |
 
-`signoff run` runs the benches that carry a row (`dc8`, `mct`, `ota`, `power`, `rtl`), and the drawn block's configuration runs `mct` again on its own. The converter's benches simulate the extracted DAC core (`layout` key of `cdac`), the other blocks from their schematics. `make records` runs `hold`, `isd0`, `comp` and `edges` at every corner, and `make crossed` runs `hold`, `ota`, `comp` and `dc8` at the crossed corners of `benches/crossed.toml`.
+`signoff run` runs the benches that carry a row (`dc8`, `mct`, `ota`, `power`, `rtl`, `flow`), and the drawn block's configuration runs `mct` again on its own, from `benches/mct_drawn.sp`, which includes the schematics of the blocks that are not drawn. The converter's benches simulate the extracted DAC core (`layout` key of `cdac`), the other blocks from their schematics. `make records` runs `hold`, `isd0`, `comp` and `edges` at every corner, and `make crossed` runs `hold`, `ota`, `comp` and `dc8` at the crossed corners of `benches/crossed.toml`.
 
 ## Run times
 
@@ -44,6 +45,40 @@ The first cut of these stages (commit 405c599) loaded each with a 5 x 5 um MIM i
 With the MOS gate load (commit a0e998a) the CI run gave the same `dc8` figures (0.6513, 0.5111 and 0.4151 LSB) and `mct` counts (47 at each corner, 0, 1 and 1 off), and the three samples 1, 0 and 1 count off (48 against 47, 51 against 51, 48 against 47). The operating point of `mct` at tt and in the third sample converged only through ngspice's transient fallback after gmin and source stepping failed, which signoff notes; the other runs of `mct`, `dc8` and `ota` found it directly. The transient starts in reset, so the nodes settle before the first frame, and the counts of both runs are within the row. An operating point alone of the CI's `mct` deck at tt failed gmin and source stepping in the same way, and a copy of it without the MOS gate loads of the delay stages converged by source stepping, so those loads make the operating point harder to find. Two other loads were tried in the same copy: an NMOS gate alone, and MOS devices with their gates on the rails and their channels on the stage's node (NMOS gate on vdd, PMOS gate on vss). With either, the operating point converged by dynamic gmin stepping. The second gave delays of 1.07 / 1.08 ns at tt, 1.22 / 1.29 ns at ss_cold and 1.20 / 1.06 ns at ff_hot at 1.4 x 1.4 um each; it is not built into `phase_gen` yet. `edges` ran through at all three corners (below).
 
 `mct` now runs at reltol 1e-3 against the common 1e-4 (commit 5d215f6). Copies of the CI's `mct` decks of commit a0e998a at tt, ss_cold and ff_hot with only that option changed, run side by side outside CI with three other runs on the machine, each took about 11 minutes and counted 47, as at 1e-4. Their static ratios were 0.72756, 0.73478 and 0.71755 against 0.72794, 0.73479 and 0.71756, so the ideal counts stayed 47, 48 and 46, and the integrator's range in each half moved by at most 6 mV (tt, the second half's minimum 0.463 V against 0.469 V), against a step of about 175 mV a reference charge. The mismatch samples were not run at 1e-3 outside CI. At 1e-3 the operating point at tt converged by gmin stepping, and in the CI run of commit 5d215f6 every `mct` run found its operating point without the transient fallback, with the same counts as the CI run of commit a0e998a (samples 1, 0 and 1 off).
+
+## Conversion power
+
+`power` measures one conversion frame at tt in two transistor runs that go side by side, one ngspice thread each, and adds their supplies. The held logic adds its leakage from an operating point with its reset held.
+
+| run | contents | supplies measured |
+| --- | --- | --- |
+| core | the whole analog core (extracted DAC, every other block from its schematic) with the controller in d_cosim | core (vdd), reference |
+| logic | the synthesised conversion logic and the held logic's clock gate as kit cells, every net with 0.5 fF plus 1.0 fF a pin of wire, driving `phase_gen`'s inputs as in the core; `cmp` is the frame's known decisions from a PWL source through a kit buffer, 3 ns after each strobe | logic (vddl), clock source |
+| held | the held logic's kit cells at their operating point, reset held, KLU | held logic |
+
+The frame converts 0.6669 V, which is code 682 (1010101010) at tt. Every trial after the first is kept or cleared in turn, so the SAR register, the plate codes and the bottom plates switch as for a busy input, and the input lies half an LSB from both transitions of its code, so a small offset cannot change the pattern. The core run must convert within one code of 682 and the logic run exactly to 682, or the bench fails. The earlier input, 0.3695 V, had been chosen only to keep clear of a solver stop. Reset is released at 60 ns, after the first falling clock edge, because Icarus applies an asynchronous reset only on an event: with the release before any clock edge the controller in d_cosim stayed unknown and never strobed. The clock source's power counts with the logic, since it charges the logic's clock pins and wire, which the macro's clock tree would draw from vdd.
+
+The split was checked once against the whole frame in one deck (`make power-whole`), both on commit a8f22ed with 0.7 fF a pin, the default solver for the logic, and without the clock source's power:
+
+| figure (uW) | two runs | one run |
+| --- | --- | --- |
+| core | 15.64 | 15.78 |
+| reference | 1.35 | 1.34 |
+| conversion logic | 35.94 | 36.49 |
+| held logic | 0.19 | 0.19 |
+| total | 53.11 | 53.79 |
+
+The two runs read 1.3 % below the one run, 1.5 % on the logic. The core run took 44 s and the logic run 45.3 minutes, with three to five other runs on the machine; the one run took 58.9 minutes beside them. Copies of the logic run on KLU took 27.3 minutes with the logic current within 0.04 % of the default solver's, so the logic run uses KLU (KLU's pivot order only failed with the extracted DAC in the deck). KLU with a 10 ns largest step took 24.7 minutes and read 0.15 % lower, and was not taken.
+
+The wire estimate was checked against the routed controller of the `flow` bench (`signoff sim signoff/thusar.toml flow` on commit 90e1226), over the same nets of the conversion logic, with the pin counts of the routed netlist:
+
+| nets | routed wire | 0.5 fF + 0.7 fF a pin | 0.5 fF + 1.0 fF a pin |
+| --- | --- | --- | --- |
+| clock nets (52) | 299.1 fF | 174.4 fF | 238.0 fF |
+| all (819) | 3254.3 fF | 2326.8 fF | 3148.5 fF |
+| mean of the other nets | 3.85 fF | 2.81 fF | 3.80 fF |
+
+The first estimate, 0.7 fF a pin, read the total 29 % and the clock nets 42 % low, so it rose to 1.0 fF a pin: 3 % under the routed total and 20 % under on the clock nets. The routed nets are not exactly those of the synthesised netlist, because the flow adds the clock tree's buffers (105 sg13g2_buf_4 in the whole controller) and resizes cells. The tree's buffers are not in the transistor frame (`power-clock-tree` in `signoff/pending`), and the flow bench's Liberty estimate of the routed controller stands beside the frame.
 
 ## Self-test count by half
 

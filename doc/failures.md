@@ -6,7 +6,6 @@ Each failure met while designing, with its cause and the fix now in the design.
 
 - **No operating point in the converter benches.** Before the controller's reset reaches the switches, every control input of the core is 0, so S_R, S_RA and S_P are all open and x, a and vg float on capacitors alone. ngspice returned NaN on every node. Fix: `rshunt=1e12` in the sign-off options, 1 TOhm from every node to ground (0.6 pA at x, far below the 30 pA leakage budget).
 - **The self-test bench took over 25 minutes at tt.** The modulator strobe was cut by a chain of 24 kit delay gates, and every stage added an edge to simulate in each cycle (six time points a nanosecond through the whole test). Fix: the cut is an rppd-MIM delay into one kit inverter (7.5, 9.8 and 6.1 ns at tt, ss_cold and ff_hot), and the benches step at 2 ns at most.
-- **Timestep too small in `power` at 377 ns.** With reltol loosened to 1e-3 for this bench alone (1330 kit cells of the controller) ngspice stopped at node vref. Fix: the bench keeps the common 1e-4 and simulates one frame after the first valid code instead of two.
 - **Timestep too small in `dc8` at 4.85 us.** With the transient error tolerance of the XSPICE bridges raised to 7 (xtrtol) and a 2 ns maximum step the run stopped in the fifth conversion. Either setting alone ran. Fix: the default tolerance for XSPICE devices is kept.
 - **Every count read failed in `mct`.** ngspice's control language takes `>` inside `let` as an output redirect. Fix: comparisons use `gt`.
 - **The static charges of `mct` came out ten times too large.** They were first read as the charge through an ammeter in the vcm line with x and vg held at vcm. The vcm generator recovers with a time constant of about 170 ns, longer than the two-clock windows, so most of each step's charge had not yet passed the ammeter and the reset transient was still decaying. Fix: x and vg are joined by S_X and left floating with the OTA off, and the ratio of the two voltage steps (MCT code, then reference plate) gives the charge ratio whatever the node's capacitance. The ammeter is gone. The node's leakage drift (about 1.3 mV/us at tt) is read before the steps and subtracted.
@@ -47,9 +46,27 @@ Each failure met while designing, with its cause and the fix now in the design.
 - **A stuck modulator passed the count window.** With the chopped sequence a modulator stuck at 0 or at 1 counts exactly 32, inside the first window of 30 to 62. Fix: each half is checked on its own against 15 to 31 ones, and a count outside raises cal_err.
 - **Verilator saw 1027 failures after the split.** The gated held registers never saw the reset, because a two-state start gives the asynchronous reset no edge. Fix: the testbench asserts reset with an edge.
 - **Synthesis of the split controller.** `read_slang` flattened the hierarchy (fixed with `--keep-hierarchy`), an instance named `cell` clashed with a SystemVerilog keyword, and renamed modules left instances on their old names until `chtype -map` mapped them.
-- **The power bench's held-logic operating point drew 1.88 mA.** Its outputs had been tied to a tie-low cell. Fix: port directions are read from the synthesised Verilog, and a tied output is refused.
-- **The power frame stopped with a timestep too small at 556 ns.** In the CI run of commit 3494c6d, with the extracted DAC, the frame stopped on the falling clock edge at 556 ns, with the step at 2.5e-21 s and trouble at node clk, so `power_conv` was not measured. Nothing in the core moved at that instant. ngspice names the first node, in its own order, that fails to converge, and clk is the first node after the sources that changes in time, as vref was in the earlier stop at 377 ns. The cause is the solver: KLU keeps the pivot order of the first time point for the whole run and reorders only on an exactly singular matrix, and with the extracted DAC that order lost the precision that reltol = 1e-4 needs. Run to 600 ns, the default solver (Sparse 1.3) and KLU with `pivrel=0.1` both passed the edge, and up to 555 ns their supply currents were within 0.1 % of those of the failed run. Fix: the frame runs on the default solver, and the held logic's operating point keeps KLU. At tt the bench then read 49.65 uW (core 15.70, reference 1.29, conversion logic 32.48, held logic 0.19 uW, code 382) in 64 minutes on a loaded machine. KLU with `pivrel=0.1` read the same currents within 0.02 % in 37 minutes. The reference's share was 0.47 uW on the schematic DAC. The rise comes with the extracted DAC, whose bottom-plate lines carry 248 fF to ground and supply in all (b9 alone 69.5 fF, Metal3 lines under the grounded Metal4 plane), and the reference charges them on every rising plate. That sum was read from the extracted netlist, and it has not been checked against the bench's currents.
-- **The power frame stopped at 985 ns after the flip clock came in (open).** The CI run of commit 62c6cab failed on `power_conv`: a `signoff run` of the same commit outside CI showed the frame, on the default solver, stop on the falling clock edge at 984.6 ns with a timestep too small at vref, 36 ns before the end of the frame it measures, after about 70 minutes. The flip clock had changed the conversion logic and `phase_gen`; the frame of commit 5a5ce76 had passed the same edge. Copies of that frame deck, each changed in one place and run outside CI: 100 Newton iterations a time point (ngspice's default is 10) stopped at the same instant; a 0.5 ns largest step stopped at 591.8 ns, with or without the 100 iterations; the trapezoidal rule at 920.7 ns; KLU with 100 iterations at 448.9 ns, and KLU with pivrel=0.1 at 627 ns. Each stop lies on a clock edge, and a small change in the step control moves it to another edge, so the frame sits at the edge of what the solver resolves, and no change of solver settings has carried it through. Between commits 5a5ce76 and 62c6cab the frame's circuit differs only in the synthesised conversion logic, because `phase_gen` and `isd_sw` changed in their comments alone. The new logic puts the 11 code_b registers behind a fourth kit clock gate (sg13g2_lgcp_1), so 47 registers instead of 58 take clk directly. Copies of the frame deck of commit 9601da8 narrowed the stop down. vref is the first node that no source holds (the node order starts vdd, vddl, vref_s, vref), and ngspice names the first node in that order that fails its check, so a solution that goes wrong as a whole is reported at vref. A copy with a 0.5 ns largest step that saved every node from 560 ns stopped at 591.77 ns, 0.34 ns into the rising clock edge, with clk at 0.39 V. Up to its last accepted point vref stayed at 1.000 V, the reference source carried 91 pA and the core supply 10.26 uA, and no core node moved by more than 0.3 mV over the last four points. Only clk and the nodes of the five clock gates moved apart from it, while the logic returned up to 160 uA into vddl through the clock pins. That stop therefore comes while only the conversion logic's clock network moves, not the core, and the device at fault is not found. A copy that saved every node from 940 ns (`tran 2n 1040n 940n`) stopped on the falling edge at 556.02 ns instead. With ngspice's debug output on, the frame's operating point shows a NaN solution (reported at vref) on its first Newton attempts, also with the PSP induced gate noise switched off (swign=0 in a copy of the kit models), and it converges only by source stepping. Whether the transient stops are NaN as well was not seen, because ngspice prints only the first ten such warnings. With the first cut of the slimmer `phase_gen` (MIM delay stages, commit 405c599) the frame stopped on a clock edge at 234.6 ns with trouble at clk (`signoff sim`). A copy of that frame deck with every MIM of the design modelled without the 55 mOhm series resistor of the kit's model stopped at 627.4 ns with trouble at vref, so that resistor, the trigger of the `edges` stop at ss_cold (Whole converter), is not the cause here. In the CI run of commit a0e998a (MOS gate delay stages) the frame stopped at 270.4 ns with trouble at vref. `power_conv` is back in `signoff/pending`, with the figure of commit 5a5ce76 (49.65 uW).
+
+## Power bench
+
+- **Timestep too small at 377 ns.** reltol had been loosened to 1e-3 for this bench alone (1330 kit cells of the controller), and ngspice stopped at node vref. Fix: the bench keeps the common 1e-4 and simulates one frame after the first valid code instead of two.
+- **The held logic's operating point drew 1.88 mA.** Its outputs had been tied to a tie-low cell. Fix: port directions are read from the synthesised Verilog, and a tied output is refused.
+- **Timestep too small at 556 ns on KLU.** KLU keeps the pivot order of the first time point for the whole run and reorders only on an exactly singular matrix. With the extracted DAC that order lost the precision that reltol = 1e-4 needs, and the frame stopped on a falling clock edge with trouble reported at clk (CI run of commit 3494c6d). Fix: the frame runs on the default solver, and the held logic's operating point keeps KLU.
+  - ngspice names the first node in its own order that fails to converge. clk is the first node after the sources that changes in time, and nothing in the core moved at that instant.
+  - Run to 600 ns, the default solver and KLU with `pivrel=0.1` both passed the edge, with supply currents within 0.1 % of the failed run's up to 555 ns.
+  - On the default solver the frame then read 49.65 uW at tt (core 15.70, reference 1.29, conversion logic 32.48, held logic 0.19 uW, commit 5a5ce76) in 64 minutes. KLU with `pivrel=0.1` read the same within 0.02 % in 37 minutes.
+- **The frame stopped on clock edges once the flip clock was in the conversion logic.** The synthesised netlist has no capacitance for its wires, so every logic net was loaded by its pins' devices alone, stiff on every clock edge. A copy of the frame deck of commit 81544b2 with 0.5 fF plus 0.7 fF a pin on each of its 707 logic nets ran through the frame at the same solver settings, where the same deck without them stopped at 270.41 ns. Fix: every net of the conversion logic carries an estimated wire capacitor from its pin count, and the frame runs as two simulations side by side (the core with the controller in d_cosim, the conversion logic alone as kit cells driven by the frame's known decisions). Both ran through on commit a8f22ed (0.7 fF a pin), and so did the whole frame in one deck (`doc/benches.md`). Attempts before the cause was found, each without wire loads:
+  - CI runs of commits 62c6cab and 6e6f5d0: stop on the falling clock edge at 984.6 ns, timestep too small at vref, 36 ns before the end of the frame, after about 70 minutes. Between commits 5a5ce76 and 62c6cab only the conversion logic had changed (a fourth kit clock gate, for the 11 code_b registers).
+  - 100 Newton iterations a time point: the same instant. A 0.5 ns largest step: 591.8 ns. The trapezoidal rule: 920.7 ns. KLU with 100 iterations: 448.9 ns. KLU with `pivrel=0.1`: 627 ns.
+  - A copy that saved every node from 560 ns stopped at 591.77 ns, 0.34 ns into a rising clock edge. vref held 1.000 V and no core node moved by more than 0.3 mV over the last four points, while clk and the five clock gates moved and the logic returned up to 160 uA into vddl through the clock pins.
+  - With ngspice's debug output on, the operating point showed a NaN solution on its first Newton attempts (also with the PSP induced gate noise off) and converged only by source stepping.
+  - MIM delay stages in `phase_gen` (commit 405c599): 234.6 ns. The same with the MIMs' 55 mOhm series resistor taken out of the model: 627.4 ns, so that resistor was not the cause.
+  - CI runs of commits a0e998a and 5d215f6: 270.4 ns, trouble at vref.
+- **The controller in d_cosim never strobed.** The core run of the split frame released reset at 5 ns, before the first clock edge, and the controller's registers stayed unknown: no strobe, and every bit cleared. Icarus applies an asynchronous reset only on an event, and the reset input starts low without one. Fix: reset is released after the first falling edge, so every register sees a clock edge while reset is low, and the frame starts on the second rising edge.
+
+## Controller flow
+
+- **The clock tree took half of the controller's Liberty power.** ORFS built the tree from sg13g2_buf_8, and the clock group drew 52.8 uW of 118.8 uW at typical with one frame's activity (`flow` on commit 7212b69). Fix: the tree may use sg13g2_buf_2 and sg13g2_buf_4 only (CTS_BUF_LIST), and the clock group then drew 32.7 uW of 98.2 uW, with the slack still positive at both corners.
 
 ## DAC layout
 
