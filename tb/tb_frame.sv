@@ -5,7 +5,7 @@ module tb_frame;
 
   localparam realtime HALF_PERIOD  = 35.714ns;   // 14 MHz
   localparam int      FRAME_CLOCKS = 14;
-  localparam real     INPUT_CODE   = 600.5;      // raw code units
+  localparam real     INPUT_CODE   = 682.5;      // raw code units, the power bench's frame
 
   logic        clk = 1'b0;
   logic        rst_n = 1'b0;
@@ -58,8 +58,8 @@ module tb_frame;
     $dumpfile("frame.vcd");
     $dumpvars(0, dut);
     repeat (FRAME_CLOCKS) @(posedge clk);
-    if (raw !== 10'd600) begin
-      $display("frame: raw code %0d, expected 600", raw);
+    if (raw !== 10'd682) begin
+      $display("frame: raw code %0d, expected 682", raw);
       $fatal(1);
     end
     $display("frame: raw code %0d", raw);

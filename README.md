@@ -99,24 +99,26 @@ The SDC (`flow/thusar_ctrl.sdc`) has the 14 MHz clock, a 5 % derate early and la
 | `rst_n`, `cal_en`, `test_req`, `mct_index` | 20 ns after the rising edge |
 | `dout`, `raw`, `valid`, `cal_ready`, `cal_err`, `test_done`, `count` | 20 ns before the next rising edge |
 
-`violations` adds the detailed router's DRC violations (checked against its log), the antenna violations after routing and the slew, capacitance and fanout violations at both corners. The worst setup path at slow runs from `mod` through the held logic's count window into the sequencer. The wire figures are for the conversion logic: its clock nets are the tree from `clk` to the conversion registers and gates and the gated clocks behind them, and its other nets are those with a pin on a conversion cell. The estimate is the transistor benches' 0.5 fF plus 0.7 fF a pin, from the routed netlist's pin counts. `liberty_power_uw` is a Liberty estimate at typical, with the activity of one conversion frame (cal_en low, input at code 600) from an Icarus run of the synthesised netlist.
+`violations` adds the detailed router's DRC violations (checked against its log), the antenna violations after routing and the slew, capacitance and fanout violations at both corners. The worst setup path at slow runs from `mod` through the held logic's count window into the sequencer. The wire figures are for the conversion logic: its clock nets are the tree from `clk` to the conversion registers and gates and the gated clocks behind them, and its other nets are those with a pin on a conversion cell. The estimate is the transistor benches' 0.5 fF plus 1.0 fF a pin, from the routed netlist's pin counts. `liberty_power_uw` is a Liberty estimate at typical, with the activity of one conversion frame (cal_en low, input at code 682, the frame of the `power` bench) from an Icarus run of the synthesised netlist.
 
-Figures of `signoff sim signoff/thusar.toml flow` on commit 7212b69:
+The clock tree may use sg13g2_buf_2 and sg13g2_buf_4 only. With the flow's default choice of sg13g2_buf_8 the clock group took 52.8 of 118.8 uW of Liberty power (commit 7212b69), with the smaller buffers 32.7 of 98.2 uW, and the tree is now 105 sg13g2_buf_4.
+
+Figures of `signoff sim signoff/thusar.toml flow` on commit 90e1226:
 
 | figure | value |
 | --- | --- |
 | violations (DRC, antenna, electrical) | 0 (0, 0, 0) |
-| setup and hold slack, slow | 0.386, 0.289 ns |
-| setup and hold slack, fast | 3.499, 0.119 ns |
-| conversion clock nets, routed wire | 51 nets, 290.1 fF |
-| conversion clock nets, estimate | 172.5 fF |
-| conversion nets, routed wire | 824 nets, 3373.5 fF |
-| conversion nets, estimate | 2336.3 fF |
-| mean routed wire of the other conversion nets | 3.99 fF |
-| Liberty power of the controller, typical | 118.76 uW |
-| ORFS run time, 3 cores | 701 s |
+| setup and hold slack, slow | 0.593, 0.218 ns |
+| setup and hold slack, fast | 3.579, 0.095 ns |
+| conversion clock nets, routed wire | 52 nets, 299.1 fF |
+| conversion clock nets, estimate at 1.0 fF a pin | 238.0 fF |
+| conversion nets, routed wire | 819 nets, 3254.3 fF |
+| conversion nets, estimate at 1.0 fF a pin | 3148.5 fF |
+| mean routed wire of the other conversion nets | 3.85 fF |
+| Liberty power of the controller, typical | 98.24 uW |
+| ORFS run time, 3 cores | 477 s |
 
-The flow's parasitics come from one set of extraction rules, used at both corners. The clock tree is built from sg13g2_buf_8, and the clock group takes 52.8 uW of the Liberty power.
+The flow's parasitics come from one set of extraction rules, used at both corners, so the slow corner is not timed with the worst-case wire resistance and capacitance, nor the fast one with the best case. The Liberty power is that of the whole controller with its clock tree and one frame's activity at code 682. The transistor frame of `power` has the conversion logic with one buffer of the tree, so the two are not the same figure (`doc/benches.md`).
 
 ## Ports
 
@@ -152,7 +154,7 @@ make dc8     # the whole converter on eight DC inputs at typical
 make test    # unit tests, controller testbench, then signoff run on each configuration
 ```
 
-`make test` installs the Python test runner from `requirements.txt` when it is missing, and runs the two configurations at once. `make layout` draws the DAC core into `build/layout/cdac.gds` (every bench needs it, and the bench targets make it first), and `make layout-png` the picture below. `make records` runs the benches that carry no row (`hold`, `isd0`, `comp`, `edges`) at every corner, `make crossed` each block's shortest bench at the crossed corners of `benches/crossed.toml`, and `make power` the power bench alone. The results are recorded in `doc/benches.md`.
+`make test` installs the Python test runner from `requirements.txt` when it is missing, and runs the two configurations at once. `make layout` draws the DAC core into `build/layout/cdac.gds` (every bench needs it, and the bench targets make it first), and `make layout-png` the picture below. `make records` runs the benches that carry no row (`hold`, `isd0`, `comp`, `edges`) at every corner, `make crossed` each block's shortest bench at the crossed corners of `benches/crossed.toml`, `make power` the power bench alone, `make power-whole` the same frame with the core and the logic in one deck (the check of the two-run split), and `make flow` the controller's flow. The results are recorded in `doc/benches.md`.
 
 On this machine one `mct` run takes about 26 minutes of ngspice beside ten others, and the locked rows need nine of them (three corners and three mismatch samples in `signoff/thusar.toml`, three corners in `signoff/thusar_cdac.toml`). The whole `.ci/run` of commit 5d215f6 took 40 minutes on 8 cores (see `doc/benches.md`).
 
@@ -162,10 +164,10 @@ On this machine one `mct` run takes about 26 minutes of ngspice beside ten other
 | --- | --- |
 | `cells/` | one leaf block a file, and `thusar_core.spice`, which wires them |
 | `layout/` | the Magic Tcl script that draws the DAC core, and the script of its picture |
-| `rtl/`, `tb/` | the controller (top, conversion logic, held logic, clock gate) and its testbench |
-| `benches/` | ngspice decks, the includes that wire the controller and the core, the mct bench's controller and the crossed-corner configuration |
-| `thusar/` | Python measurements, the ideal chopped ISD and the power bench, with their tests |
-| `flow/` | Yosys synthesis of the controller to kit cells |
+| `rtl/`, `tb/` | the controller (top, conversion logic, held logic, clock gate), its testbench and the frame bench of the flow's power estimate |
+| `benches/` | ngspice decks, the includes that wire the controller and the core, the schematics of the blocks not drawn yet for the drawn core's `mct` deck, the mct bench's controller and the crossed-corner configuration |
+| `thusar/` | Python measurements, the ideal chopped ISD, the power bench and the flow's figures, with their tests |
+| `flow/` | Yosys synthesis of the controller to kit cells, the ORFS configuration, SDC and scripts of its flow |
 | `signoff/` | the two configurations, the copies of the locked limits and `pending` |
 | `tests/faults/` | the planted faults, each a patch applied to a copy |
 | `doc/` | `design_review.rst`, `failures.md`, `benches.md`, the layout picture |
