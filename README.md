@@ -18,30 +18,29 @@ It runs from 1.08 to 1.32 V over -40 to 125 C, with a 14 MHz clock and a 1.0 V r
 
 ## Results
 
-The rows below are the specification's, as locked in `signoff/thusar.limits.toml` and `signoff/thusar_cdac.limits.toml`. The converter's figures come from transistor benches that simulate the extracted DAC core (Magic, capacitance only) with every other block from its schematic, the logic figures from the controller's logic simulation. The error model is not built yet. The figures are those of the whole `.ci/run` on a clean clone of commit 5d215f6 (both configurations), which ended SIGNOFF OPEN on both, but where a note says otherwise. The CI run of commit a0e998a, with `mct` at reltol 1e-4, gave the same rows.
+The rows below are the specification's, as locked in `signoff/thusar.limits.toml` and `signoff/thusar_cdac.limits.toml`. The converter's figures come from transistor benches that simulate the extracted DAC core (Magic, capacitance only) with every other block from its schematic, the logic figures from the controller's logic simulation and its routed flow. The error model is not built yet. The figures are those of the whole `.ci/run` on a clean clone of commit cd1f9f1 (both configurations, 51.7 minutes on 8 cores), which ended SIGNOFF OPEN for the converter and SIGNOFF PASS for the drawn core.
 
 | row | limit | tt | ss_cold | ff_hot | source | status |
 | --- | --- | --- | --- | --- | --- | --- |
 | `function_tt` (`dc8.max_err_lsb`) | at most 2 LSB | 0.65 | | | extracted DAC | met |
 | `dc_linearity` (`dc8.max_err_lsb`) | at most 2 LSB | 0.65 | 0.51 | 0.42 | extracted DAC | met |
-| `mct_count` (`mct.count_err`) (b) | at most 1 count | 0 | 1 | 1 | extracted DAC | met |
+| `mct_count` (`mct.count_err`) | at most 1 count | 0 | 1 | 1 | extracted DAC | met |
 | `mct_count_mismatch`, three seeded samples at tt | at most 1 count | 1, 0, 1 | | | extracted DAC | met |
-| `mct_count` of the drawn core's configuration | at most 1 count | 0 | 1 | 1 | extracted DAC | open; the row itself waits for the other blocks' layout |
+| `mct_count` of the drawn core's configuration | at most 1 count | 0 | 1 | 1 | extracted DAC, judged on the layout | met |
 | `ota_pm` (`ota.pm_deg`) | at least 60 deg | 70.5 | 71.1 | 67.5 | schematic (the OTA and integrator switches are not drawn) | met |
-| `power_conv` (`power.conv_uw`) | at most 150 uW | 49.65 (a) | | | extracted DAC, conversion logic as kit cells | open (a) |
+| `power_conv` (`power.conv_uw`) (a) | at most 150 uW | 57.81 | | | extracted DAC, conversion logic as kit cells with estimated wires | met |
 | `rtl_bench` (`rtl.failures`) | 0 | 0 | | | RTL, Icarus and Verilator | met |
 | `rtl_reset` (`rtl.reset_unknowns`) | 0 | 0 | | | RTL, Icarus | met |
 | `cal_ready` (`rtl.cal_ready_clocks`) | at most 1000 | 884 | | | RTL | met |
+| `flow_drc` (`flow.violations`) (b) | 0 | 0 | | | routed controller | met |
+| `flow_slack_slow` (`flow.slack_slow_ns`) (b) | at least 0 ns | 0.218 | | | routed controller, slow Liberty | met |
+| `flow_slack_fast` (`flow.slack_fast_ns`) (b) | at least 0 ns | 0.095 | | | routed controller, fast Liberty | met |
 | DRC and LVS of `cdac` | zero errors, match | 0 errors, match | | | layout | met |
 | `model_agreement`, `inl_cal`, `inl_raw`, `sndr_cal` | | | | | model | not built |
-| `flow_drc` (`flow.violations`) (c) | 0 | 0 | | | routed controller | met |
-| `flow_slack_slow` (`flow.slack_slow_ns`) (c) | at least 0 ns | 0.289 | | | routed controller, slow Liberty | met |
-| `flow_slack_fast` (`flow.slack_fast_ns`) (c) | at least 0 ns | 0.119 | | | routed controller, fast Liberty | met |
 
 Notes to the table:
-- (a) From the CI run of commit 5a5ce76, before the flip clock. The CI run of commit 3494c6d had stopped the power frame with a timestep too small at node clk at 556 ns, from the KLU solver's reused pivot order (`doc/failures.md`). The frame now runs on the default solver. Since the flip clock came into the conversion logic, the frame stops with a timestep too small on a clock edge before the end of the frame it measures (at 985 ns in the CI runs of commits 62c6cab and 6e6f5d0, at 270 ns in those of a0e998a and 5d215f6), on every solver setting tried (`doc/failures.md`), so the row is open again and 49.65 uW is the figure of commit 5a5ce76.
-- (b) In the CI run of commit 5a5ce76, before the C_f flip moved into a clock of its own (`doc/failures.md`), `mct` counted 1, 1 and 2 off, and cal_ready was 878 clocks.
-- (c) From `signoff sim signoff/thusar.toml flow` on commit 7212b69, not from a CI run. The flow script times the slow and fast Liberty corners itself, so the rows stand in the tt column.
+- (a) One frame at code 682 in two transistor runs side by side, the core with the controller in d_cosim and the conversion logic alone as kit cells, each of its nets with 0.5 fF plus 1.0 fF a pin of estimated wire and its clock through one kit buffer, plus the held logic's leakage (`doc/benches.md`). The routed controller's clock tree of 105 buffers is not in the frame (`power-clock-tree` in `signoff/pending`). The flow's Liberty estimate of the whole routed controller stands beside it (Controller flow).
+- (b) The flow script times the slow and fast Liberty corners itself, so the rows stand in the tt column.
 
 The self-test count is within 1 count at every corner and in the three mismatch samples. With the C_f flip between the halves in phase 1, it read 2 high at ff_hot (48 against 46), because the flip kept only a quarter to a third of the integrator state. The flip now takes a clock of its own with C_f in the integrating loop, and `mct` counts 47 at each corner against 47, 48 and 46. `doc/failures.md` has the figures read from the integrator's output.
 
@@ -56,7 +55,7 @@ Other figures of the same runs:
 | transistor count of MCT 5 (ideal count) | 47 (47) | 47 (48) | 47 (46) | `mct` |
 | OTA DC gain | 67.5 dB | 65.8 dB | 66.7 dB | `ota` |
 | OTA wake-up | 319 ns | 370 ns | 234 ns | `ota` |
-| power: core, reference, conversion logic, held logic (a) | 15.70, 1.29, 32.48, 0.19 uW, 49.65 uW in all | | | `power` |
+| power: core, reference, conversion logic, held logic | 15.64, 1.35, 40.63, 0.19 uW, 57.81 uW in all | | | `power` |
 
 The `hold` bench, run outside CI, shows what is left of the hold node's droop: with x at vcm, x and vcmh drift within 0.04 mV of each other over a frame at every corner, but with x held 0.45 V below or above vcm, x - vcmh moves by 1.38 and -2.35 mV at ff_hot (`signoff sim signoff/thusar.toml hold --corner ff_hot` on commit 62c6cab; `doc/failures.md`). `doc/benches.md` has the records and the crossed corners.
 
@@ -103,7 +102,7 @@ The SDC (`flow/thusar_ctrl.sdc`) has the 14 MHz clock, a 5 % derate early and la
 
 The clock tree may use sg13g2_buf_2 and sg13g2_buf_4 only. With the flow's default choice of sg13g2_buf_8 the clock group took 52.8 of 118.8 uW of Liberty power (commit 7212b69), with the smaller buffers 32.7 of 98.2 uW, and the tree is now 105 sg13g2_buf_4.
 
-Figures of `signoff sim signoff/thusar.toml flow` on commit 90e1226:
+Figures of the CI run of commit cd1f9f1, but for the Liberty power, which comes from `signoff sim signoff/thusar.toml flow` on commit 2665324 (the frame at code 682; the CI run's frame at code 600 gave 98.24 uW):
 
 | figure | value |
 | --- | --- |
@@ -115,8 +114,8 @@ Figures of `signoff sim signoff/thusar.toml flow` on commit 90e1226:
 | conversion nets, routed wire | 819 nets, 3254.3 fF |
 | conversion nets, estimate at 1.0 fF a pin | 3148.5 fF |
 | mean routed wire of the other conversion nets | 3.85 fF |
-| Liberty power of the controller, typical | 98.24 uW |
-| ORFS run time, 3 cores | 477 s |
+| Liberty power of the controller, typical | 100.27 uW (clock group 32.98 uW) |
+| ORFS run time, 3 cores, in CI | 725 s |
 
 The flow's parasitics come from one set of extraction rules, used at both corners, so the slow corner is not timed with the worst-case wire resistance and capacitance, nor the fast one with the best case. The Liberty power is that of the whole controller with its clock tree and one frame's activity at code 682. The transistor frame of `power` has the conversion logic with one buffer of the tree, so the two are not the same figure (`doc/benches.md`).
 
@@ -156,7 +155,7 @@ make test    # unit tests, controller testbench, then signoff run on each config
 
 `make test` installs the Python test runner from `requirements.txt` when it is missing, and runs the two configurations at once. `make layout` draws the DAC core into `build/layout/cdac.gds` (every bench needs it, and the bench targets make it first), and `make layout-png` the picture below. `make records` runs the benches that carry no row (`hold`, `isd0`, `comp`, `edges`) at every corner, `make crossed` each block's shortest bench at the crossed corners of `benches/crossed.toml`, `make power` the power bench alone, `make power-whole` the same frame with the core and the logic in one deck (the check of the two-run split), and `make flow` the controller's flow. The results are recorded in `doc/benches.md`.
 
-On this machine one `mct` run takes about 26 minutes of ngspice beside ten others, and the locked rows need nine of them (three corners and three mismatch samples in `signoff/thusar.toml`, three corners in `signoff/thusar_cdac.toml`). The whole `.ci/run` of commit 5d215f6 took 40 minutes on 8 cores (see `doc/benches.md`).
+On this machine one `mct` run takes about 19 to 22 minutes of ngspice beside ten others, and the locked rows need nine of them (three corners and three mismatch samples in `signoff/thusar.toml`, three corners in `signoff/thusar_cdac.toml`). The whole `.ci/run` of commit cd1f9f1 took 51.7 minutes on 8 cores and 220 minutes of processor time (see `doc/benches.md`).
 
 ## Layout of the repository
 

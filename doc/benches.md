@@ -21,18 +21,28 @@ Every bench is a plain ngspice deck in `benches/` that `signoff` runs at the cor
 
 ## Run times
 
-Wall time of each run in the whole `.ci/run` of commit 5d215f6 on a clean clone, on this machine (8 cores), with both configurations at once, so about eleven runs shared the cores, and three `isd0` runs beside them for the first half hour. The first figure in parentheses is the same run in the CI run of commit a0e998a (the slimmer `phase_gen`, `mct` still at reltol 1e-4), the second that of commit 5a5ce76 (kit delay gates and muxes). This machine is about four times slower than the one of the first converter's figures: `dc8` at ff_hot of commit 1bad4cc, which had taken 261 s there, took 1025 s here with a few runs beside it.
+Wall time of each run in the whole `.ci/run` of commit cd1f9f1 on a clean clone, on this machine (8 cores), with both configurations at once, so about eleven runs shared the cores at first, and the power bench's own run of the same frame beside them. The first figure in parentheses is the same run in the CI run of commit 5d215f6, the second that of commit a0e998a (`mct` still at reltol 1e-4). This machine is about four times slower than the one of the first converter's figures: `dc8` at ff_hot of commit 1bad4cc, which had taken 261 s there, took 1025 s here with a few runs beside it.
 
 | bench | tt | ss_cold | ff_hot |
 | --- | --- | --- | --- |
-| `dc8` | 1363 s (1528, 2027) | 1342 s (1484, 2006) | 1331 s (1523, 1999) |
-| `mct` | 1587 s (2895, 4623) | 1583 s (2851, 4656) | 1519 s (2738, 4438) |
-| `mct`, mismatch samples at tt | 825 to 1582 s (1993 to 2847, 4059 to 4704) | | |
-| `mct` in `signoff/thusar_cdac.toml` | 1568 s (2840, 4584) | 1582 s (2843, 4661) | 1564 s (2721, 4380) |
-| `ota` | 132 s (151, 148) | 129 s (149, 148) | 137 s (171, 145) |
-| `power` | stopped at 270 ns after 804 s (1237 s, 3855 s to the end) | | |
+| `dc8` | 940 s (1363, 1528) | 958 s (1342, 1484) | 931 s (1331, 1523) |
+| `mct` | 1159 s (1587, 2895) | 1194 s (1583, 2851) | 1113 s (1519, 2738) |
+| `mct`, mismatch samples at tt | 1149, 1132 and 902 s (825 to 1582, 1993 to 2847) | | |
+| `mct` in `signoff/thusar_cdac.toml` | 1328 s (1568, 2840) | 1315 s (1582, 2843) | 1336 s (1564, 2721) |
+| `ota` | 115 s (132, 151) | 147 s (129, 149) | 137 s (137, 171) |
+| `power` (two runs side by side) | 1852 s (stopped at 270 ns after 804 s, 1237 s) | | |
+| `flow` (ORFS on 3 cores, then OpenSTA) | 730 s | | |
+| `rtl` | 16 s | | |
 
-The whole `.ci/run` of commit 5d215f6 took 40.4 minutes (converter 2298 s of `spec`, drawn core 1584 s), that of commit a0e998a 61.3 minutes (3478 s and 2846 s) and that of commit 6e6f5d0 99.4 minutes. In all three, signoff started the third mismatch sample and the power frame only when the `dc8` runs had ended, whatever the order of the benches in the configuration, so the path is one `dc8` run followed by the third sample or the power frame. That is still above the 30 minutes aimed for.
+### CI budget
+
+The whole `.ci/run` of commit cd1f9f1 took 51.7 minutes (converter 2959 s of `spec`, drawn core 1344 s) and 220 minutes of processor time in all (user time of the run). The runs of the table add to 274 minutes of wall time, more than the processor time, because up to twelve runs shared eight cores. By wall time, the nine `mct` runs take 65 %, the three `dc8` runs 17 %, the power bench 11 %, the flow 4 % (on about two cores), `ota` 2 %. The planted fault's three `ota` runs took 93 s after the converter's rows, and the unit tests, controller testbenches, layout and LVS about 2 minutes before them.
+
+The longest chain is one `dc8` run, then `ota`, then the power bench, then the planted fault: signoff started the power bench at 18.4 minutes, when the `dc8` runs had ended, and it ended at 49.3 minutes, the last run of the converter's rows. The drawn core's three `mct` runs ended at 22.4 minutes. In every recorded CI run signoff started the power frame only after the `dc8` runs, whatever the order of the benches in the configuration.
+
+The run stays inside its 120-minute limit on this machine, with the chain at about half of it. It is not near the 30 minutes aimed for, and on a 2-core machine the 220 minutes of processor time would need at least 110 minutes, close to the limit (`ci-time` in `signoff/pending`). What would shorten it most: the `mct` deck (65 % of the runs' wall time, the same circuit at the same three corners in both configurations), and the logic run of the power bench, which sets the chain. `dc8` at reltol 1e-3 took about 5 minutes a corner beside two others, but stopped at ff_hot with a timestep too small at 2.56 us and moved the codes at tt (0.42 LSB against 0.65 LSB after the fit), so it keeps the common 1e-4.
+
+The earlier CI runs: commit 5d215f6 took 40.4 minutes with the power frame stopped early (converter 2298 s of `spec`, drawn core 1584 s), commit a0e998a 61.3 minutes (3478 s and 2846 s) and commit 6e6f5d0 99.4 minutes.
 
 Before the slimmer `phase_gen`, the ISD cycles of `mct` simulated at about 350 s of ngspice a microsecond on this machine, on the extraction and on the schematic alike, so one run took about an hour of one core, and the locked rows need nine runs (`mct_count` at three corners in both configurations, `mct_count_mismatch` in three samples). The power frame, on the default solver since KLU stopped it, took 64 minutes and started after the nine `mct` runs had begun. The whole `.ci/run` took 104.5 minutes (commit 5a5ce76), against 30 minutes aimed for. The planted faults are aimed at short checks (`ota`, LVS) for that reason. KLU with `pivrel=0.1` ran the same power frame in 37 minutes outside CI (commit 9972b96), but on the netlist of commit 62c6cab (the flip clock in the conversion logic) it stopped at 627 ns with a timestep too small at vref, after 28 minutes, so the frame keeps the default solver. KLU ran `mct` at ff_hot in 3349 s against 3533 s on the default solver, side by side, with the same figures, so `mct` keeps the default solver. Records of single benches: `hold` runs in about a minute, `lsbw` in about 5 s, `isd0` (both settings) in about 47 minutes on commit 405c599.
 
@@ -53,12 +63,12 @@ With the MOS gate load (commit a0e998a) the CI run gave the same `dc8` figures (
 | run | contents | supplies measured |
 | --- | --- | --- |
 | core | the whole analog core (extracted DAC, every other block from its schematic) with the controller in d_cosim | core (vdd), reference |
-| logic | the synthesised conversion logic and the held logic's clock gate as kit cells, every net with 0.5 fF plus 1.0 fF a pin of wire, driving `phase_gen`'s inputs as in the core; `cmp` is the frame's known decisions from a PWL source through a kit buffer, 3 ns after each strobe | logic (vddl), clock source |
+| logic | the synthesised conversion logic and the held logic's clock gate as kit cells, every net with 0.5 fF plus 1.0 fF a pin of wire, driving `phase_gen`'s inputs as in the core; `cmp` is the frame's known decisions from a PWL source through a kit buffer, 3 ns after each strobe; the clock reaches it through one sg13g2_buf_4 on the logic's supply | logic (vddl) |
 | held | the held logic's kit cells at their operating point, reset held, KLU | held logic |
 
-The frame converts 0.6669 V, which is code 682 (1010101010) at tt. Every trial after the first is kept or cleared in turn, so the SAR register, the plate codes and the bottom plates switch as for a busy input, and the input lies half an LSB from both transitions of its code, so a small offset cannot change the pattern. The core run must convert within one code of 682 and the logic run exactly to 682, or the bench fails. The earlier input, 0.3695 V, had been chosen only to keep clear of a solver stop. Reset is released at 60 ns, after the first falling clock edge, because Icarus applies an asynchronous reset only on an event: with the release before any clock edge the controller in d_cosim stayed unknown and never strobed. The clock source's power counts with the logic, since it charges the logic's clock pins and wire, which the macro's clock tree would draw from vdd.
+The frame converts 0.6669 V, which is code 682 (1010101010) at tt. Every trial after the first is kept or cleared in turn, so the SAR register, the plate codes and the bottom plates switch as for a busy input, and the input lies half an LSB from both transitions of its code, so a small offset cannot change the pattern. The core run must convert within one code of 682 and the logic run exactly to 682, or the bench fails. The earlier input, 0.3695 V, had been chosen only to keep clear of a solver stop. Reset is released at 60 ns, after the first falling clock edge, because Icarus applies an asynchronous reset only on an event: with the release before any clock edge the controller in d_cosim stayed unknown and never strobed.
 
-The split was checked once against the whole frame in one deck (`make power-whole`), both on commit a8f22ed with 0.7 fF a pin, the default solver for the logic, and without the clock source's power:
+The split was checked once against the whole frame in one deck (`make power-whole`), both on commit a8f22ed with 0.7 fF a pin, the default solver for the logic and the clock straight from the source:
 
 | figure (uW) | two runs | one run |
 | --- | --- | --- |
@@ -69,6 +79,8 @@ The split was checked once against the whole frame in one deck (`make power-whol
 | total | 53.11 | 53.79 |
 
 The two runs read 1.3 % below the one run, 1.5 % on the logic. The core run took 44 s and the logic run 45.3 minutes, with three to five other runs on the machine; the one run took 58.9 minutes beside them. Copies of the logic run on KLU took 27.3 minutes with the logic current within 0.04 % of the default solver's, so the logic run uses KLU (KLU's pivot order only failed with the extracted DAC in the deck). KLU with a 10 ns largest step took 24.7 minutes and read 0.15 % lower, and was not taken.
+
+With the estimate at 1.0 fF a pin the two runs read 53.78 uW (logic 36.60 uW, `signoff sim` on commit 90e1226). The logic's clock then came straight from the bench's source through its 50 Ohm, so the charge of the clock pins and wire came from the source and not from vddl. Now it passes one sg13g2_buf_4 on the logic's supply, as the root of a clock tree, and the CI run of commit cd1f9f1 read 57.81 uW: core 15.64, reference 1.35, conversion logic 40.63 and held logic 0.19 uW, code 682 in both runs, in 1852 s on a loaded machine.
 
 The wire estimate was checked against the routed controller of the `flow` bench (`signoff sim signoff/thusar.toml flow` on commit 90e1226), over the same nets of the conversion logic, with the pin counts of the routed netlist:
 

@@ -62,6 +62,7 @@ Each failure met while designing, with its cause and the fix now in the design.
   - With ngspice's debug output on, the operating point showed a NaN solution on its first Newton attempts (also with the PSP induced gate noise off) and converged only by source stepping.
   - MIM delay stages in `phase_gen` (commit 405c599): 234.6 ns. The same with the MIMs' 55 mOhm series resistor taken out of the model: 627.4 ns, so that resistor was not the cause.
   - CI runs of commits a0e998a and 5d215f6: 270.4 ns, trouble at vref.
+- **The clock's power read as nothing.** The logic run first counted the clock source's average current times vdd as the power of its clock net, and read 0.002 uW. The charge that the source puts on the clock pins on a rising edge comes back on the falling edge, so its average current is near zero, and with 1 ns edges into 50 Ohm the source also takes most of the energy back (a test deck with 1 pF read 2.8 uW against 20.2 uW of C V^2 f). Fix: the clock reaches the logic through one kit buffer on the logic's supply, which charges the clock net from vddl as a clock tree would.
 - **The controller in d_cosim never strobed.** The core run of the split frame released reset at 5 ns, before the first clock edge, and the controller's registers stayed unknown: no strobe, and every bit cleared. Icarus applies an asynchronous reset only on an event, and the reset input starts low without one. Fix: reset is released after the first falling edge, so every register sees a clock edge while reset is low, and the frame starts on the second rising edge.
 
 ## Controller flow
