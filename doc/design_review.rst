@@ -318,14 +318,16 @@ Causes found at the review of the drawn converter
      - The configuration lists ``cdac`` alone, and its deck (``benches/mct_drawn.sp``)
        includes the other blocks' schematics.
      - ``signoff sim signoff/thusar_cdac.toml mct`` at tt on commit 68f8901: 47
-       counts, 0 off, judged on the extracted netlist; the CI run below at every
-       corner.
+       counts, 0 off, judged on the extracted netlist. The CI run of commit
+       cd1f9f1: 0, 1 and 1 count off at tt, ss_cold and ff_hot, on the layout,
+       SIGNOFF PASS for the drawn core.
    * - The synthesised conversion logic had no wire capacitance, so every logic net
        was loaded by its pins alone and stiff on every clock edge, and the frame
        stopped on clock edges.
      - Every net of the conversion logic carries 0.5 fF plus 1.0 fF a pin, from the
        routed controller's nets.
-     - ``power`` at tt: the frame runs through (``doc/benches.md``).
+     - ``power`` at tt in the CI run of commit cd1f9f1: both runs went through the
+       frame, 57.81 uW (``doc/benches.md``).
 
 Review of the milestone-3 plan
 ------------------------------
@@ -352,8 +354,10 @@ kept here, with the run or test that covers each.
        ``doc/benches.md`` keeps the CI budget in core-minutes and its longest
        chain.
      - The two runs against one run of the whole frame (53.11 against 53.79 uW at
-       the earlier wire estimate, ``doc/benches.md``); the recorded CI time and
-       budget.
+       the earlier wire estimate, ``doc/benches.md``); the CI run of commit
+       cd1f9f1, 51.7 minutes and 220 minutes of processor time, with the power
+       bench at the end of its longest chain. The aim of 30 minutes is not met
+       (``ci-time`` in ``signoff/pending``).
    * - 20
      - One output budget for every port could not time both the plate outputs,
        due 10 ns after the rising edge, and the strobes made on the falling edge.
