@@ -1,12 +1,4 @@
-set results $::env(RESULTS_DIR)
-
-read_liberty $::env(LIBERTY)
-read_verilog $results/6_final.v
-link_design thusar_ctrl
-read_spef $results/6_final.spef
-set ::clock_tree_built 1
-source $::env(THUSAR_SDC)
-read_spef $results/6_final.spef
+source [file join [file dirname [info script]] routed.tcl]
 
 # ACTIVITY
 # The frame was simulated on the synthesised netlist, so the pins of cells
