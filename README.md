@@ -18,7 +18,7 @@ It runs from 1.08 to 1.32 V over -40 to 125 C, with a 14 MHz clock and a 1.0 V r
 
 ## Results
 
-The rows below are the specification's, as locked in `signoff/thusar.limits.toml` and `signoff/thusar_cdac.limits.toml`. The converter's figures come from transistor benches that simulate the extracted DAC core (Magic, capacitance only) with every other block from its schematic, the logic figures from the controller's logic simulation and its routed flow. The error model is not built yet. The figures are those of the whole `.ci/run` on a clean clone of commit cd1f9f1 (both configurations, 51.7 minutes on 8 cores), which ended SIGNOFF OPEN for the converter and SIGNOFF PASS for the drawn core.
+The rows below are the specification's, as locked in `signoff/thusar.limits.toml` and `signoff/thusar_cdac.limits.toml`. The converter's figures come from transistor benches that simulate the extracted DAC core (Magic, capacitance only) with every other block from its schematic, the logic figures from the controller's logic simulation and its routed flow. The error model is not built yet. The figures are those of the whole `.ci/run` on a clean clone of commit cd1f9f1 (both configurations, 51.7 minutes on 8 cores), which ended SIGNOFF OPEN for the converter and SIGNOFF PASS for the drawn core. The CI run of commit c0e946a (52.0 minutes) gave the same figures and verdicts.
 
 | row | limit | tt | ss_cold | ff_hot | source | status |
 | --- | --- | --- | --- | --- | --- | --- |
@@ -102,7 +102,7 @@ The SDC (`flow/thusar_ctrl.sdc`) has the 14 MHz clock, a 5 % derate early and la
 
 The clock tree may use sg13g2_buf_2 and sg13g2_buf_4 only. With the flow's default choice of sg13g2_buf_8 the clock group took 52.8 of 118.8 uW of Liberty power (commit 7212b69), with the smaller buffers 32.7 of 98.2 uW, and the tree is now 105 sg13g2_buf_4.
 
-Figures of the CI run of commit cd1f9f1, but for the Liberty power, which comes from `signoff sim signoff/thusar.toml flow` on commit 2665324 (the frame at code 682; the CI run's frame at code 600 gave 98.24 uW):
+Figures of the CI run of commit c0e946a (the same as in that of commit cd1f9f1, whose frame for the Liberty power was at code 600 and gave 98.24 uW):
 
 | figure | value |
 | --- | --- |
@@ -115,7 +115,7 @@ Figures of the CI run of commit cd1f9f1, but for the Liberty power, which comes 
 | conversion nets, estimate at 1.0 fF a pin | 3148.5 fF |
 | mean routed wire of the other conversion nets | 3.85 fF |
 | Liberty power of the controller, typical | 100.27 uW (clock group 32.98 uW) |
-| ORFS run time, 3 cores, in CI | 725 s |
+| ORFS run time, 3 cores, in CI | 636 s |
 
 The flow's parasitics come from one set of extraction rules, used at both corners, so the slow corner is not timed with the worst-case wire resistance and capacitance, nor the fast one with the best case. The Liberty power is that of the whole controller with its clock tree and one frame's activity at code 682. The transistor frame of `power` has the conversion logic with one buffer of the tree, so the two are not the same figure (`doc/benches.md`).
 
