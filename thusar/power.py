@@ -319,12 +319,16 @@ xclockroot clk {CLOCK_ROOT} vddl 0 sg13g2_buf_4
 {gate}"""
 
 
-def logic_deck(header, netlist, conversion_ports, gate_ports, vdd, code=PATTERN_CODE):
-    return f"""power logic: the conversion logic as kit cells for one frame, loaded by phase_gen
-.include {header}
+def logic_includes(header, netlist):
+    return f""".include {header}
 .include {netlist}
 .include frame_cells.spice
-.include frame_logic.spice
+.include frame_logic.spice"""
+
+
+def logic_deck(header, netlist, conversion_ports, gate_ports, vdd, code=PATTERN_CODE):
+    return f"""power logic: the conversion logic as kit cells for one frame, loaded by phase_gen
+{logic_includes(header, netlist)}
 
 * KLU ran this deck in 27 minutes against 45 on the default solver, with the logic's
 * current within 0.04 %. Its pivot order only failed with the extracted DAC in the deck.
@@ -359,10 +363,7 @@ xpg track rx ra sx sa sp ota p2 irst mstb cstb flip
 
 def whole_deck(header, netlist, root, conversion_ports, gate_ports, vdd, vin=VIN):
     return f"""power whole: core and conversion logic on transistors in one run, one frame
-.include {header}
-.include {netlist}
-.include frame_cells.spice
-.include frame_logic.spice
+{logic_includes(header, netlist)}
 
 * The frame keeps the default solver. KLU keeps the pivot order of the first time
 * point for the whole run, and with the extracted DAC that order lost precision on a
