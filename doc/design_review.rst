@@ -349,6 +349,7 @@ kept here, with the run or test that covers each.
      - CI could not stay near 30 minutes: nine ``mct`` runs, three ``dc8``, a power
        frame of about an hour and the model runs add to about 330 core-minutes, and
        signoff started the power frame only after the ``dc8`` runs.
+     - serious
      - The power bench runs the core with the controller in d_cosim and the
        conversion logic alone as kit cells side by side and adds their supplies.
        ``doc/benches.md`` keeps the CI budget in core-minutes and its longest
@@ -361,6 +362,7 @@ kept here, with the run or test that covers each.
    * - 20
      - One output budget for every port could not time both the plate outputs,
        due 10 ns after the rising edge, and the strobes made on the falling edge.
+     - serious
      - Each port has its own budget in ``flow/thusar_ctrl.sdc``: plate codes and
        switch controls 10 ns after the rising edge, strobes within 5 ns of the
        edge that makes each of their edges, ``cmp`` and ``mod`` 30 ns after the
@@ -370,6 +372,7 @@ kept here, with the run or test that covers each.
      - ORFS's own synthesis adds no clock gates, so the routed controller would not
        be the one whose power is simulated, and a wire check by the mean net
        would miss the clock nets, where the switching power is.
+     - serious
      - The flow takes the netlist of ``flow/synth.ys`` (SYNTH_NETLIST_FILES), and
        the flow bench prints the conversion logic's routed clock wire, its total
        and the mean of its other nets beside the power bench's estimate.

@@ -49,6 +49,7 @@ def run(folder, header, netlist, root):
     """The transistor deck and the model's block runs side by side; the figures."""
     from thusar import blocks, model
 
+    (folder / "blocks").mkdir(exist_ok=True)
     deck = folder / "mct_run.sp"
     deck.write_text(transistor_deck(header, netlist, root))
     with open(folder / "mct_run.log", "w") as log:

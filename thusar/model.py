@@ -477,7 +477,8 @@ def part(parameters, errors, noise=None, rng=None, leakage=True, sine=True):
         inputs = sine_inputs(weights)
         inputs = inputs + rng.normal(0.0, noise.sampled(), inputs.shape)
         codes = convert(inputs, weights, parameters.lsb_x_mv, leak, noise.comparator, rng)
-        result.sndr_db = sndr_db(outputs[codes])
+        result.extra["sine"] = outputs[codes]
+        result.sndr_db = sndr_db(result.extra["sine"])
     return result
 
 

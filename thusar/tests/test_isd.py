@@ -126,3 +126,20 @@ def test_main_fails_on_garbled_figure(tmp_path):
 
 def test_main_fails_without_log(tmp_path):
     assert mct.main(["mct", str(tmp_path)]) == 1
+
+
+def test_transistor_deck_is_self_contained(tmp_path):
+    from pathlib import Path
+
+    root = Path(__file__).resolve().parents[2]
+    text = mct.transistor_deck("/run/header.spice", "/run/cells.spice", root)
+    assert text.splitlines()[0].startswith("mct:")
+    assert ".include /run/header.spice" in text and ".include /run/cells.spice" in text
+    assert "$ROOT" not in text and f"{root}/build/rtl/mct_static.vvp" in text
+    assert f".include {root}/benches/ctrl.inc" in text and text.rstrip().endswith(".end")
+
+
+def test_run_mode_needs_its_settings(monkeypatch):
+    for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        monkeypatch.delenv(name, raising=False)
+    assert mct.main(["mct", "--run"]) == 2
