@@ -1,0 +1,270 @@
+import math
+import os
+import re
+import subprocess
+import sys
+import time
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+from thusar.logfile import FigureError, read_figures
+from thusar.waveform import WaveformError, read_wrdata
+
+BLOCKS = ("dac", "integrator", "hold", "noise", "tracking")
+JOBS = 3
+ROOT = Path(__file__).resolve().parent.parent
+
+TITLES = {
+    "dac": "static steps of the DAC in the conversion, MSB test and bridge settings",
+    "integrator": "integrator alone through phase_gen, fixed charge a cycle in each half and the flip",
+    "hold": "x and vcmh held for one frame below, at and above vcm",
+    "noise": "input-referred noise of the conversion comparator",
+    "tracking": "full-scale sine near Nyquist tracked onto the MSB plates",
+}
+
+
+class BlockError(RuntimeError):
+    pass
+
+
+# LOG CHECKS
+# ngspice goes on after a failed measure with the value that the name held before,
+# so a failed measure voids the whole run, as does any error line.
+LOG_ERROR = re.compile(r"^\s*(error\b|fatal\b)|timestep too small|simulation\(s\) aborted|"
+                       r"no such vector|measure .*failed|failed!|unable to open|"
+                       r"undefined parameter|too (few|many) parameters|can't evaluate", re.I | re.M)
+
+
+def log_errors(text):
+    """Lines of an ngspice log that void its figures."""
+    return [line.strip()[:200] for line in text.splitlines() if LOG_ERROR.search(line)]
+
+
+# DAC
+# Each level of x is read 5 ns before the next edge, the edges 40 ns apart, and the
+# leakage drift over 100 ns before the first edge. An entry names the figure taken
+# from the step of that edge, or None for an edge that only returns a plate.
+STEP_NS = 40.0
+DRIFT_NS = 100.0
+CONVERSION_EDGES = ["conv_b9", None, "conv_b8", None, "conv_b7", None, "conv_b6", None,
+                    "conv_b5", None, "conv_b4", None, None, "conv_b3", "conv_b2", None,
+                    "conv_b1", None, "conv_b0", None]
+TEST_EDGES = ["isd_b9", None, "isd_b8", None, "isd_b7", None, "isd_b6", None, "isd_b5", None,
+              "isd_b4", None, "isd_ref", None]
+MCT_EDGES = ["isd_mct5", None]
+BRIDGE_EDGES = [None, "bridge_b3"]
+DAC_SETTINGS = {"conv": CONVERSION_EDGES, "isd": TEST_EDGES, "mct": MCT_EDGES,
+                "bridge": BRIDGE_EDGES}
+
+# An edge and the one that undoes it must cancel within this share of the step plus
+# this much, or the deck did not step what it should have.
+PAIR_SHARE = 0.02
+PAIR_FLOOR_V = 100e-6
+
+
+def dac_levels(setting):
+    edges = DAC_SETTINGS[setting]
+    return ([f"{setting}_drift_0", f"{setting}_drift_1"]
+            + [f"{setting}_level_{index}" for index in range(len(edges) + 1)])
+
+
+def drift_free_steps(levels, drift):
+    """Step of x at each edge, less the leakage drift over one step's time."""
+    if len(levels) < 2:
+        raise FigureError("a setting needs at least two levels")
+    creep = (drift[1] - drift[0]) * STEP_NS / DRIFT_NS
+    return [after - before - creep for before, after in zip(levels, levels[1:])]
+
+
+def dac_figures(values):
+    """Figures in mV of the three settings from the levels printed by the deck."""
+    figures = {}
+    for setting, edges in DAC_SETTINGS.items():
+        names = dac_levels(setting)
+        steps = drift_free_steps([values[name] for name in names[2:]],
+                                 [values[names[0]], values[names[1]]])
+        for index, name in enumerate(edges):
+            if name is None:
+                continue
+            step = steps[index]
+            undone = index + 1 < len(edges) and edges[index + 1] is None
+            back = steps[index + 1] if undone else steps[index - 1]
+            if name == "isd_mct5":
+                if step >= 0:
+                    raise FigureError(f"the MCT 5 step on x is {step * 1e3:.4g} mV, not negative")
+            elif step <= 0:
+                raise FigureError(f"{name} steps x by {step * 1e3:.4g} mV, not upwards")
+            if abs(step + back) > PAIR_SHARE * abs(step) + PAIR_FLOOR_V:
+                raise FigureError(f"{name}: step {step * 1e3:.4g} mV is not undone "
+                                  f"by {back * 1e3:.4g} mV")
+            figures[f"{name}_mv"] = step * 1e3
+    return figures
+
+
+# INTEGRATOR
+# The deck runs twice: "step" raises the reference plate in the last cycle of the
+# first half, "still" keeps it down. Both read the state s = out - vg at the end of
+# every phase 2.
+INTEGRATOR_CYCLES = 4
+INTEGRATOR_CASES = ("step", "still")
+
+
+def integrator_levels(case):
+    return ([f"int_{case}_s_reset", f"int_{case}_out_reset", f"int_{case}_s_ref",
+             f"int_{case}_s_flip"]
+            + [f"int_{case}_s_h{half}_{cycle}" for half in (1, 2)
+               for cycle in range(1, INTEGRATOR_CYCLES + 1)])
+
+
+def mean_step(levels):
+    steps = [after - before for before, after in zip(levels, levels[1:])]
+    if not steps:
+        raise FigureError("a half needs at least two cycles")
+    return sum(steps) / len(steps)
+
+
+def integrator_figures(values):
+    """Figures of the integrator in units of the reference step Q_ref/C_f.
+
+    The count's state is s/Q_ref in the first half, where a fixed charge enters as
+    -fixed, and -s/Q_ref in the second, where it enters as +fixed_second; so both
+    halves give fixed = -(change of s a cycle)/Q_ref. Through the flip the count's
+    state goes from b to flip_gain b + flip_offset, both taken from the two runs.
+    """
+    def level(case, name):
+        return values[f"int_{case}_{name}"]
+
+    def half(case, number):
+        return [level(case, f"s_h{number}_{cycle}") for cycle in range(1, INTEGRATOR_CYCLES + 1)]
+
+    q_ref = level("still", "s_ref") - level("step", "s_ref")
+    if q_ref <= 0:
+        raise FigureError(f"the reference step raised the state by {-q_ref * 1e3:.4g} mV")
+    if abs(level("step", "s_h1_1") - level("still", "s_h1_1")) > 0.01 * q_ref:
+        raise FigureError("the two runs differ before the reference step")
+
+    # The first cycle after the reset and the first after the flip carry one-off
+    # charges, so each half's drift is taken over its later cycles. The second half
+    # of "still" stays near the reset level, where the count keeps the state.
+    drift_first = mean_step(half("step", 1))
+    drift_second = mean_step(half("still", 2))
+    drift_raised = mean_step(half("step", 2))
+
+    reset = level("step", "s_reset")
+    before = {case: (level(case, "s_ref") - reset) / q_ref for case in INTEGRATOR_CASES}
+    after = {case: -(level(case, "s_flip") - reset) / q_ref for case in INTEGRATOR_CASES}
+    gain = (after["step"] - after["still"]) / (before["step"] - before["still"])
+    return {
+        "fixed_h1": -drift_first / q_ref,
+        "fixed_h2": -drift_second / q_ref,
+        "fixed_h2_raised": -drift_raised / q_ref,
+        "flip_gain": gain,
+        "flip_offset": after["step"] - gain * before["step"],
+        "qref_mv": q_ref * 1e3,
+        "out_reset_v": level("step", "out_reset"),
+    }
+
+
+# RUN
+PARSERS = {
+    "dac": ([name for setting in DAC_SETTINGS for name in dac_levels(setting)], dac_figures),
+    "integrator": ([name for case in INTEGRATOR_CASES for name in integrator_levels(case)],
+                   integrator_figures),
+}
+
+
+def deck_text(name, header, netlist):
+    return (f"blocks {name}: {TITLES[name]}\n"
+            f".include {Path(header).resolve()}\n"
+            f".include {Path(netlist).resolve()}\n"
+            f".include {ROOT / 'benches' / f'model_{name}.inc'}\n"
+            ".end\n")
+
+
+def simulate(name, folder, header, netlist):
+    """Run one block's deck in folder; returns its log's text and the run time in s."""
+    deck = folder / f"model_{name}.sp"
+    log = folder / f"model_{name}.log"
+    deck.write_text(deck_text(name, header, netlist))
+    start = time.monotonic()
+    with open(log, "w") as handle:
+        code = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=handle,
+                              stderr=subprocess.STDOUT).returncode
+    seconds = time.monotonic() - start
+    text = log.read_text()
+    if code != 0:
+        raise BlockError(f"{name}: ngspice exited with {code}; see {log}")
+    errors = log_errors(text)
+    if errors:
+        raise BlockError(f"{name}: {errors[0]}; see {log}")
+    return text, seconds
+
+
+def block_figures(name, folder):
+    levels, figures = PARSERS[name]
+    values = read_figures(folder / f"model_{name}.log", levels)
+    return figures(values) if name not in DATA_FILES else figures(values, folder)
+
+
+DATA_FILES = {}
+
+
+def run(names, folder, header, netlist, jobs=JOBS, times=None):
+    """Run the named blocks, at most jobs ngspice at once, and return every figure.
+
+    Any failed simulation, missing figure or garbled value raises. times, if given,
+    receives each block's run time in seconds.
+    """
+    unknown = [name for name in names if name not in BLOCKS]
+    if unknown or not names:
+        raise BlockError(f"no block {', '.join(unknown)}; the blocks are {', '.join(BLOCKS)}")
+    folder = Path(folder)
+    with ThreadPoolExecutor(max_workers=max(1, jobs)) as pool:
+        runs = {name: pool.submit(simulate, name, folder, header, netlist) for name in names}
+        failures = []
+        for name, done in runs.items():
+            try:
+                _, seconds = done.result()
+                if times is not None:
+                    times[name] = seconds
+            except (BlockError, OSError) as problem:
+                failures.append(str(problem))
+    if failures:
+        raise BlockError("; ".join(failures))
+    figures = {}
+    for name in names:
+        try:
+            figures.update(block_figures(name, folder))
+        except (FigureError, WaveformError, OSError) as problem:
+            raise BlockError(f"{name}: {problem}") from None
+    for name, value in figures.items():
+        if not math.isfinite(value):
+            raise BlockError(f"{name} is not finite")
+    return figures
+
+
+def main(argv):
+    names = argv[1:] or list(BLOCKS)
+    try:
+        folder = os.environ["SIGNOFF_DIR"]
+        header = os.environ["SIGNOFF_HEADER"]
+        netlist = os.environ["SIGNOFF_NETLIST"]
+    except KeyError as problem:
+        print(f"blocks: {problem} is not set", file=sys.stderr)
+        return 2
+    times = {}
+    try:
+        figures = run(names, folder, header, netlist, times=times)
+    except BlockError as problem:
+        print(f"blocks: {problem}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    sys.stdout.flush()
+    for name, seconds in times.items():
+        print(f"blocks: {name} ran in {seconds:.0f} s", file=sys.stderr)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))
