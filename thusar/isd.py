@@ -3,16 +3,19 @@
 CYCLES = 64
 
 
-def count(q_mct, q_ref, fixed=0.0, fixed_second=None, cycles=CYCLES, flip_gain=1.0):
+def count(q_mct, q_ref, fixed=0.0, fixed_second=None, cycles=CYCLES, flip_gain=1.0,
+          flip_offset=0.0):
     """Number of ones for a step charge q_mct against a reference charge q_ref."""
-    return sum(halves(q_mct, q_ref, fixed, fixed_second, cycles, flip_gain))
+    return sum(halves(q_mct, q_ref, fixed, fixed_second, cycles, flip_gain, flip_offset))
 
 
-def halves(q_mct, q_ref, fixed=0.0, fixed_second=None, cycles=CYCLES, flip_gain=1.0):
+def halves(q_mct, q_ref, fixed=0.0, fixed_second=None, cycles=CYCLES, flip_gain=1.0,
+           flip_offset=0.0):
     """Ones in the first and in the second half.
 
     The cycles run as two halves of opposite sense with C_f flipped between them, so
-    the state carries over, scaled by flip_gain, and a fixed charge lost every cycle
+    the state carries over as flip_gain times itself plus flip_offset (in charges of
+    q_ref's size), and a fixed charge lost every cycle
     (fixed in the first half, fixed_second in the second, the same if not given)
     enters with opposite signs. Each cycle integrates with the previous decision,
     which is 0 in the first.
@@ -31,7 +34,7 @@ def halves(q_mct, q_ref, fixed=0.0, fixed_second=None, cycles=CYCLES, flip_gain=
     for cycle in range(cycles):
         half = 0 if cycle < cycles // 2 else 1
         if cycle == cycles // 2:
-            state *= flip_gain
+            state = flip_gain * state + flip_offset * q_ref
         offset = -fixed if half == 0 else fixed_second
         state += q_mct - previous * q_ref + offset
         previous = 1 if state > 0 else 0

@@ -61,7 +61,7 @@ PERCENTILE = 95
 DAC_FIGURES = ([f"conv_b{bit}_mv" for bit in range(9, -1, -1)]
                + [f"isd_b{bit}_mv" for bit in MSB_BITS]
                + ["isd_ref_mv", "isd_mct5_mv", "bridge_b3_mv"])
-INTEGRATOR_FIGURES = ["fixed_h1", "fixed_h2", "flip_gain"]
+INTEGRATOR_FIGURES = ["fixed_h1", "fixed_h2", "flip_gain", "flip_offset"]
 HOLD_FIGURES = ["hold_lo_mv", "hold_mid_mv", "hold_hi_mv", "hold_dx_v"]
 NOISE_FIGURES = ["comp_noise_uv"]
 TRACKING_FIGURES = ["track_residual_uv"]
@@ -101,6 +101,7 @@ class Parameters:
     fixed_h1: float                        # charge lost a cycle, of Q_ref
     fixed_h2: float
     flip_gain: float
+    flip_offset: float = 0.0               # of Q_ref, added by the flip
     hold_mv: tuple = (0.0, 0.0, 0.0)       # x - vcmh over a frame, x below, at, above vcm
     hold_dx_v: float = 0.45
     comp_noise_uv: float = 0.0             # at x
@@ -116,7 +117,7 @@ class Parameters:
         return cls(conv_mv={}, isd_mv={bit: figures[f"isd_b{bit}_mv"] for bit in MSB_BITS},
                    ref_mv=figures["isd_ref_mv"], mct5_mv=math.nan, bridge_mv=math.nan,
                    fixed_h1=figures["fixed_h1"], fixed_h2=figures["fixed_h2"],
-                   flip_gain=figures["flip_gain"])
+                   flip_gain=figures["flip_gain"], flip_offset=figures["flip_offset"])
 
     @classmethod
     def from_figures(cls, figures, temp_c, cap_scale, vref):
@@ -127,7 +128,7 @@ class Parameters:
             ref_mv=figures["isd_ref_mv"], mct5_mv=figures["isd_mct5_mv"],
             bridge_mv=figures["bridge_b3_mv"],
             fixed_h1=figures["fixed_h1"], fixed_h2=figures["fixed_h2"],
-            flip_gain=figures["flip_gain"],
+            flip_gain=figures["flip_gain"], flip_offset=figures["flip_offset"],
             hold_mv=(figures["hold_lo_mv"], figures["hold_mid_mv"], figures["hold_hi_mv"]),
             hold_dx_v=figures["hold_dx_v"], comp_noise_uv=figures["comp_noise_uv"],
             track_uv=figures["track_residual_uv"],
@@ -233,7 +234,7 @@ def test_ratios(parameters, errors):
 def count(ratio, parameters):
     """(first half, second half) of the chopped count for a charge ratio."""
     return isd.halves(ratio, 1.0, parameters.fixed_h1, parameters.fixed_h2,
-                      flip_gain=parameters.flip_gain)
+                      flip_gain=parameters.flip_gain, flip_offset=parameters.flip_offset)
 
 
 def mct5_count(parameters, errors=None):

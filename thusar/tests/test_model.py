@@ -19,7 +19,7 @@ def figures(**changes):
     for bit in model.MSB_BITS:
         values[f"isd_b{bit}_mv"] = ISD_UNIT_MV * model.UNITS[bit]
     values.update(isd_ref_mv=ISD_UNIT_MV / 0.728, isd_mct5_mv=-ISD_UNIT_MV,
-                  bridge_b3_mv=ISD_UNIT_MV / 2, fixed_h1=0.0, fixed_h2=0.0, flip_gain=1.0,
+                  bridge_b3_mv=ISD_UNIT_MV / 2, fixed_h1=0.0, fixed_h2=0.0, flip_gain=1.0, flip_offset=0.0,
                   hold_lo_mv=0.0, hold_mid_mv=0.0, hold_hi_mv=0.0, hold_dx_v=0.45,
                   comp_noise_uv=0.0, track_residual_uv=0.0)
     values.update(changes)
@@ -84,6 +84,8 @@ def test_fixed_charges_and_flip_gain_enter_the_count():
     # fires one more cycle of the second half
     assert isd.halves(0.728, 1.0) == (24, 23)
     assert isd.halves(0.728, 1.0, flip_gain=3.0) == (24, 24)
+    # and so does an offset of a whole Q_ref added at the flip
+    assert isd.halves(0.728, 1.0, flip_offset=1.0) == (24, 24)
 
 
 def test_transistor_count_is_checked():
