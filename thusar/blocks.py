@@ -165,12 +165,127 @@ def integrator_figures(values):
     }
 
 
+# HOLD
+HOLD_CASES = ("lo", "mid", "hi")
+HOLD_LEVELS = [f"hold_{case}_{node}_{end}" for case in HOLD_CASES
+               for node in ("x", "h") for end in ("a", "b")]
+HOLD_LEAST_OFFSET_V = 0.3
+
+
+def hold_figures(values):
+    """Change of x - vcmh over the frame in mV for each case, and the offset of x
+    from vcmh that the low and high cases held."""
+    start = {case: values[f"hold_{case}_x_a"] - values[f"hold_{case}_h_a"] for case in HOLD_CASES}
+    end = {case: values[f"hold_{case}_x_b"] - values[f"hold_{case}_h_b"] for case in HOLD_CASES}
+    offset = (start["hi"] - start["lo"]) / 2
+    if not start["lo"] < start["mid"] < start["hi"] or offset < HOLD_LEAST_OFFSET_V:
+        raise FigureError("x - vcmh at the start of the frames is "
+                          + ", ".join(f"{start[case]:.3f} V" for case in HOLD_CASES)
+                          + f", not about 0.45 V below, at and above vcm")
+    figures = {f"hold_{case}_mv": (end[case] - start[case]) * 1e3 for case in HOLD_CASES}
+    figures["hold_dx_v"] = offset
+    return figures
+
+
+# NOISE
+NOISE_FILE = "noise.dat"
+
+
+def boxcar_noise(frequency, density, window):
+    """rms of a noise density (V/sqrt(Hz)) seen through a boxcar integration of the
+    given window (s): the trapezoid of density^2 sinc^2(pi f window) over frequency."""
+    if window <= 0:
+        raise FigureError(f"the integration window is {window * 1e9:.3g} ns")
+    if len(frequency) < 2 or len(frequency) != len(density):
+        raise FigureError("the noise spectrum has too few points")
+    power = []
+    for f, value in zip(frequency, density):
+        if f <= 0 or not math.isfinite(value) or value < 0:
+            raise FigureError(f"the noise density at {f:.3g} Hz is {value}")
+        phase = math.pi * f * window
+        power.append(value * value * (math.sin(phase) / phase) ** 2)
+    total = sum((high - low) * (a + b) / 2 for low, high, a, b
+                in zip(frequency, frequency[1:], power, power[1:]))
+    return math.sqrt(total)
+
+
+def noise_figures(values, folder):
+    frequency, data = read_wrdata(Path(folder) / NOISE_FILE, ["inoise"])
+    window = values["comp_tint_ns"] * 1e-9
+    return {"comp_noise_uv": boxcar_noise(frequency, data["inoise"], window) * 1e6,
+            "comp_tint_ns": values["comp_tint_ns"]}
+
+
+# TRACKING
+# The fit takes one whole period of the input from 1 us, when vcm has long settled
+# from the start of the sine (time constant about 60 ns).
+TRACK_FILE = "tracking.dat"
+TRACK_START = 1e-6
+TRACK_PERIOD = 1 / 490.196e3
+TRACK_LEAST_SAMPLES = 500
+
+
+def solve(matrix, vector):
+    """Gaussian elimination with partial pivoting for a small dense system."""
+    size = len(vector)
+    rows = [list(row) + [value] for row, value in zip(matrix, vector)]
+    for column in range(size):
+        pivot = max(range(column, size), key=lambda row: abs(rows[row][column]))
+        if rows[pivot][column] == 0:
+            raise FigureError("the fit is singular")
+        rows[column], rows[pivot] = rows[pivot], rows[column]
+        for row in range(column + 1, size):
+            share = rows[row][column] / rows[column][column]
+            rows[row] = [a - share * b for a, b in zip(rows[row], rows[column])]
+    result = [0.0] * size
+    for row in reversed(range(size)):
+        known = sum(rows[row][column] * result[column] for column in range(row + 1, size))
+        result[row] = (rows[row][size] - known) / rows[row][row]
+    return result
+
+
+def tracking_fit(time, source, plates, start=TRACK_START, span=TRACK_PERIOD):
+    """Fit plates = gain source + slope d(source)/dt + offset over [start, start + span)
+    and return (gain, delay in s, offset, rms and peak of the residual). The delay is
+    -slope/gain, positive when the plates lag the source."""
+    inside = [index for index in range(1, len(time) - 1) if start <= time[index] < start + span]
+    if len(inside) < TRACK_LEAST_SAMPLES:
+        raise FigureError(f"{len(inside)} samples in the fit window")
+    if time[inside[-1]] - time[inside[0]] < 0.99 * span:
+        raise FigureError("the record ends before the fit window")
+    rows = []
+    for index in inside:
+        derivative = (source[index + 1] - source[index - 1]) / (time[index + 1] - time[index - 1])
+        rows.append((source[index], derivative, 1.0))
+    targets = [plates[index] for index in inside]
+    normal = [[sum(row[i] * row[j] for row in rows) for j in range(3)] for i in range(3)]
+    right = [sum(row[i] * target for row, target in zip(rows, targets)) for i in range(3)]
+    gain, slope, offset = solve(normal, right)
+    residual = [target - gain * row[0] - slope * row[1] - offset for row, target in zip(rows, targets)]
+    rms = math.sqrt(sum(value * value for value in residual) / len(residual))
+    peak = max(abs(value) for value in residual)
+    return gain, -slope / gain, offset, rms, peak
+
+
+def tracking_figures(values, folder):
+    time, data = read_wrdata(Path(folder) / TRACK_FILE, ["source", "plates"])
+    gain, delay, offset, rms, peak = tracking_fit(time, data["source"], data["plates"])
+    if not 0.9 < gain < 1.1:
+        raise FigureError(f"the plates follow the input with a gain of {gain:.4g}")
+    return {"track_residual_uv": rms * 1e6, "track_peak_uv": peak * 1e6,
+            "track_delay_ps": delay * 1e12, "track_gain": gain}
+
+
 # RUN
 PARSERS = {
     "dac": ([name for setting in DAC_SETTINGS for name in dac_levels(setting)], dac_figures),
     "integrator": ([name for case in INTEGRATOR_CASES for name in integrator_levels(case)],
                    integrator_figures),
+    "hold": (HOLD_LEVELS, hold_figures),
+    "noise": (["comp_tint_ns"], noise_figures),
+    "tracking": ([], tracking_figures),
 }
+DATA_BLOCKS = ("noise", "tracking")
 
 
 def deck_text(name, header, netlist):
@@ -203,10 +318,7 @@ def simulate(name, folder, header, netlist):
 def block_figures(name, folder):
     levels, figures = PARSERS[name]
     values = read_figures(folder / f"model_{name}.log", levels)
-    return figures(values) if name not in DATA_FILES else figures(values, folder)
-
-
-DATA_FILES = {}
+    return figures(values, folder) if name in DATA_BLOCKS else figures(values)
 
 
 def run(names, folder, header, netlist, jobs=JOBS, times=None):

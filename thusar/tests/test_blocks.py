@@ -1,7 +1,10 @@
+import math
+
 import pytest
 
 from thusar import blocks, isd
 from thusar.logfile import FigureError
+from thusar.waveform import WaveformError
 
 
 def write_log(folder, name, values):
@@ -221,3 +224,128 @@ def test_a_missing_state_fails(tmp_path):
     write_log(tmp_path, "integrator", values)
     with pytest.raises(FigureError):
         blocks.block_figures("integrator", tmp_path)
+
+
+# HOLD
+def hold_values(drifts_mv, offset=0.45, start=0.6):
+    values = {}
+    for case, sign in zip(blocks.HOLD_CASES, (-1, 0, 1)):
+        values[f"hold_{case}_h_a"] = start
+        values[f"hold_{case}_h_b"] = start - 0.001
+        values[f"hold_{case}_x_a"] = start + sign * offset
+        values[f"hold_{case}_x_b"] = start + sign * offset - 0.001 + drifts_mv[case] * 1e-3
+    return values
+
+
+def test_known_hold_drifts_come_back():
+    figures = blocks.hold_figures(hold_values({"lo": 1.4, "mid": -0.04, "hi": -2.3}))
+    assert figures["hold_lo_mv"] == pytest.approx(1.4, abs=1e-9)
+    assert figures["hold_mid_mv"] == pytest.approx(-0.04, abs=1e-9)
+    assert figures["hold_hi_mv"] == pytest.approx(-2.3, abs=1e-9)
+    assert figures["hold_dx_v"] == pytest.approx(0.45, abs=1e-12)
+
+
+def test_swapped_hold_cases_fail():
+    values = hold_values({"lo": 1.4, "mid": -0.04, "hi": -2.3})
+    for end in ("a", "b"):
+        values[f"hold_lo_x_{end}"], values[f"hold_hi_x_{end}"] = (
+            values[f"hold_hi_x_{end}"], values[f"hold_lo_x_{end}"])
+    with pytest.raises(FigureError):
+        blocks.hold_figures(values)
+
+
+def test_a_hold_without_its_offset_fails():
+    with pytest.raises(FigureError):
+        blocks.hold_figures(hold_values({"lo": 0.0, "mid": 0.0, "hi": 0.0}, offset=0.1))
+
+
+def test_a_missing_hold_level_fails(tmp_path):
+    values = hold_values({"lo": 1.4, "mid": -0.04, "hi": -2.3})
+    del values["hold_mid_h_b"]
+    write_log(tmp_path, "hold", values)
+    with pytest.raises(FigureError):
+        blocks.block_figures("hold", tmp_path)
+
+
+# NOISE
+def log_grid(low=1e3, high=1e11, points_per_decade=40):
+    decades = math.log10(high / low)
+    count = int(round(decades * points_per_decade)) + 1
+    return [low * 10 ** (decades * index / (count - 1)) for index in range(count)]
+
+
+def test_white_noise_through_a_boxcar():
+    # A density S through a boxcar of T has an rms of sqrt(S^2 / (2 T))
+    frequency = log_grid()
+    density = [100e-9] * len(frequency)
+    rms = blocks.boxcar_noise(frequency, density, 5e-9)
+    assert rms == pytest.approx(math.sqrt(100e-9 ** 2 / (2 * 5e-9)), rel=0.01)
+    longer = blocks.boxcar_noise(frequency, density, 10e-9)
+    assert longer == pytest.approx(rms / math.sqrt(2), rel=0.01)
+
+
+def test_a_bad_window_or_density_fails():
+    frequency = log_grid()
+    with pytest.raises(FigureError):
+        blocks.boxcar_noise(frequency, [1e-7] * len(frequency), 0.0)
+    with pytest.raises(FigureError):
+        blocks.boxcar_noise(frequency, [1e-7] * (len(frequency) - 1) + [float("nan")], 5e-9)
+
+
+def test_noise_figures_from_the_files(tmp_path):
+    frequency = log_grid()
+    (tmp_path / blocks.NOISE_FILE).write_text(
+        "".join(f"{f:.10e} {100e-9:.10e}\n" for f in frequency))
+    write_log(tmp_path, "noise", {"comp_tint_ns": 5.0})
+    figures = blocks.block_figures("noise", tmp_path)
+    assert figures["comp_noise_uv"] == pytest.approx(1e6 * math.sqrt(100e-9 ** 2 / 1e-8), rel=0.01)
+    assert figures["comp_tint_ns"] == 5.0
+
+
+def test_a_garbled_spectrum_fails(tmp_path):
+    (tmp_path / blocks.NOISE_FILE).write_text("1e3 1e-7\n1e4 one\n")
+    write_log(tmp_path, "noise", {"comp_tint_ns": 5.0})
+    with pytest.raises(WaveformError):
+        blocks.block_figures("noise", tmp_path)
+
+
+# TRACKING
+def sine_record(delay, harmonic, gain=0.98, offset=-0.6, step=1e-9, stop=3.1e-6):
+    omega = 2 * math.pi / blocks.TRACK_PERIOD
+    time = [index * step for index in range(int(round(stop / step)) + 1)]
+    source = [0.5 + 0.5 * math.sin(omega * t) for t in time]
+    plates = [gain * (0.5 + 0.5 * math.sin(omega * (t - delay))) + offset
+              + harmonic * math.sin(3 * omega * t) for t in time]
+    return time, source, plates
+
+
+def test_fit_finds_delay_and_leaves_the_distortion():
+    time, source, plates = sine_record(1.3e-9, 200e-6)
+    gain, delay, offset, rms, peak = blocks.tracking_fit(time, source, plates)
+    assert gain == pytest.approx(0.98, rel=1e-4)
+    assert delay == pytest.approx(1.3e-9, rel=0.01)
+    assert offset == pytest.approx(-0.6, abs=1e-5)
+    assert rms == pytest.approx(200e-6 / math.sqrt(2), rel=0.02)
+    assert peak == pytest.approx(200e-6, rel=0.02)
+
+
+def test_a_leading_plate_has_a_negative_delay():
+    time, source, plates = sine_record(-1.3e-9, 0.0)
+    _, delay, _, rms, _ = blocks.tracking_fit(time, source, plates)
+    assert delay == pytest.approx(-1.3e-9, rel=0.01)
+    assert rms < 1e-6
+
+
+def test_a_short_record_fails():
+    time, source, plates = sine_record(1.3e-9, 0.0, stop=2e-6)
+    with pytest.raises(FigureError):
+        blocks.tracking_fit(time, source, plates)
+
+
+def test_plates_that_do_not_follow_fail(tmp_path):
+    time, source, plates = sine_record(1.3e-9, 0.0, gain=0.5)
+    (tmp_path / blocks.TRACK_FILE).write_text("".join(
+        f"{t:.10e} {u:.10e} {t:.10e} {p:.10e}\n" for t, u, p in zip(time, source, plates)))
+    write_log(tmp_path, "tracking", {})
+    with pytest.raises(FigureError):
+        blocks.block_figures("tracking", tmp_path)
