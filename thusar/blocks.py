@@ -15,7 +15,7 @@ JOBS = 3
 ROOT = Path(__file__).resolve().parent.parent
 
 TITLES = {
-    "dac": "static steps of the DAC in the conversion, MSB test and bridge settings",
+    "dac": "major-carry and reference steps of the DAC in the conversion, test and bridge settings",
     "integrator": "integrator alone through phase_gen, fixed charge a cycle in each half and the flip",
     "hold": "x and vcmh held for one frame below, at and above vcm",
     "noise": "input-referred noise of the conversion comparator",
@@ -41,63 +41,124 @@ def log_errors(text):
 
 
 # DAC
-# Each level of x is read 5 ns before the next edge, the edges 40 ns apart, and the
-# leakage drift over 100 ns before the first edge. An entry names the figure taken
-# from the step of that edge, or None for an edge that only returns a plate.
-STEP_NS = 40.0
-DRIFT_NS = 100.0
-CONVERSION_EDGES = ["conv_b9", None, "conv_b8", None, "conv_b7", None, "conv_b6", None,
-                    "conv_b5", None, "conv_b4", None, None, "conv_b3", "conv_b2", None,
-                    "conv_b1", None, "conv_b0", None]
-TEST_EDGES = ["isd_b9", None, "isd_b8", None, "isd_b7", None, "isd_b6", None, "isd_b5", None,
-              "isd_b4", None, "isd_ref", None]
-MCT_EDGES = ["isd_mct5", None]
-BRIDGE_EDGES = [None, "bridge_b3"]
-DAC_SETTINGS = {"conv": CONVERSION_EDGES, "isd": TEST_EDGES, "mct": MCT_EDGES,
-                "bridge": BRIDGE_EDGES}
+# Every charge is measured as a small step about vcm: the floating node's capacitance
+# changes with its voltage (junctions, the OTA's input pair), so a whole bit's step
+# of up to half a volt is not a charge. Each step is one major-carry transition (a
+# bit up, the bits below it down) or the reference plate, taken in a window of its
+# own: the reset switch holds the node while the code is preset, opens, and the step
+# comes 100 ns later. The node's drift is read over the 35 ns before the step and
+# taken off over the 40 ns of the step.
+# Where a or x stays held at vcm (MSB and LSB test), the preset's charge pulls vcm,
+# which recovers with about 60 ns from its divider, and the held node couples that
+# through the bridge into the floating one, so those windows hold their reset 400 ns.
+FIRST_WINDOW_NS = 300.0
+PRESET_NS = 10.0
+EARLY_NS = 60.0                            # after the release
+BEFORE_NS = 95.0
+STEP_NS = 100.0
+AFTER_NS = 135.0
+WINDOW_END_NS = 140.0
+REFERENCE_BIT = 10
 
-# An edge and the one that undoes it must cancel within this share of the step plus
-# this much, or the deck did not step what it should have.
-PAIR_SHARE = 0.02
-PAIR_FLOOR_V = 100e-6
+# setting: switches while the node is reset, switches opened to float it, node read,
+# reset time after the preset in ns
+DAC_SETTINGS = {
+    "conv": ({"rx": 1, "ra": 1, "sx": 0, "sa": 0, "sp": 1}, ("rx", "ra"), "xcore.x", 100.0),
+    "isd": ({"rx": 0, "ra": 1, "sx": 1, "sa": 0, "sp": 1}, ("sp",), "xcore.x", 400.0),
+    "lsb": ({"rx": 1, "ra": 0, "sx": 0, "sa": 1, "sp": 1}, ("sp",), "xcore.vg", 400.0),
+    "bridge": ({"rx": 0, "ra": 1, "sx": 1, "sa": 0, "sp": 1}, ("sp", "ra"), "xcore.x", 100.0),
+}
+SWITCHES = ("rx", "ra", "sx", "sa", "sp")
 
 
-def dac_levels(setting):
-    edges = DAC_SETTINGS[setting]
-    return ([f"{setting}_drift_0", f"{setting}_drift_1"]
-            + [f"{setting}_level_{index}" for index in range(len(edges) + 1)])
+def carry(bit, lowest, pedestal=()):
+    """(preset, step) codes of the carry into bit: the bits from lowest up to it
+    first, then the bit alone."""
+    return set(range(lowest, bit)) | set(pedestal), {bit} | set(pedestal)
 
 
-def drift_free_steps(levels, drift):
-    """Step of x at each edge, less the leakage drift over one step's time."""
-    if len(levels) < 2:
-        raise FigureError("a setting needs at least two levels")
-    creep = (drift[1] - drift[0]) * STEP_NS / DRIFT_NS
-    return [after - before - creep for before, after in zip(levels, levels[1:])]
+def dac_windows():
+    """(figure, setting, preset bits, step bits) of every window, in order."""
+    windows = []
+    for index in range(6):
+        windows.append((f"conv_mct{index}", "conv", *carry(4 + index, 4, pedestal=(3,))))
+    for index in range(4):
+        windows.append((f"conv_lsb{index}", "conv", *carry(index, 0)))
+    for index in range(6):
+        windows.append((f"isd_mct{index}", "isd", *carry(4 + index, 4)))
+    windows.append(("isd_ref", "isd", set(), {REFERENCE_BIT}))
+    for index in range(4):
+        windows.append((f"lsb_mct{index}", "lsb", *carry(index, 0)))
+    windows.append(("lsb_ref", "lsb", set(), {REFERENCE_BIT}))
+    windows.append(("bridge_b3", "bridge", set(), {3}))
+    windows.append(("bridge_ref", "bridge", set(), {REFERENCE_BIT}))
+    return windows
+
+
+DAC_STEPS = [window[0] for window in dac_windows()]
+
+
+def pwl(points, vdd="{vdd}", edge_ns=1.0):
+    """A PWL source text from (time ns, level 0 or 1) changes, 1 ns edges."""
+    level = points[0][1]
+    text = [f"0 {level and vdd or 0}"]
+    for time_ns, new in points[1:]:
+        if new == level:
+            continue
+        text.append(f"{time_ns:g}n {level and vdd or 0} {time_ns + edge_ns:g}n {new and vdd or 0}")
+        level = new
+    return "pwl(" + " ".join(text) + ")"
+
+
+def dac_steps_deck():
+    """The sources and measurements of the windows, for benches/model_dac.inc."""
+    windows = dac_windows()
+    switch_points = {name: [(0.0, 1 if name in ("rx", "ra", "sp") else 0)] for name in SWITCHES}
+    code_points = {bit: [(0.0, 0)] for bit in range(REFERENCE_BIT + 1)}
+    measures = []
+    start = FIRST_WINDOW_NS
+    for name, setting, preset, step in windows:
+        reset, opened, node, hold = DAC_SETTINGS[setting]
+        release = start + PRESET_NS + hold
+        for switch in SWITCHES:
+            switch_points[switch].append((start, reset[switch]))
+            if switch in opened:
+                switch_points[switch].append((release, 0))
+        for bit in code_points:
+            code_points[bit].append((start + PRESET_NS, int(bit in preset)))
+            code_points[bit].append((release + STEP_NS, int(bit in step)))
+        for suffix, at in (("e", EARLY_NS), ("b", BEFORE_NS), ("a", AFTER_NS)):
+            measures.append(f"meas tran {name}_{suffix} find v({node}) at={release + at:g}n")
+            measures.append(f"print {name}_{suffix}")
+        start = release + WINDOW_END_NS
+    stop = start
+    lines = ["* SWITCH AND CODE SOURCES"]
+    for switch, points in switch_points.items():
+        lines.append(f"v{switch} {switch}_s 0 {pwl(sorted(points, key=lambda p: p[0]))}")
+        lines.append(f"r{switch} {switch}_s {switch} 100")
+    for bit, points in code_points.items():
+        lines.append(f"vc{bit} c{bit}_s 0 {pwl(points)}")
+        lines.append(f"rc{bit} c{bit}_s c{bit} 100")
+    lines += ["", ".control", "set numdgt=10", "save xcore.x xcore.vg", f"tran 0.5n {stop:g}n"]
+    lines += measures + [".endc", ""]
+    return "\n".join(lines)
+
+
+def dac_levels():
+    return [f"{name}_{suffix}" for name in DAC_STEPS for suffix in "eba"]
 
 
 def dac_figures(values):
-    """Figures in mV of the three settings from the levels printed by the deck."""
+    """Each step in mV, less the drift: the level 35 ns before the step against 35 ns
+    before that, scaled to the 40 ns from the level before to the level after."""
     figures = {}
-    for setting, edges in DAC_SETTINGS.items():
-        names = dac_levels(setting)
-        steps = drift_free_steps([values[name] for name in names[2:]],
-                                 [values[names[0]], values[names[1]]])
-        for index, name in enumerate(edges):
-            if name is None:
-                continue
-            step = steps[index]
-            undone = index + 1 < len(edges) and edges[index + 1] is None
-            back = steps[index + 1] if undone else steps[index - 1]
-            if name == "isd_mct5":
-                if step >= 0:
-                    raise FigureError(f"the MCT 5 step on x is {step * 1e3:.4g} mV, not negative")
-            elif step <= 0:
-                raise FigureError(f"{name} steps x by {step * 1e3:.4g} mV, not upwards")
-            if abs(step + back) > PAIR_SHARE * abs(step) + PAIR_FLOOR_V:
-                raise FigureError(f"{name}: step {step * 1e3:.4g} mV is not undone "
-                                  f"by {back * 1e3:.4g} mV")
-            figures[f"{name}_mv"] = step * 1e3
+    drift_scale = (AFTER_NS - BEFORE_NS) / (BEFORE_NS - EARLY_NS)
+    for name in DAC_STEPS:
+        early, before, after = (values[f"{name}_{suffix}"] for suffix in "eba")
+        step = after - before - drift_scale * (before - early)
+        if step <= 0:
+            raise FigureError(f"{name} steps its node by {step * 1e3:.4g} mV, not upwards")
+        figures[f"{name}_mv"] = step * 1e3
     return figures
 
 
@@ -278,7 +339,7 @@ def tracking_figures(values, folder):
 
 # RUN
 PARSERS = {
-    "dac": ([name for setting in DAC_SETTINGS for name in dac_levels(setting)], dac_figures),
+    "dac": (dac_levels(), dac_figures),
     "integrator": ([name for case in INTEGRATOR_CASES for name in integrator_levels(case)],
                    integrator_figures),
     "hold": (HOLD_LEVELS, hold_figures),
@@ -289,11 +350,12 @@ DATA_BLOCKS = ("noise", "tracking")
 
 
 def deck_text(name, header, netlist):
+    steps = dac_steps_deck() if name == "dac" else ""
     return (f"blocks {name}: {TITLES[name]}\n"
             f".include {Path(header).resolve()}\n"
             f".include {Path(netlist).resolve()}\n"
             f".include {ROOT / 'benches' / f'model_{name}.inc'}\n"
-            ".end\n")
+            f"{steps}.end\n")
 
 
 def simulate(name, folder, header, netlist):

@@ -57,16 +57,36 @@ SINE_SAMPLES = 4096
 SINE_CYCLES = 2047                         # 499.8 kHz at 1 MS/s, coprime with the record
 PERCENTILE = 95
 
-# Figures of the block runs (thusar.blocks) that the model takes.
-DAC_FIGURES = ([f"conv_b{bit}_mv" for bit in range(9, -1, -1)]
-               + [f"isd_b{bit}_mv" for bit in MSB_BITS]
-               + ["isd_ref_mv", "isd_mct5_mv", "bridge_b3_mv"])
+# Figures of the block runs (thusar.blocks) that the model takes: major-carry steps of
+# the DAC, each a small step about vcm, in mV.
+CONV_MSB = [f"conv_mct{index}_mv" for index in range(6)]      # b4..b9 over the MSB bits below
+CONV_LSB = [f"conv_lsb{index}_mv" for index in range(4)]      # b0..b3 over the LSB bits below
+TEST_MSB = [f"isd_mct{index}_mv" for index in range(6)]       # MSB test setting
+TEST_LSB = [f"lsb_mct{index}_mv" for index in range(4)]       # LSB test setting
+DAC_FIGURES = (CONV_MSB + CONV_LSB + TEST_MSB + ["isd_ref_mv"] + TEST_LSB
+               + ["lsb_ref_mv", "bridge_b3_mv", "bridge_ref_mv"])
 INTEGRATOR_FIGURES = ["fixed_h1", "fixed_h2", "flip_gain", "flip_offset"]
 HOLD_FIGURES = ["hold_lo_mv", "hold_mid_mv", "hold_hi_mv", "hold_dx_v"]
 NOISE_FIGURES = ["comp_noise_uv"]
 TRACKING_FIGURES = ["track_residual_uv"]
-AGREEMENT_FIGURES = [f"isd_b{bit}_mv" for bit in MSB_BITS] + ["isd_ref_mv"] + INTEGRATOR_FIGURES
+AGREEMENT_FIGURES = TEST_MSB + ["isd_ref_mv"] + INTEGRATOR_FIGURES
 ALL_FIGURES = DAC_FIGURES + INTEGRATOR_FIGURES + HOLD_FIGURES + NOISE_FIGURES + TRACKING_FIGURES
+
+
+def require_steps(figures, names):
+    """Every carry and reference step lifts its node; any other sign is a wrong measurement."""
+    wrong = [name for name in names if figures[name] <= 0]
+    if wrong:
+        raise ParameterError(f"steps not positive: {', '.join(wrong)}")
+
+
+def carry_weights(carries):
+    """Bit weights from the major-carry steps, lowest bit first: W_0 = V_0 and
+    W_i = V_i + W_0 + ... + W_(i-1)."""
+    weights = []
+    for carry in carries:
+        weights.append(carry + sum(weights))
+    return weights
 
 
 class ParameterError(ValueError):
@@ -92,16 +112,18 @@ def require(figures, names):
 
 @dataclass
 class Parameters:
-    """What the block runs of one corner give the model."""
-    conv_mv: dict                          # bit -> step on x, conversion setting
-    isd_mv: dict                           # MSB bit -> step on x and vg, test setting
-    ref_mv: float                          # C_sR step, test setting
-    mct5_mv: float                         # MCT 5 code step, test setting
-    bridge_mv: float                       # b3 through the bridge, test setting
+    """What the block runs of one corner give the model; steps in mV."""
+    conv: dict                             # bit -> weight on x, conversion setting
+    test_msb: dict                         # MSB bit -> charge, MSB test setting
+    ref_mv: float                          # C_sR, MSB test setting
     fixed_h1: float                        # charge lost a cycle, of Q_ref
     fixed_h2: float
     flip_gain: float
     flip_offset: float = 0.0               # of Q_ref, added by the flip
+    test_lsb: dict = field(default_factory=dict)   # LSB bit -> charge, LSB test setting
+    lsb_ref_mv: float = math.nan
+    bridge_mv: float = math.nan            # b3 through the bridge
+    bridge_ref_mv: float = math.nan
     hold_mv: tuple = (0.0, 0.0, 0.0)       # x - vcmh over a frame, x below, at, above vcm
     hold_dx_v: float = 0.45
     comp_noise_uv: float = 0.0             # at x
@@ -110,25 +132,34 @@ class Parameters:
     cap_scale: float = 1.0
     vref: float = 1.0
 
+    @staticmethod
+    def msb_charges(figures):
+        return dict(zip(MSB_BITS[::-1], carry_weights([figures[name] for name in TEST_MSB])))
+
     @classmethod
     def agreement(cls, figures):
         """The parameters of the MSB count alone (mct bench)."""
         require(figures, AGREEMENT_FIGURES)
-        return cls(conv_mv={}, isd_mv={bit: figures[f"isd_b{bit}_mv"] for bit in MSB_BITS},
-                   ref_mv=figures["isd_ref_mv"], mct5_mv=math.nan, bridge_mv=math.nan,
-                   fixed_h1=figures["fixed_h1"], fixed_h2=figures["fixed_h2"],
-                   flip_gain=figures["flip_gain"], flip_offset=figures["flip_offset"])
+        require_steps(figures, TEST_MSB + ["isd_ref_mv"])
+        parameters = cls(conv={}, test_msb=cls.msb_charges(figures), ref_mv=figures["isd_ref_mv"],
+                         fixed_h1=figures["fixed_h1"], fixed_h2=figures["fixed_h2"],
+                         flip_gain=figures["flip_gain"], flip_offset=figures["flip_offset"])
+        parameters.check()
+        return parameters
 
     @classmethod
     def from_figures(cls, figures, temp_c, cap_scale, vref):
         require(figures, ALL_FIGURES)
+        require_steps(figures, DAC_FIGURES)
+        conv = dict(zip(MSB_BITS[::-1], carry_weights([figures[name] for name in CONV_MSB])))
+        conv.update(zip(LSB_BITS[::-1], carry_weights([figures[name] for name in CONV_LSB])))
         parameters = cls(
-            conv_mv={bit: figures[f"conv_b{bit}_mv"] for bit in range(10)},
-            isd_mv={bit: figures[f"isd_b{bit}_mv"] for bit in MSB_BITS},
-            ref_mv=figures["isd_ref_mv"], mct5_mv=figures["isd_mct5_mv"],
-            bridge_mv=figures["bridge_b3_mv"],
+            conv=conv, test_msb=cls.msb_charges(figures), ref_mv=figures["isd_ref_mv"],
             fixed_h1=figures["fixed_h1"], fixed_h2=figures["fixed_h2"],
             flip_gain=figures["flip_gain"], flip_offset=figures["flip_offset"],
+            test_lsb=dict(zip(LSB_BITS[::-1], carry_weights([figures[name] for name in TEST_LSB]))),
+            lsb_ref_mv=figures["lsb_ref_mv"], bridge_mv=figures["bridge_b3_mv"],
+            bridge_ref_mv=figures["bridge_ref_mv"],
             hold_mv=(figures["hold_lo_mv"], figures["hold_mid_mv"], figures["hold_hi_mv"]),
             hold_dx_v=figures["hold_dx_v"], comp_noise_uv=figures["comp_noise_uv"],
             track_uv=figures["track_residual_uv"],
@@ -137,18 +168,19 @@ class Parameters:
         return parameters
 
     def check(self):
-        steps = list(self.conv_mv.values()) + list(self.isd_mv.values()) + [self.ref_mv, self.bridge_mv]
+        steps = list(self.conv.values()) + list(self.test_msb.values()) + [self.ref_mv]
+        steps += list(self.test_lsb.values())
+        steps += [value for value in (self.lsb_ref_mv, self.bridge_mv, self.bridge_ref_mv)
+                  if not math.isnan(value)]
         if min(steps) <= 0:
-            raise ParameterError("a plate step on x is not positive")
-        if self.mct5_mv >= 0:
-            raise ParameterError("the MCT 5 code step must take charge off x")
+            raise ParameterError("a charge step of the DAC is not positive")
         if self.flip_gain <= 0 or self.hold_dx_v <= 0 or self.comp_noise_uv < 0 or self.track_uv < 0:
             raise ParameterError("flip gain, hold offset or a noise figure out of range")
 
     @property
     def lsb_x_mv(self):
         """One LSB on x in the conversion setting."""
-        return self.conv_mv[4] / UNIT_LSB
+        return self.conv[4] / UNIT_LSB
 
 
 # ONE DRAW OF MISMATCH
@@ -186,7 +218,7 @@ def bridge_factor(parameters, errors):
     """
     unit = kit_cap_ff(UNIT_SIDE_UM)
     bridge = kit_cap_ff(BRIDGE_SIDE_UM) / unit
-    beta0 = parameters.conv_mv[3] / (UNITS[3] * parameters.conv_mv[4])
+    beta0 = parameters.conv[3] / (UNITS[3] * parameters.conv[4])
     others = bridge / beta0 - 16 - bridge
     lsb_units = sum(float(np.sum(1.0 + errors.units[bit])) for bit in LSB_BITS) + 1.0 + errors.dummy
     bridge_drawn = bridge * (1.0 + errors.bridge)
@@ -199,7 +231,7 @@ def dac_weights(parameters, errors):
     lsb_gain = bridge_factor(parameters, errors)
     weights = np.zeros(10)
     for bit in range(10):
-        weights[bit] = parameters.conv_mv[bit] * errors.factor(bit) / parameters.lsb_x_mv
+        weights[bit] = parameters.conv[bit] * errors.factor(bit) / parameters.lsb_x_mv
         if bit in LSB_BITS:
             weights[bit] *= lsb_gain
     return weights
@@ -208,27 +240,27 @@ def dac_weights(parameters, errors):
 def test_ratios(parameters, errors):
     """Charge ratios to Q_ref of the six MSB MCTs, the four LSB MCTs and the bridge count.
 
-    The MSB MCTs come from the bit steps of the test setting, so MCT i is bit b(4+i)
-    less all lower MSB bits. The LSB setting was not run: an LSB unit is taken to
-    give the charge of an MSB unit, with its own mismatch.
+    MCT i is bit i of its segment less all the lower bits of the segment, each bit's
+    charge from the test setting's carries with its units' mismatch.
     """
-    reference = parameters.ref_mv * (1.0 + errors.reference)
-    charge = {bit: parameters.isd_mv[bit] * errors.factor(bit) for bit in MSB_BITS}
-    msb = []
-    for index, bit in enumerate(reversed(MSB_BITS)):
-        lower = sum(charge[low] for low in MSB_BITS if low < bit)
-        msb.append((charge[bit] - lower) / reference)
-    unit_ratio = parameters.isd_mv[4] / reference
-    lsb_charge = {bit: UNITS[bit] * errors.factor(bit) for bit in LSB_BITS}
-    lsb = []
-    for bit in reversed(LSB_BITS):
-        lower = sum(lsb_charge[low] for low in LSB_BITS if low < bit)
-        lsb.append((lsb_charge[bit] - lower) * unit_ratio)
-    bridge = None
-    if math.isfinite(parameters.bridge_mv):
+    reference = 1.0 + errors.reference
+    msb = mct_ratios(parameters.test_msb, MSB_BITS, errors, parameters.ref_mv * reference)
+    lsb, bridge = [], None
+    if parameters.test_lsb:
+        lsb = mct_ratios(parameters.test_lsb, LSB_BITS, errors, parameters.lsb_ref_mv * reference)
+    if not math.isnan(parameters.bridge_mv):
         bridge = (parameters.bridge_mv * errors.factor(3) * bridge_factor(parameters, errors)
-                  / reference)
+                  / (parameters.bridge_ref_mv * reference))
     return msb, lsb, bridge
+
+
+def mct_ratios(charges, bits, errors, reference):
+    charge = {bit: charges[bit] * errors.factor(bit) for bit in bits}
+    ratios = []
+    for bit in sorted(bits):
+        lower = sum(charge[low] for low in bits if low < bit)
+        ratios.append((charge[bit] - lower) / reference)
+    return ratios
 
 
 def count(ratio, parameters):
@@ -337,7 +369,7 @@ def transitions(weights, lsb_x_mv=1.0, leak=None):
     targets = np.arange(1, CODES)
     low = np.full(targets.shape, -64.0)
     high = np.full(targets.shape, float(CODES + 64))
-    for _ in range(44):
+    for _ in range(32):                    # 1152 LSB / 2**32, far below any figure
         middle = 0.5 * (low + high)
         above = convert(middle, weights, lsb_x_mv, leak) >= targets
         high = np.where(above, middle, high)
@@ -415,7 +447,7 @@ def noise_terms(parameters):
     """
     kelvin = parameters.temp_c + 273.15
     unit_f = kit_cap_ff(UNIT_SIDE_UM, parameters.cap_scale) * 1e-15
-    x_f = unit_f * parameters.vref / (parameters.conv_mv[4] * 1e-3)
+    x_f = unit_f * parameters.vref / (parameters.conv[4] * 1e-3)
     hold_f = kit_cap_ff(HOLD_SIDE_UM, parameters.cap_scale) * 1e-15
     lsb_x_v = parameters.lsb_x_mv * 1e-3
     input_lsb_v = parameters.vref / 1008
@@ -474,6 +506,10 @@ def part(parameters, errors, noise=None, rng=None, leakage=True, sine=True):
                   inl_raw=inl_transitions(levels, raw_outputs),
                   inl_cal=inl_transitions(levels, outputs),
                   inl_cal_centres=inl_centres(levels, outputs))
+    result.extra["ideal_counts"] = (
+        [isd.count(ratio, 1.0) for ratio in msb_ratios],
+        [isd.count(ratio, 1.0) for ratio in lsb_ratios],
+        isd.count(bridge_ratio, 1.0) if bridge_ratio is not None else None)
     if sine:
         inputs = sine_inputs(weights)
         inputs = inputs + rng.normal(0.0, noise.sampled(), inputs.shape)
@@ -496,6 +532,7 @@ def evaluate(parameters, draws=DRAWS, seed=SEED, keep_parts=False):
     parts = []
     inl_raw, inl_cal, inl_centres, sndr, full_scale = [], [], [], [], []
     spread = []
+    spread_ideal = []
     clipped = 0
     errors_of_cal = 0
     for _ in range(draws):
@@ -509,6 +546,7 @@ def evaluate(parameters, draws=DRAWS, seed=SEED, keep_parts=False):
         clipped += result.outputs[-1] >= DOUT_MAX / 4.0
         errors_of_cal += result.cal_err
         spread.append(estimate_spread(result))
+        spread_ideal.append(estimate_spread(result, *result.extra["ideal_counts"]))
         if keep_parts:
             parts.append(result)
     ideal = part(parameters, Errors.none(), noise, np.random.default_rng(seed), sine=False)
@@ -523,6 +561,7 @@ def evaluate(parameters, draws=DRAWS, seed=SEED, keep_parts=False):
         "full_scale_max_lsb": float(np.max(full_scale)),
         "estimate_spread_median_lsb": float(np.median(spread)),
         "estimate_spread_p95_lsb": float(np.percentile(spread, PERCENTILE)),
+        "estimate_spread_ideal_isd_p95_lsb": float(np.percentile(spread_ideal, PERCENTILE)),
         "inl_cal_nominal_lsb": float(np.max(np.abs(ideal.inl_cal))),
         "mct5_count": float(ideal.msb_counts[5]),
         "cx_ff": x_f * 1e15,
@@ -536,11 +575,13 @@ def evaluate(parameters, draws=DRAWS, seed=SEED, keep_parts=False):
     return Summary(figures=figures, parts=parts)
 
 
-def estimate_spread(result):
+def estimate_spread(result, msb_counts=None, lsb_counts=None, bridge_count=None):
     """Largest distance over the codes between the INL that the product code reads
     from the part's eleven counts and its true INL (both at transition levels,
-    best-fit line over every code)."""
-    estimate = linearity.from_counts(result.msb_counts, result.lsb_counts, result.bridge_count)
+    best-fit line over every code). Other counts (those of an ideal ISD) may be given."""
+    if msb_counts is None:
+        msb_counts, lsb_counts, bridge_count = result.msb_counts, result.lsb_counts, result.bridge_count
+    estimate = linearity.from_counts(msb_counts, lsb_counts, bridge_count)
     true = linearity.dnl_inl(list(result.levels))
     return max(abs(a - b) for a, b in zip(estimate.inl, true.inl))
 

@@ -35,89 +35,73 @@ def test_unknown_block_fails(tmp_path):
 
 
 # DAC
-def dac_values(steps_mv, drift_uv_per_100ns=-20.0, start=0.6):
-    """Levels of every setting that give the steps of steps_mv (one list a setting,
-    None for the undoing edge) with a linear leakage drift."""
+def dac_values(steps_mv, drift_uv_per_35ns=-20.0, start=0.6):
+    """Levels early, before and after each window's step for the steps of steps_mv,
+    with a linear leakage drift."""
     values = {}
-    creep = drift_uv_per_100ns * 1e-6 * blocks.STEP_NS / blocks.DRIFT_NS
-    for setting, edges in blocks.DAC_SETTINGS.items():
-        values[f"{setting}_drift_0"] = start
-        values[f"{setting}_drift_1"] = start + drift_uv_per_100ns * 1e-6
-        level = start + drift_uv_per_100ns * 1e-6 * 1.05
-        values[f"{setting}_level_0"] = level
-        for index, step in enumerate(steps_mv[setting]):
-            level += step * 1e-3 + creep
-            values[f"{setting}_level_{index + 1}"] = level
+    creep = drift_uv_per_35ns * 1e-6
+    for name in blocks.DAC_STEPS:
+        values[f"{name}_e"] = start
+        values[f"{name}_b"] = start + creep
+        values[f"{name}_a"] = start + creep + steps_mv[name] * 1e-3 + creep * 40 / 35
     return values
 
 
 def known_steps():
-    steps = {}
-    for setting, edges in blocks.DAC_SETTINGS.items():
-        values = []
-        for index, name in enumerate(edges):
-            if name is not None:
-                values.append(-6.0 if name == "isd_mct5" else 100.0 / (index + 1))
-            elif index > 0 and edges[index - 1] is not None:
-                values.append(-values[-1])
-            else:
-                values.append(-100.0 / (index + 2))
-        steps[setting] = values
-    return steps
-
-
-def test_drift_is_taken_off_each_step():
-    steps = blocks.drift_free_steps([0.6, 0.7, 0.5996], [0.6, 0.5999])
-    assert steps[0] == pytest.approx(0.1 + 40e-6, abs=1e-12)
-    assert steps[1] == pytest.approx(-0.1004 + 40e-6, abs=1e-12)
+    return {name: 1.0 + index for index, name in enumerate(blocks.DAC_STEPS)}
 
 
 def test_known_steps_come_back_in_mv():
-    steps = known_steps()
-    figures = blocks.dac_figures(dac_values(steps))
-    assert figures["conv_b9_mv"] == pytest.approx(100.0, abs=1e-6)
-    assert figures["conv_b8_mv"] == pytest.approx(100.0 / 3, abs=1e-6)
-    # b3 falls first, and its figure is the edge back up to vref
-    assert figures["conv_b3_mv"] == pytest.approx(-steps["conv"][12], abs=1e-6)
-    assert figures["conv_b3_mv"] > 0
-    assert figures["isd_ref_mv"] == pytest.approx(100.0 / 13, abs=1e-6)
-    assert figures["isd_mct5_mv"] == pytest.approx(-6.0, abs=1e-6)
-    assert figures["bridge_b3_mv"] == pytest.approx(-steps["bridge"][0], abs=1e-6)
-    assert len(figures) == 19
+    figures = blocks.dac_figures(dac_values(known_steps()))
+    assert figures["conv_mct0_mv"] == pytest.approx(1.0, abs=1e-6)
+    assert figures["isd_ref_mv"] == pytest.approx(17.0, abs=1e-6)
+    assert figures["bridge_ref_mv"] == pytest.approx(24.0, abs=1e-6)
+    assert len(figures) == 24
 
 
 def test_a_larger_drift_does_not_move_the_figures():
-    steps = known_steps()
-    slow = blocks.dac_figures(dac_values(steps, drift_uv_per_100ns=-5.0))
-    fast = blocks.dac_figures(dac_values(steps, drift_uv_per_100ns=-500.0))
+    slow = blocks.dac_figures(dac_values(known_steps(), drift_uv_per_35ns=-5.0))
+    fast = blocks.dac_figures(dac_values(known_steps(), drift_uv_per_35ns=-500.0))
     for name in slow:
         assert fast[name] == pytest.approx(slow[name], abs=1e-6)
 
 
-def test_a_step_that_is_not_undone_fails():
+def test_a_step_that_lowers_its_node_fails():
     steps = known_steps()
-    steps["isd"][3] *= 0.5
+    steps["isd_mct3"] = -2.0
     with pytest.raises(FigureError):
         blocks.dac_figures(dac_values(steps))
 
 
-def test_a_plate_that_lowers_x_fails():
-    steps = known_steps()
-    steps["conv"][0], steps["conv"][1] = -steps["conv"][0], -steps["conv"][1]
-    with pytest.raises(FigureError):
-        blocks.dac_figures(dac_values(steps))
+def test_windows_step_the_major_carries():
+    windows = {name: (setting, preset, step) for name, setting, preset, step in blocks.dac_windows()}
+    # conversion: b9 against b8..b4, the LSB pedestal b3 held
+    assert windows["conv_mct5"] == ("conv", {3, 4, 5, 6, 7, 8}, {3, 9})
+    assert windows["conv_mct0"] == ("conv", {3}, {3, 4})
+    assert windows["conv_lsb3"] == ("conv", {0, 1, 2}, {3})
+    assert windows["isd_mct2"] == ("isd", {4, 5}, {6})
+    assert windows["lsb_ref"] == ("lsb", set(), {blocks.REFERENCE_BIT})
+    assert windows["bridge_b3"] == ("bridge", set(), {3})
 
 
-def test_an_mct_step_that_raises_x_fails():
-    steps = known_steps()
-    steps["mct"] = [6.0, -6.0]
-    with pytest.raises(FigureError):
-        blocks.dac_figures(dac_values(steps))
+def test_steps_deck_times_each_window():
+    text = blocks.dac_steps_deck()
+    assert text.count("meas tran") == 3 * len(blocks.DAC_STEPS)
+    # the first window: reset from 300 ns, the code preset at 310, release at 410,
+    # the step at 510 ns and the levels at 470, 505 and 545 ns
+    assert "meas tran conv_mct0_e find v(xcore.x) at=470n" in text
+    assert "meas tran conv_mct0_a find v(xcore.x) at=545n" in text
+    assert "v(xcore.vg)" in text and ".control" in text and ".endc" in text
+
+
+def test_pwl_has_one_nanosecond_edges():
+    assert blocks.pwl([(0.0, 0), (100.0, 1), (200.0, 1), (300.0, 0)]) == \
+        "pwl(0 0 100n 0 101n {vdd} 300n {vdd} 301n 0)"
 
 
 def test_a_missing_level_fails(tmp_path):
     values = dac_values(known_steps())
-    del values["conv_level_7"]
+    del values["isd_mct2_b"]
     write_log(tmp_path, "dac", values)
     with pytest.raises(FigureError):
         blocks.block_figures("dac", tmp_path)
@@ -126,7 +110,7 @@ def test_a_missing_level_fails(tmp_path):
 def test_a_garbled_level_fails(tmp_path):
     write_log(tmp_path, "dac", dac_values(known_steps()))
     with open(tmp_path / "model_dac.log", "a") as log:
-        log.write("isd_level_3 = 6.0e-01x\n")
+        log.write("isd_mct3_a = 6.0e-01x\n")
     with pytest.raises(FigureError):
         blocks.block_figures("dac", tmp_path)
 

@@ -12,14 +12,13 @@ ISD_UNIT_MV = 10.0
 
 
 def figures(**changes):
-    values = {}
-    for bit in range(10):
-        scale = 1.0 if bit >= 4 else 1.0 / 16
-        values[f"conv_b{bit}_mv"] = UNIT_MV * model.UNITS[bit] * scale
-    for bit in model.MSB_BITS:
-        values[f"isd_b{bit}_mv"] = ISD_UNIT_MV * model.UNITS[bit]
-    values.update(isd_ref_mv=ISD_UNIT_MV / 0.728, isd_mct5_mv=-ISD_UNIT_MV,
-                  bridge_b3_mv=ISD_UNIT_MV / 2, fixed_h1=0.0, fixed_h2=0.0, flip_gain=1.0, flip_offset=0.0,
+    """An ideal DAC: every major carry one unit, 12 mV on x in conversion, 10 mV in test."""
+    values = {name: UNIT_MV for name in model.CONV_MSB}
+    values.update({name: UNIT_MV / 16 for name in model.CONV_LSB})
+    values.update({name: ISD_UNIT_MV for name in model.TEST_MSB + model.TEST_LSB})
+    values.update(isd_ref_mv=ISD_UNIT_MV / 0.728, lsb_ref_mv=ISD_UNIT_MV / 0.728,
+                  bridge_b3_mv=ISD_UNIT_MV / 2, bridge_ref_mv=ISD_UNIT_MV / 0.728,
+                  fixed_h1=0.0, fixed_h2=0.0, flip_gain=1.0, flip_offset=0.0,
                   hold_lo_mv=0.0, hold_mid_mv=0.0, hold_hi_mv=0.0, hold_dx_v=0.45,
                   comp_noise_uv=0.0, track_residual_uv=0.0)
     values.update(changes)
@@ -59,8 +58,8 @@ def test_light_bridge_is_not_calibrated():
     # A bridge 18 % light takes each carry of the LSB segment 2.7 LSB wide, which the
     # MSB counts cannot see.
     light = figures()
-    for bit in model.LSB_BITS:
-        light[f"conv_b{bit}_mv"] *= 0.82
+    for name in model.CONV_LSB:
+        light[name] *= 0.82
     result = model.part(model.Parameters.from_figures(light, 27.0, 1.0, 1.0),
                         model.Errors.none(), sine=False)
     assert result.levels[15] - result.levels[14] == pytest.approx(16 - 15 * 0.82)
@@ -71,7 +70,7 @@ def test_count_of_a_known_ratio():
     # 64 x 0.728 = 46.6: the count is 47; 0.693 (b8's coupling let in) gives 45
     assert model.mct5_count(parameters()) == 47
     assert model.model_error(parameters(), 47) == (47, 0)
-    coupled = parameters(isd_b8_mv=ISD_UNIT_MV * (16 + 1 - 0.693 / 0.728))
+    coupled = parameters(isd_mct5_mv=ISD_UNIT_MV * 0.693 / 0.728)
     assert model.mct5_count(coupled) == 45
     assert model.model_error(coupled, 47)[1] > 1
 
@@ -157,7 +156,7 @@ def test_missing_or_wrong_parameters_fail():
     with pytest.raises(model.ParameterError):
         model.Parameters.from_figures(values, 27.0, 1.0, 1.0)
     with pytest.raises(model.ParameterError):
-        model.Parameters.from_figures(figures(isd_mct5_mv=5.0), 27.0, 1.0, 1.0)
+        model.Parameters.from_figures(figures(isd_mct5_mv=-5.0), 27.0, 1.0, 1.0)
     with pytest.raises(model.ParameterError):
         model.Parameters.from_figures(figures(comp_noise_uv=math.nan), 27.0, 1.0, 1.0)
 
