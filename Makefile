@@ -11,7 +11,7 @@ export TMPDIR ?= /tmp
 all: rtl synth
 
 # CONTROLLER FOR CO-SIMULATION
-rtl: $(BUILD)/rtl/thusar_ctrl.vvp $(BUILD)/rtl/mct_static.vvp
+rtl: $(BUILD)/rtl/thusar_ctrl.vvp $(BUILD)/rtl/mct_static.vvp $(BUILD)/rtl/bridge_static.vvp
 
 $(BUILD)/rtl/thusar_ctrl.vvp: $(RTL)
 	mkdir -p $(@D)
@@ -21,6 +21,11 @@ $(BUILD)/rtl/thusar_ctrl.vvp: $(RTL)
 $(BUILD)/rtl/mct_static.vvp: $(RTL) benches/mct_static.sv
 	mkdir -p $(@D)
 	iverilog -g2012 -s mct_static -Pmct_static.PRECHARGE=520 -Pmct_static.STEP=504 -o $@ $(RTL) benches/mct_static.sv
+
+# Bridge count: precharge b3, step to 0, a floating with the x-vg node
+$(BUILD)/rtl/bridge_static.vvp: $(RTL) benches/mct_static.sv
+	mkdir -p $(@D)
+	iverilog -g2012 -s mct_static -Pmct_static.PRECHARGE=8 -Pmct_static.STEP=0 -Pmct_static.FLOAT_A=1 -o $@ $(RTL) benches/mct_static.sv
 
 # SYNTHESIS TO KIT CELLS
 synth: $(BUILD)/synth/thusar_ctrl.spice

@@ -3,7 +3,8 @@
 
 module mct_static #(
     parameter logic [10:0] PRECHARGE = 11'b000_0000_0000,
-    parameter logic [10:0] STEP = 11'b000_0000_0000
+    parameter logic [10:0] STEP = 11'b000_0000_0000,
+    parameter bit FLOAT_A = 1'b0
 ) (
     input  logic        clk,
     input  logic        rst_n,
@@ -38,8 +39,9 @@ module mct_static #(
   // STATIC WINDOW
   // Four clocks each. First x and vg are set to vcm through S_X and S_P with the
   // precharge code on the plates, then S_P opens and the x-vg node floats (OTA off,
-  // a held at vcm by S_RA as in the MSB setting). Then the step code, then the
-  // reference plate raised. The two voltage steps of the floating node give the ratio
+  // a held at vcm by S_RA as in the MSB setting, or with FLOAT_A left floating from
+  // then on as in the bridge count). Then the step code, then the reference plate
+  // raised. The two voltage steps of the floating node give the ratio
   // of the MCT charge to the reference charge, whatever the node's capacitance. The
   // controller is held in reset until the window ends.
   localparam int PHASE_CLOCKS = 4;
@@ -78,7 +80,7 @@ module mct_static #(
 
   assign track   = static_on ? 1'b0 : c_track;
   assign rx      = static_on ? 1'b0 : c_rx;
-  assign ra      = static_on ? 1'b1 : c_ra;
+  assign ra      = static_on ? !FLOAT_A || clocks < PHASE_CLOCKS : c_ra;
   assign sx      = static_on ? 1'b1 : c_sx;
   assign sa      = static_on ? 1'b0 : c_sa;
   assign sp      = static_on ? clocks < PHASE_CLOCKS : c_sp;

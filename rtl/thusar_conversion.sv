@@ -38,10 +38,7 @@ module thusar_conversion (
   output logic        first_end,
   output logic        mct_end,
   output logic [3:0]  mct,
-  output logic        sum_step,
-  output logic        divide_start,
-  output logic        divide_step,
-  output logic        divide_end,
+  output logic        arithmetic_start,
   input  logic        count_outside,
   input  logic [6:0]  weight0,
   input  logic [7:0]  weight1,
@@ -56,14 +53,13 @@ module thusar_conversion (
   localparam logic [7:0]  SECOND_HALF  = 8'd67;    // phase 1 of cycle 33
   localparam logic [7:0]  MCT_CLOCKS   = 8'd131;
   localparam logic [13:0] PEDESTAL     = 14'd32;    // 8 LSB in quarters
+  localparam logic [3:0]  BRIDGE       = 4'd12;     // bridge count, b3 through the bridge onto x
 
-  typedef enum logic [2:0] {
+  typedef enum logic [1:0] {
     START,
     CONVERT,
     WAKE,
-    MEASURE,
-    SUM,
-    DIVIDE
+    MEASURE
   } mode_t;
 
   // SEQUENCER STATE
@@ -94,6 +90,7 @@ module thusar_conversion (
   logic        counted_next;
   logic        second_half_next;
   logic        lsb_setting_next;
+  logic        a_floats_next;
   logic        track_next;
   logic [9:0]  precharge_next;
   logic [9:0]  step_next;
@@ -110,6 +107,8 @@ module thusar_conversion (
       precharge_code = 10'd16 << index;
     else if (index <= 4'd9)
       precharge_code = 10'd1 << (index - 4'd6);
+    else if (index == BRIDGE)
+      precharge_code = 10'd8;
     else
       precharge_code = '0;
   endfunction
@@ -126,7 +125,7 @@ module thusar_conversion (
 
   // EVENTS
   assign frame_end     = (mode == CONVERT) && (timer == 8'd13);
-  assign test_accept   = frame_end && test_req && (mct_index <= 4'd11 || mct_index == 4'd15);
+  assign test_accept   = frame_end && test_req && (mct_index <= BRIDGE || mct_index == 4'd15);
   assign mct_end       = (mode == MEASURE) && (timer == MCT_CLOCKS - 8'd1);
   assign second_half   = (mode == MEASURE) && (timer >= SECOND_HALF);
   assign below         = second_half ? !mod : mod;
@@ -144,7 +143,7 @@ module thusar_conversion (
         if (cal_en) begin
           mode_next     = WAKE;
           mct_next      = 4'd0;
-          mct_last_next = 4'd5;
+          mct_last_next = BRIDGE;
         end else begin
           mode_next = CONVERT;
         end
@@ -156,7 +155,7 @@ module thusar_conversion (
           if (test_accept) begin
             mode_next     = WAKE;
             mct_next      = (mct_index == 4'd15) ? 4'd0 : mct_index;
-            mct_last_next = (mct_index == 4'd15) ? 4'd9 : mct_index;
+            mct_last_next = (mct_index == 4'd15) ? BRIDGE : mct_index;
           end
         end
 
@@ -166,34 +165,17 @@ module thusar_conversion (
           timer_next = '0;
         end
 
+      // The bridge count follows the six MSB MCTs at power-up and the ten in a test
+      // of all, and the held logic computes the weights while it runs.
       MEASURE:
         if (mct_end) begin
           timer_next = '0;
-          if (mct != mct_last)
+          if (mct == mct_last)
+            mode_next = CONVERT;
+          else if (mct == 4'd9 || (mct == 4'd5 && !in_test))
+            mct_next = BRIDGE;
+          else
             mct_next = mct + 4'd1;
-          else if (in_test || cal_err || count_outside)
-            mode_next = CONVERT;
-          else begin
-            mode_next = SUM;
-            mct_next  = 4'd0;
-          end
-        end
-
-      SUM: begin
-        timer_next = '0;
-        mct_next   = mct + 4'd1;
-        if (mct == 4'd5) begin
-          mode_next = DIVIDE;
-          mct_next  = 4'd0;
-        end
-      end
-
-      DIVIDE:
-        if (timer == 8'd14) begin
-          timer_next = '0;
-          mct_next   = mct + 4'd1;
-          if (mct == 4'd4)
-            mode_next = CONVERT;
         end
 
       default: begin
@@ -306,12 +288,11 @@ module thusar_conversion (
     end
 
   // HELD LOGIC CONTROL
-  // The held registers load only in these modes, so their clock runs only then.
-  assign held_enable  = (mode == MEASURE) || (mode == SUM) || (mode == DIVIDE);
-  assign sum_step     = (mode == SUM);
-  assign divide_start = (mode == DIVIDE) && (timer == 8'd0);
-  assign divide_step  = (mode == DIVIDE) && (timer >= 8'd1) && (timer <= 8'd13);
-  assign divide_end   = (mode == DIVIDE) && (timer == 8'd14);
+  // The held registers load only while measuring, so their clock runs only then. The
+  // weight arithmetic starts with the bridge count of the power-up run unless an MSB
+  // count has already raised cal_err, which keeps the nominal weights.
+  assign held_enable      = (mode == MEASURE);
+  assign arithmetic_start = (mode == MEASURE) && (mct == BRIDGE) && (timer == 8'd0) && !in_test && !cal_err;
 
   // NEXT ANALOG STATE
   always_comb begin
@@ -319,6 +300,11 @@ module thusar_conversion (
     counted_next     = (mode_next == MEASURE) && (timer_next >= 8'd2);
     second_half_next = (mode_next == MEASURE) && (timer_next >= SECOND_HALF);
     lsb_setting_next = (mct_next >= 4'd6 && mct_next <= 4'd9) || mct_next == 4'd11;
+
+    // In the bridge count S_RA opens with the first counted cycle and stays open, and a
+    // returns to its level with b3 in every phase 1. Closed in each phase 1, S_RA would
+    // meet a displaced a about 0.1 ns before phase_gen opens the C_f connect switch.
+    a_floats_next    = (mct_next == BRIDGE) && counted_next;
     track_next       = (mode_next == CONVERT) ? (timer_next <= 8'd2) : !testing_next;
     precharge_next   = precharge_code(mct_next);
     step_next        = step_code(mct_next);
@@ -352,7 +338,7 @@ module thusar_conversion (
     end else begin
       track   <= track_next;
       rx      <= track_next || (testing_next && lsb_setting_next);
-      ra      <= track_next || (testing_next && !lsb_setting_next);
+      ra      <= track_next || (testing_next && !lsb_setting_next && !a_floats_next);
       sx      <= testing_next && !lsb_setting_next;
       sa      <= testing_next && lsb_setting_next;
       sp      <= !testing_next;

@@ -36,7 +36,7 @@ module thusar_ctrl (
   logic        held_enable;
   logic        count_clear, count_step, below, first_end, mct_end;
   logic [3:0]  mct;
-  logic        sum_step, divide_start, divide_step, divide_end;
+  logic        arithmetic_start;
   logic        count_outside;
   logic [6:0]  weight0;
   logic [7:0]  weight1;

@@ -9,11 +9,8 @@ module thusar_held (
   input  logic        below,            // decision of the cycle ending now
   input  logic        first_end,        // end of the first half
   input  logic        mct_end,
-  input  logic [3:0]  mct,              // MCT in progress, or weight index
-  input  logic        sum_step,
-  input  logic        divide_start,
-  input  logic        divide_step,
-  input  logic        divide_end,
+  input  logic [3:0]  mct,              // MCT in progress
+  input  logic        arithmetic_start,
   input  logic [3:0]  mct_index,
   output logic [6:0]  count,
   output logic        count_outside,
@@ -25,17 +22,41 @@ module thusar_held (
   output logic [11:0] weight5
 );
 
+  localparam logic [3:0]  BRIDGE     = 4'd12;
   localparam logic [6:0]  HALF_MIN   = 7'd15;      // ones in each half of an MCT
   localparam logic [6:0]  HALF_MAX   = 7'd31;
   localparam logic [11:0] FULL_SCALE = 12'd4032;   // 1008 LSB in quarters
+
+  // The bridge count is b3's weight on x (0.5 Cu) against C_sR (1.38 Cu), 11.6 ones a
+  // half. Mismatch at 3 sigma (1.6 %) and the bridge's error over the corners (-1.7 to
+  // +0.6 %) move a half by 0.4, the fixed charge a cycle by up to 2.7 at ff_hot and the
+  // quantization by 1, so a half lies within 7.5 to 15.7.
+  localparam logic [6:0]  BRIDGE_HALF_MIN = 7'd8;
+  localparam logic [6:0]  BRIDGE_HALF_MAX = 7'd15;
+
+  typedef enum logic [1:0] {
+    IDLE,
+    SUM,
+    DIVIDE
+  } arithmetic_t;
 
   // ISD COUNT
   logic [6:0]  count_run;
   logic [6:0]  count_final;
   logic [6:0]  count_first;             // ones in the first half
   logic [6:0]  count_second;
-  logic [6:0]  counts [0:11];
+  logic [6:0]  counts [0:12];
   logic [6:0]  count_selected;
+  logic        mct_outside;
+  logic        bridge_outside;
+
+  // WEIGHT SEQUENCE
+  arithmetic_t arithmetic;
+  logic [2:0]  weight_index;
+  logic [3:0]  divide_clock;
+  logic        sum_step, divide_start, divide_step, divide_end;
+  logic        weights_fresh;           // computed in this run, undone if the bridge count fails
+  logic        weights_nominal;
 
   // DIVIDER
   // The weight widths hold every weight that counts inside the window can give,
@@ -58,14 +79,17 @@ module thusar_held (
   assign count_second = count_final - count_first;
 
   // A stuck modulator counts 32 in a chopped run, so each half is checked apart.
-  assign count_outside = (count_first < HALF_MIN) || (count_first > HALF_MAX)
-                      || (count_second < HALF_MIN) || (count_second > HALF_MAX);
+  assign mct_outside    = (count_first < HALF_MIN) || (count_first > HALF_MAX)
+                       || (count_second < HALF_MIN) || (count_second > HALF_MAX);
+  assign bridge_outside = (count_first < BRIDGE_HALF_MIN) || (count_first > BRIDGE_HALF_MAX)
+                       || (count_second < BRIDGE_HALF_MIN) || (count_second > BRIDGE_HALF_MAX);
+  assign count_outside  = (mct == BRIDGE) ? bridge_outside : mct_outside;
 
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
       count_run   <= '0;
       count_first <= '0;
-      for (int i = 0; i <= 11; i++)
+      for (int i = 0; i <= 12; i++)
         counts[i] <= '0;
     end else begin
       if (count_clear)
@@ -83,16 +107,65 @@ module thusar_held (
   always_comb begin
     count_selected = '0;
     for (int i = 0; i <= 5; i++)
-      if (mct == 4'(i))
+      if (weight_index == 3'(i))
         count_selected = counts[i];
   end
 
   always_comb begin
     count = '0;
-    for (int i = 0; i <= 11; i++)
+    for (int i = 0; i <= 12; i++)
       if (mct_index == 4'(i))
         count = counts[i];
   end
+
+  // WEIGHT SEQUENCE
+  // Six sum steps, then per weight a start, 13 divider steps and an end, 81 clocks in
+  // all, well inside the 131 clocks of the bridge count that it runs beside.
+  assign sum_step        = (arithmetic == SUM);
+  assign divide_start    = (arithmetic == DIVIDE) && (divide_clock == 4'd0);
+  assign divide_step     = (arithmetic == DIVIDE) && (divide_clock >= 4'd1) && (divide_clock <= 4'd13);
+  assign divide_end      = (arithmetic == DIVIDE) && (divide_clock == 4'd14);
+  assign weights_nominal = mct_end && weights_fresh && count_outside;
+
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) begin
+      arithmetic    <= IDLE;
+      weight_index  <= '0;
+      divide_clock  <= '0;
+      weights_fresh <= 1'b0;
+    end else begin
+      if (arithmetic_start)
+        weights_fresh <= 1'b1;
+      else if (mct_end)
+        weights_fresh <= 1'b0;
+
+      case (arithmetic)
+        IDLE:
+          if (arithmetic_start) begin
+            arithmetic   <= SUM;
+            weight_index <= '0;
+          end
+
+        SUM:
+          if (weight_index == 3'd5) begin
+            arithmetic   <= DIVIDE;
+            weight_index <= '0;
+            divide_clock <= '0;
+          end else begin
+            weight_index <= weight_index + 3'd1;
+          end
+
+        default:
+          if (divide_clock == 4'd14) begin
+            divide_clock <= '0;
+            weight_index <= weight_index + 3'd1;
+            if (weight_index == 3'd4)
+              arithmetic <= IDLE;
+          end else begin
+            divide_clock <= divide_clock + 4'd1;
+          end
+      endcase
+    end
 
   // WEIGHT ARITHMETIC
   // C_k = round(4032 T_k / T_5) is (q + 1) / 2 with q = floor(8064 T_k / T_5).
@@ -118,10 +191,17 @@ module thusar_held (
       weight3    <= 10'd512;
       weight4    <= 11'd1024;
       weight5    <= 12'd2048;
+    end else if (weights_nominal) begin
+      weight0    <= 7'd64;
+      weight1    <= 8'd128;
+      weight2    <= 9'd256;
+      weight3    <= 10'd512;
+      weight4    <= 11'd1024;
+      weight5    <= 12'd2048;
     end else if (sum_step) begin
       partial    <= partial_next[11:0];
       cumulative <= '0;
-      if (mct == 4'd5) begin
+      if (weight_index == 3'd5) begin
         divisor <= partial_next;
         partial <= '0;
       end
@@ -139,11 +219,11 @@ module thusar_held (
       end
     end else if (divide_end) begin
       cumulative <= rounded;
-      case (mct)
-        4'd0: weight0 <= weight_new[6:0];
-        4'd1: weight1 <= weight_new[7:0];
-        4'd2: weight2 <= weight_new[8:0];
-        4'd3: weight3 <= weight_new[9:0];
+      case (weight_index)
+        3'd0: weight0 <= weight_new[6:0];
+        3'd1: weight1 <= weight_new[7:0];
+        3'd2: weight2 <= weight_new[8:0];
+        3'd3: weight3 <= weight_new[9:0];
         default: begin
           weight4 <= weight_new;
           weight5 <= FULL_SCALE - rounded;

@@ -9,6 +9,11 @@ module tb_thusar_ctrl;
   localparam int          HALF_CYCLES = 32;
   localparam int          FLIP_CLOCK  = 2 + 2 * HALF_CYCLES;  // MCT clock of the flip
   localparam int          MCT_CLOCKS  = 3 + 4 * HALF_CYCLES;
+  localparam int          BRIDGE      = 12;        // mct_index of the bridge count
+  localparam real         BRIDGE_CAP  = 16.0 / 15.0;
+  localparam int          BRIDGE_HALF_MIN = 8;     // ones in each half of the bridge count
+  localparam int          BRIDGE_HALF_MAX = 15;
+  localparam int          READY_CLOCKS = 1 + 16 + 7 * MCT_CLOCKS;  // wake-up, six MCTs, bridge
 
   // DUT PORTS
   logic        clk = 1'b0;
@@ -107,8 +112,10 @@ module tb_thusar_ctrl;
 
   // ISD MODEL
   // The integrator output rises by the charge of the plates going from code_a to
-  // code_b, C_sR included, less a fixed charge a cycle. The flip inverts it.
+  // code_b, C_sR included, less a fixed charge a cycle. The flip inverts it. With S_X
+  // closed and a floating, the LSB plates reach x through the bridge.
   real cap [0:9];                 // plate capacitance in units of Cu within its segment
+  real bridge_scale = 1.0;        // error of the bridge path, 1 when intact
   real integrator = 0.0;
   real fixed = 0.0;               // charge lost in every cycle, in units of Cu vref
   int  model_cycle = 0;
@@ -117,11 +124,22 @@ module tb_thusar_ctrl;
   bit  stuck = 1'b0;
   bit  stuck_value = 1'b0;
 
+  // Weight on x of an LSB plate, the dummy unit on a included.
+  function automatic real bridge_weight(input real plate);
+    real segment = 1.0 + BRIDGE_CAP;
+    for (int i = 0; i <= 3; i++)
+      segment += cap[i];
+    return bridge_scale * plate * BRIDGE_CAP / segment;
+  endfunction
+
   function automatic real plate_charge();
     real charge = (real'(code_a[10]) - real'(code_b[10])) * REFERENCE;
     if (sx)
       for (int b = 4; b <= 9; b++)
         charge += (real'(code_a[b]) - real'(code_b[b])) * cap[b];
+    if (sx && !ra)
+      for (int b = 0; b <= 3; b++)
+        charge += (real'(code_a[b]) - real'(code_b[b])) * bridge_weight(cap[b]);
     if (sa)
       for (int b = 0; b <= 3; b++)
         charge += (real'(code_a[b]) - real'(code_b[b])) * cap[b];
@@ -174,6 +192,32 @@ module tb_thusar_ctrl;
     return n;
   endfunction
 
+  // Ones in each half of the same sequence, and whether either falls outside the
+  // bridge count's window.
+  int half_first;
+  int half_second;
+
+  function automatic void bridge_halves(input real step, input real loss);
+    real u = 0.0;
+    bit  d = 1'b0;
+    half_first  = 0;
+    half_second = 0;
+    for (int c = 0; c < 2 * HALF_CYCLES; c++) begin
+      u = u + step - (d ? REFERENCE : 0.0) + (c < HALF_CYCLES ? -loss : loss);
+      d = (c < HALF_CYCLES) ? u > 0.0 : !(-u > 0.0);
+      if (c < HALF_CYCLES)
+        half_first += int'(d);
+      else
+        half_second += int'(d);
+    end
+  endfunction
+
+  function automatic bit bridge_outside(input real step, input real loss = 0.0);
+    bridge_halves(step, loss);
+    return half_first < BRIDGE_HALF_MIN || half_first > BRIDGE_HALF_MAX
+        || half_second < BRIDGE_HALF_MIN || half_second > BRIDGE_HALF_MAX;
+  endfunction
+
   // MCT CODES AND CHARGES
   function automatic logic [9:0] precharge_of(input int index);
     case (index)
@@ -187,6 +231,7 @@ module tb_thusar_ctrl;
       7:       return 10'b00_0000_0010;
       8:       return 10'b00_0000_0100;
       9:       return 10'b00_0000_1000;
+      BRIDGE:  return 10'b00_0000_1000;
       default: return 10'b00_0000_0000;
     endcase
   endfunction
@@ -209,6 +254,8 @@ module tb_thusar_ctrl;
     real charge = 0.0;
     int  top;
     int  bottom;
+    if (index == BRIDGE)
+      return bridge_weight(cap[3]);
     if (index <= 5) begin
       top    = 4 + index;
       bottom = 4;
@@ -226,6 +273,13 @@ module tb_thusar_ctrl;
 
   function automatic bit lsb_setting(input int index);
     return (index >= 6 && index <= 9) || index == 11;
+  endfunction
+
+  // The bridge count follows MCT 5 at power-up and MCT 9 in a test of all.
+  function automatic int next_mct(input int index, input bit test);
+    if (index == 9 || (index == 5 && !test))
+      return BRIDGE;
+    return index + 1;
   endfunction
 
   task automatic ideal_caps();
@@ -329,8 +383,8 @@ module tb_thusar_ctrl;
     clocks = 1;
     if (calibrate) begin
       check(ota_en && !cal_ready, "calibration starts with the OTA wake-up");
-      walk_run(0, 5);
-      clocks += 16 + 6 * MCT_CLOCKS;
+      walk_run(0, BRIDGE, 1'b0);
+      clocks += 16 + 7 * MCT_CLOCKS;
     end
     while (!cal_ready && clocks < WAIT_LIMIT) begin
       next_rise();
@@ -340,12 +394,18 @@ module tb_thusar_ctrl;
   endtask
 
   // ISD SEQUENCE
+  // S_RA holds a at vcm through the wake-up and the reset cycle of the bridge count,
+  // and leaves it floating while the bridge count counts.
+  task automatic check_setting(input int index, input bit counting, input string what);
+    bit lsb = lsb_setting(index);
+    check(sx == !lsb && sa == lsb && rx == lsb && ra == (!lsb && !(index == BRIDGE && counting)), what);
+  endtask
+
   // Starts just after the rising edge of the first wake-up clock.
-  task automatic walk_run(input int first, input int last);
+  task automatic walk_run(input int first, input int last, input bit test);
     for (int c = 0; c < 16; c++) begin
       check(ota_en && !sp && !track && !isd_p2 && int_rst && !flip, "OTA wake-up");
-      check(sx == !lsb_setting(first) && sa == lsb_setting(first)
-            && ra == !lsb_setting(first) && rx == lsb_setting(first), "setting switches in wake-up");
+      check_setting(first, 1'b0, "setting switches in wake-up");
       check(code_a === {1'b0, precharge_of(first)} && code_b === code_a, "precharge code in wake-up");
       @(negedge clk);
       #1;
@@ -353,15 +413,14 @@ module tb_thusar_ctrl;
       next_rise();
     end
 
-    for (int m = first; m <= last; m++) begin
+    for (int m = first; m >= 0; m = (m == last) ? -1 : next_mct(m, test)) begin
       logic [10:0] held_code;
       for (int t = 0; t < MCT_CLOCKS; t++) begin
         check(ota_en && !sp && !track, "OTA on in an MCT");
         check(isd_p2 == ((t < FLIP_CLOCK) ? t[0] : (t == FLIP_CLOCK || !t[0])),
               "phases alternate, with phase 2 held through the flip clock");
         check(int_rst == (t < 2), "integrator reset only in the first cycle");
-        check(sx == !lsb_setting(m) && sa == lsb_setting(m)
-              && ra == !lsb_setting(m) && rx == lsb_setting(m), "setting switches");
+        check_setting(m, t >= 2, $sformatf("setting switches of MCT %0d in clock %0d", m, t));
         check(flip == (t >= FLIP_CLOCK), "C_f flipped in the second half only");
         if (t < 2) begin
           check(code_a === {1'b0, precharge_of(m)}, "precharge code in the reset cycle");
@@ -392,7 +451,7 @@ module tb_thusar_ctrl;
   // TEST ENTRY
   task automatic run_test(input logic [3:0] index);
     int  first = (index == 4'd15) ? 0 : int'(index);
-    int  last  = (index == 4'd15) ? 9 : int'(index);
+    int  last  = (index == 4'd15) ? BRIDGE : int'(index);
     bit  valid_before = 1'b0;
     int  clocks = 0;
 
@@ -411,16 +470,69 @@ module tb_thusar_ctrl;
     check(!test_done, "test_done clears at test entry");
     test_req = 1'b0;
 
-    walk_run(first, last);
+    walk_run(first, last, 1'b1);
     check(test_done, "test_done after the run");
 
-    for (int m = first; m <= last; m++) begin
+    for (int m = first; m >= 0; m = (m == last) ? -1 : next_mct(m, 1'b1)) begin
       @(negedge clk);
       mct_index = 4'(m);
       #1;
       check(int'(count) == isd_count(known_charge(m), fixed),
             $sformatf("count of MCT %0d is %0d, model %0d", m, count, isd_count(known_charge(m), fixed)));
     end
+  endtask
+
+  // BRIDGE COUNT WINDOW
+  // A power-up with mismatch and the bridge path scaled: a half outside the window
+  // raises cal_err and leaves the nominal weights, a count inside gives the weights of
+  // the six MSB counts. The bits of window_cases mark a half seen at each limit and
+  // one count beyond it (below the minimum, at it, at the maximum, above it), an
+  // inside and an outside run.
+  bit [5:0] window_cases = '0;
+
+  function automatic int limit_case(input int index);
+    case (index)
+      0:       return BRIDGE_HALF_MIN - 1;
+      1:       return BRIDGE_HALF_MIN;
+      2:       return BRIDGE_HALF_MAX;
+      default: return BRIDGE_HALF_MAX + 1;
+    endcase
+  endfunction
+
+  task automatic check_bridge_window(input real scale);
+    int  clocks;
+    int  ones;
+    bit  outside;
+    mismatched_caps();
+    bridge_scale = scale;
+    outside      = bridge_outside(known_charge(BRIDGE), fixed);
+    power_up(1'b1, clocks);
+    check(clocks == READY_CLOCKS, $sformatf("cal_ready after %0d clocks with the bridge at %0.2f", clocks, scale));
+    check(cal_err == outside, $sformatf("cal_err %0b with the bridge at %0.2f, model %0b", cal_err, scale, outside));
+
+    for (int k = 0; k <= 5; k++) begin
+      @(negedge clk);
+      mct_index = 4'(k);
+      #1;
+      counts[k] = int'(count);
+    end
+    @(negedge clk);
+    mct_index = 4'(BRIDGE);
+    #1;
+    ones = isd_count(known_charge(BRIDGE), fixed);
+    check(int'(count) == ones, $sformatf("bridge count %0d at %0.2f, model %0d", count, scale, ones));
+    bridge_halves(known_charge(BRIDGE), fixed);
+    foreach (window_cases[i])
+      if (i <= 3)
+        window_cases[i] |= half_first == limit_case(i) || half_second == limit_case(i);
+    window_cases[4] |= !outside;
+    window_cases[5] |= outside;
+
+    if (outside)
+      nominal_weights();
+    else
+      weights_from_counts();
+    sweep(1000, 1023);
   endtask
 
   // CONVERSION
@@ -485,6 +597,11 @@ module tb_thusar_ctrl;
     run_test(4'd2);
     force_reset_mod = 1'b0;
     run_test(4'd7);
+    run_test(4'(BRIDGE));
+    check(count == 7'(isd_count(0.5)), "bridge count of ideal caps is that of half a unit");
+    force_reset_mod = 1'b1;
+    run_test(4'(BRIDGE));
+    force_reset_mod = 1'b0;
     run_test(4'd10);
     check(count == 7'd1, "zero step in the MSB setting counts the one tie of an ideal ISD");
     run_test(4'd11);
@@ -512,7 +629,7 @@ module tb_thusar_ctrl;
 
     // requests for an unused index are ignored
     @(negedge clk);
-    mct_index = 4'd12;
+    mct_index = 4'd13;
     test_req  = 1'b1;
     repeat (40) begin
       next_rise();
@@ -538,7 +655,7 @@ module tb_thusar_ctrl;
     ideal_caps();
     power_up(1'b1, ready_clocks);
     $display("cal_ready_clocks = %0d", ready_clocks);
-    check(ready_clocks <= 1000, $sformatf("cal_ready after %0d clocks", ready_clocks));
+    check(ready_clocks == READY_CLOCKS && ready_clocks <= 1000, $sformatf("cal_ready after %0d clocks", ready_clocks));
     check(!cal_err, "no cal_err with equal counts");
     for (int k = 0; k <= 5; k++) begin
       @(negedge clk);
@@ -546,6 +663,10 @@ module tb_thusar_ctrl;
       #1;
       check(int'(count) == isd_count(1.0), $sformatf("count of MCT %0d with ideal caps", k));
     end
+    @(negedge clk);
+    mct_index = 4'(BRIDGE);
+    #1;
+    check(int'(count) == isd_count(0.5), "bridge count with ideal caps");
     nominal_weights();
     sweep(0, 1023);
 
@@ -562,10 +683,36 @@ module tb_thusar_ctrl;
       counts[k] = int'(count);
       check(counts[k] == isd_count(known_charge(k)), $sformatf("count of MCT %0d with mismatch", k));
     end
+    @(negedge clk);
+    mct_index = 4'(BRIDGE);
+    #1;
+    check(int'(count) == isd_count(known_charge(BRIDGE)), "bridge count with mismatch");
     weights_from_counts();
     check(weight[0] + weight[1] + weight[2] + weight[3] + weight[4] + weight[5] == 4032,
           "reference weights sum to 1008 LSB");
     sweep(0, 1023);
+
+    // a bridge count outside its window in a test leaves cal_err and the weights alone
+    bridge_scale = 2.0;
+    run_test(4'(BRIDGE));
+    check(bridge_outside(known_charge(BRIDGE)) && !cal_err, "no cal_err from a test's bridge count");
+    sweep(1000, 1023);
+    bridge_scale = 1.0;
+
+    // bridge count window at power-up, either side of both limits
+    check_bridge_window(0.60);
+    check_bridge_window(0.64);
+    check_bridge_window(0.66);
+    check_bridge_window(1.30);
+    check_bridge_window(1.32);
+    check_bridge_window(1.36);
+    check(window_cases == 6'b111111, $sformatf("bridge window cases seen %b", window_cases));
+    force_reset_mod = 1'b1;
+    fixed = 0.042 * REFERENCE;
+    check_bridge_window(1.0);
+    fixed = 0.0;
+    force_reset_mod = 1'b0;
+    bridge_scale = 1.0;
 
     // dead modulator
     stuck       = 1'b1;
