@@ -61,10 +61,15 @@ tb:
 	$(MAKE) -C tb all
 
 # Figures of the rtl sign-off bench: failed checks of both simulators, the rest from Icarus.
+# A failed check is a figure and not a stop, so both simulators always run and the
+# first failures are shown. Old logs go first, so that a bench that does not build or
+# ends without its figures stops here.
 rtl-bench:
 	@mkdir -p $(BUILD)
-	@$(MAKE) -s -C tb sim verilator > $(BUILD)/rtl-bench.log 2>&1 || { cat $(BUILD)/rtl-bench.log; exit 1; }
-	@$(PYTHON) -m thusar.rtlsum $(BUILD)/rtl/sim.log $(BUILD)/verilator/sim.log
+	@rm -f $(BUILD)/rtl/sim.log $(BUILD)/verilator/sim.log
+	@{ $(MAKE) -s -C tb sim; $(MAKE) -s -C tb verilator; } > $(BUILD)/rtl-bench.log 2>&1 || true
+	@$(PYTHON) -m thusar.rtlsum $(BUILD)/rtl/sim.log $(BUILD)/verilator/sim.log || { cat $(BUILD)/rtl-bench.log; exit 1; }
+	@grep -m 20 '^FAIL' $(BUILD)/rtl-bench.log >&2 || true
 
 # CHECKS
 deps:

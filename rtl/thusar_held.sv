@@ -27,12 +27,13 @@ module thusar_held (
   localparam logic [6:0]  HALF_MAX   = 7'd31;
   localparam logic [11:0] FULL_SCALE = 12'd4032;   // 1008 LSB in quarters
 
-  // The bridge count is b3's weight on x (0.5 Cu) against C_sR (1.38 Cu), 11.6 ones a
-  // half. Mismatch at 3 sigma (1.6 %) and the bridge's error over the corners (-1.7 to
-  // +0.6 %) move a half by 0.4, the fixed charge a cycle by up to 2.7 at ff_hot and the
-  // quantization by 1, so a half lies within 7.5 to 15.7.
-  localparam logic [6:0]  BRIDGE_HALF_MIN = 7'd8;
-  localparam logic [6:0]  BRIDGE_HALF_MAX = 7'd15;
+  // The bridge count takes b3's charge through the bridge and through a's coupling to vg,
+  // which S_X joins to x: 0.470 of C_sR's on the extracted DAC at tt, 15.0 ones a half
+  // (the bridge alone would give 11.6). Mismatch at 3 sigma (1.6 %) and the corners move
+  // a half by 0.7, the fixed charge a cycle by up to 2.7 at ff_hot and the quantization
+  // by 1, so a half lies within 10.6 to 19.4.
+  localparam logic [6:0]  BRIDGE_HALF_MIN = 7'd11;
+  localparam logic [6:0]  BRIDGE_HALF_MAX = 7'd19;
 
   typedef enum logic [1:0] {
     IDLE,

@@ -11,8 +11,9 @@ module tb_thusar_ctrl;
   localparam int          MCT_CLOCKS  = 3 + 4 * HALF_CYCLES;
   localparam int          BRIDGE      = 12;        // mct_index of the bridge count
   localparam real         BRIDGE_CAP  = 16.0 / 15.0;
-  localparam int          BRIDGE_HALF_MIN = 8;     // ones in each half of the bridge count
-  localparam int          BRIDGE_HALF_MAX = 15;
+  localparam real         A_TO_VG     = 2.47 / 8.28;  // a's coupling to vg in the extracted DAC
+  localparam int          BRIDGE_HALF_MIN = 11;    // ones in each half of the bridge count
+  localparam int          BRIDGE_HALF_MAX = 19;
   localparam int          READY_CLOCKS = 1 + 16 + 7 * MCT_CLOCKS;  // wake-up, six MCTs, bridge
 
   // DUT PORTS
@@ -113,7 +114,8 @@ module tb_thusar_ctrl;
   // ISD MODEL
   // The integrator output rises by the charge of the plates going from code_a to
   // code_b, C_sR included, less a fixed charge a cycle. The flip inverts it. With S_X
-  // closed and a floating, the LSB plates reach x through the bridge.
+  // closed and a floating, the LSB plates reach x through the bridge and vg through a's
+  // coupling to it, as in the extracted DAC.
   real cap [0:9];                 // plate capacitance in units of Cu within its segment
   real bridge_scale = 1.0;        // error of the bridge path, 1 when intact
   real integrator = 0.0;
@@ -124,12 +126,12 @@ module tb_thusar_ctrl;
   bit  stuck = 1'b0;
   bit  stuck_value = 1'b0;
 
-  // Weight on x of an LSB plate, the dummy unit on a included.
+  // Weight on x and vg of an LSB plate, the dummy unit on a included.
   function automatic real bridge_weight(input real plate);
-    real segment = 1.0 + BRIDGE_CAP;
+    real segment = 1.0 + BRIDGE_CAP + A_TO_VG;
     for (int i = 0; i <= 3; i++)
       segment += cap[i];
-    return bridge_scale * plate * BRIDGE_CAP / segment;
+    return bridge_scale * plate * (BRIDGE_CAP + A_TO_VG) / segment;
   endfunction
 
   function automatic real plate_charge();
@@ -598,7 +600,7 @@ module tb_thusar_ctrl;
     force_reset_mod = 1'b0;
     run_test(4'd7);
     run_test(4'(BRIDGE));
-    check(count == 7'(isd_count(0.5)), "bridge count of ideal caps is that of half a unit");
+    check(count == 7'd30, "bridge count of ideal caps is 30, as on the extracted DAC at tt");
     force_reset_mod = 1'b1;
     run_test(4'(BRIDGE));
     force_reset_mod = 1'b0;
@@ -666,7 +668,7 @@ module tb_thusar_ctrl;
     @(negedge clk);
     mct_index = 4'(BRIDGE);
     #1;
-    check(int'(count) == isd_count(0.5), "bridge count with ideal caps");
+    check(int'(count) == isd_count(known_charge(BRIDGE)), "bridge count with ideal caps");
     nominal_weights();
     sweep(0, 1023);
 
@@ -700,9 +702,9 @@ module tb_thusar_ctrl;
     bridge_scale = 1.0;
 
     // bridge count window at power-up, either side of both limits
-    check_bridge_window(0.60);
-    check_bridge_window(0.64);
-    check_bridge_window(0.66);
+    check_bridge_window(0.68);
+    check_bridge_window(0.72);
+    check_bridge_window(0.74);
     check_bridge_window(1.30);
     check_bridge_window(1.32);
     check_bridge_window(1.36);
