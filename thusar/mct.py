@@ -1,7 +1,7 @@
-"""Post script of the mct bench: the transistor count against an ideal ISD on static charges.
+"""Post script of the mct and bridge benches: the transistor count against an ideal ISD on static charges.
 
-The deck floats the x-vg node and prints its voltage steps for the MCT code step and
-for the reference plate. Both charges land on the same node, so their ratio is the
+The deck floats the x-vg node and prints its voltage steps for the code step and for
+the reference plate. Both charges land on the same node, so their ratio is the
 ratio of the voltage steps, whatever the node's capacitance.
 """
 

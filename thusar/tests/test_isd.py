@@ -95,6 +95,13 @@ def test_compare_is_not_off_by_a_factor_of_two():
     assert ideal in (23, 24)
 
 
+def test_compare_on_the_bridge_count():
+    # bridge at tt: 64 x 0.4696 = 30.05, so the ideal count is 31
+    ratio, ideal, error = mct.compare(-3.9385, 8.3871, 30)
+    assert abs(ratio - 0.46959) < 1e-5
+    assert ideal == 31 and error == 1
+
+
 def test_compare_rejects_swapped_signs():
     with pytest.raises(ValueError):
         mct.compare(8.0, -11.0, 46)

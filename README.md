@@ -1,6 +1,6 @@
 # Thusar
 
-Thusar is a 10-bit, 1 MS/s single-ended SAR ADC macro for IHP SG13G2 (sg13_lv devices only) that measures its own capacitor mismatch. The DAC is split into a 6-bit MSB segment and a 4-bit LSB segment joined by a bridge capacitor. At every reset release the controller measures the six major-carrier transitions (MCTs) of the MSB segment with a first-order incremental sigma-delta converter (ISD) that reuses the DAC as its input capacitor, turns the counts into MSB weights and corrects every later code with them. A test entry measures any one MCT, or all ten, and leaves the counts readable, so the converter's static linearity can be proven on chip without a test stimulus. The method is that of "Reduced-code static linearity test of split-capacitor SAR ADCs using an embedded incremental Sigma-Delta converter" (sections II.C and III). The 64 cycles of a measurement run as two halves of opposite sense, with the feedback capacitor C_f flipped between them, so a fixed charge that the integrator's switches leave in every cycle cancels out of the count.
+Thusar is a 10-bit, 1 MS/s single-ended SAR ADC macro for IHP SG13G2 (sg13_lv devices only) that measures its own capacitor mismatch. The DAC is split into a 6-bit MSB segment and a 4-bit LSB segment joined by a bridge capacitor. At every reset release the controller measures the six major-carrier transitions (MCTs) of the MSB segment with a first-order incremental sigma-delta converter (ISD) that reuses the DAC as its input capacitor, turns the counts into MSB weights and corrects every later code with them. A test entry measures any one MCT, all ten, or the bridge count (b3 through the bridge onto x, run at power-up too), and leaves the counts readable, so the converter's static linearity can be proven on chip without a test stimulus. The method is that of "Reduced-code static linearity test of split-capacitor SAR ADCs using an embedded incremental Sigma-Delta converter" (sections II.C and III). The 64 cycles of a measurement run as two halves of opposite sense, with the feedback capacitor C_f flipped between them, so a fixed charge that the integrator's switches leave in every cycle cancels out of the count.
 
 It runs from 1.08 to 1.32 V over -40 to 125 C, with a 14 MHz clock and a 1.0 V reference, and converts 0 to 1.0 V.
 
@@ -31,7 +31,7 @@ The rows below are the specification's, as locked in `signoff/thusar.limits.toml
 | `power_conv` (`power.conv_uw`) (a) | at most 150 uW | 57.81 | | | extracted DAC, conversion logic as kit cells with estimated wires | met |
 | `rtl_bench` (`rtl.failures`) | 0 | 0 | | | RTL, Icarus and Verilator | met |
 | `rtl_reset` (`rtl.reset_unknowns`) | 0 | 0 | | | RTL, Icarus | met |
-| `cal_ready` (`rtl.cal_ready_clocks`) | at most 1000 | 884 | | | RTL | met |
+| `cal_ready` (`rtl.cal_ready_clocks`) | at most 1000 | 934 | | | RTL, `make rtl-bench` on commit aafec5f | met |
 | `flow_drc` (`flow.violations`) (b) | 0 | 0 | | | routed controller | met |
 | `flow_slack_slow` (`flow.slack_slow_ns`) (b) | at least 0 ns | 0.218 | | | routed controller, slow Liberty | met |
 | `flow_slack_fast` (`flow.slack_fast_ns`) (b) | at least 0 ns | 0.095 | | | routed controller, fast Liberty | met |
@@ -129,7 +129,7 @@ The flow's parasitics come from one set of extraction rules, used at both corner
 | `clk` | in | 14 MHz, 14 clocks a conversion |
 | `rst_n` | in | asynchronous reset, active low; its release starts the calibration |
 | `cal_en` | in | high: measure the MSB weights after reset; low: nominal weights |
-| `test_req`, `mct_index[3:0]` | in | test entry: 0 to 5 MSB MCTs of b4 to b9, 6 to 9 LSB MCTs of b0 to b3, 10 zero step with S_X, 11 zero step with S_A, 15 all ten |
+| `test_req`, `mct_index[3:0]` | in | test entry: 0 to 5 MSB MCTs of b4 to b9, 6 to 9 LSB MCTs of b0 to b3, 10 zero step with S_X, 11 zero step with S_A, 12 bridge count, 15 all ten and the bridge count |
 | `dout[11:0]` | out | corrected code, 10.2 fixed point, limited to 0 to 1023.75 |
 | `raw[9:0]` | out | raw SAR code, 8 to 1016 for 0 to 1.0 V |
 | `valid` | out | high in the clock in which a new code is registered |

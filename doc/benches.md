@@ -12,6 +12,7 @@ Every bench is a plain ngspice deck in `benches/` that `signoff` runs at the cor
 | `rtl` | controller testbench in Icarus and Verilator (`make rtl-bench`) | `failures`, `reset_unknowns`, `cal_ready_clocks` |
 | `hold` | the DAC core alone, x held for nine clocks at vcm - 0.45 V, vcm and vcm + 0.45 V with the comparator strobing | `x_droop_*_mv`, `vcmh_droop_*_mv`, `diff_droop_*_mv` |
 | `lsbw` | the DAC core alone, b3 to b0 stepped one at a time against one MSB unit | `lsb_weight_b3` to `lsb_weight_b0` in units of Cu |
+| `bridge` | static ratio of b3's charge, with a floating, to the reference charge on the floating x-vg node, then the bridge count through the test entry (index 12) | `count`, `count_ideal`, `count_err`, the integrator's range in each half |
 | `isd0` | zero-step self-test in both settings (index 10 with S_X, index 11 with S_A) | the charge a cycle in each half and its remainder after chopping |
 | `edges` | six conversions 0.2 LSB either side of the transitions into codes 256, 512 and 768, inputs from each corner's `dc8` gain and offset | the codes, `strobe_N_bK_mv` (x - vcmh at every strobe) |
 | `flip` | the integrator alone: one cycle, the flip clock, one more cycle, from the zero state and from one unit's state | `flip_gain`, `flip_offset_mv`, `fixed_mv` |
@@ -134,6 +135,39 @@ Where both inputs read the lower code, the transition lies more than 0.2 LSB abo
 | ff_hot | S_A | -693.8 | -855.8 | 81.0 aC, 0.52 count | 1 |
 
 Unchopped, a half's charge a cycle would move the count by 1.3 to 6.0 counts over the 64 cycles; chopping leaves a fraction of a count at tt and ss_cold. At ff_hot the two halves differ by 160 to 260 aC a cycle, and the remainder of 0.5 to 0.85 count reads as a count of 1, the same one count that `mct` reads above its ideal count there. On the MIM delay stages of commit 405c599 the same runs gave these figures within 4 aC. Each run took about 47 minutes with six to eight runs on the machine, and about an hour with up to fourteen.
+
+## Bridge count
+
+The bridge count is a self-test measurement of its own, index 12 of the test entry. S_X holds x at the integrator's virtual ground as in the MSB setting, S_RA holds a at vcm through the wake-up and the reset cycle and leaves it floating from the first counted cycle, and b3 steps from vref to ground and back, so its charge reaches x through the bridge. The controller runs it after the six MSB MCTs at power-up and after the ten MCTs under index 15, and computes the weights while it runs, so cal_ready comes 934 clocks after reset release (16 wake-up clocks and seven counts of 131). The count does not enter the weights. A half outside 11 to 19 ones raises cal_err at power-up and the nominal weights are restored.
+
+S_RA is not closed in each phase 1. In `phase_gen` at tt, with p2_i and ra_i switching on the same clock edge, ra rises at 172.08 ns and rab falls at 171.95 ns, while ci falls at 172.18 ns and cib rises at 172.13 ns. S_RA would therefore pull a back to vcm while the C_f connect switch is still closed, and part of b3's charge would leave C_f again. With a floating through the count, a returns to its level whenever b3 does, and the only charge a cycle through the bridge is b3's. The same bench with S_RA closed in each phase 1 (a scratch copy, not kept) counted 29 against 30 on the same static ratio.
+
+`bridge` measures the static ratio as `mct` does, with a floating together with the x-vg node, and then runs the count through the test entry. Its deck includes `benches/selftest.inc`, which it shares with `mct`, and its controller is `benches/mct_static.sv` with b3 as the precharge code, 0 as the step code and `FLOAT_A` set. The post script is that of `mct`.
+
+From `signoff sim signoff/thusar.toml bridge --corner tt --out build/signoff/bridge-tt` on commit 9cc3a34 (the count path is the same in commit aafec5f, which only moved the count window), 12.6 minutes on a loaded machine:
+
+| figure | value |
+| --- | --- |
+| b3 step on the x-vg node, `dv_step_mv` | -3.9385 mV |
+| reference step, `dv_ref_mv` | 8.3871 mV |
+| static ratio | 0.46959 |
+| `count` (`count_ideal`) | 30 (31) |
+| `count_err` | 1 |
+| integrator at the strobes, first half | 0.507 to 0.672 V |
+| integrator at the strobes, second half | 0.526 to 0.622 V |
+
+The count reads 30, not the 23 that the bridge alone would give (b3's weight on x is 0.4977 of a unit from `lsbw`, against a reference of 1.374 units from the static ratio of `mct`). In the extraction a couples 2.47 fF straight to vg. In a conversion vg sits at vcm through S_P and that capacitance is part of a's load, but in the bridge count S_X joins vg to x, so it acts as a second bridge of about a quarter of the first. With it, the extracted network gives a ratio of about 0.45. The count therefore measures the bridge together with a's coupling to vg, which must be taken out, from the extraction, before the count can give the LSB segment's weight in a conversion. The count window is centred on the extracted figure (15.0 ones a half), and the controller testbench's model has the same coupling, so its ideal capacitors count 30 as well. `bridge` has not been run at ss_cold, at ff_hot or with mismatch.
+
+The controller with the bridge count closes its routed flow (`make flow` on commit aafec5f, 12.3 minutes with ORFS on 3 cores beside other runs):
+
+| figure | value |
+| --- | --- |
+| violations (DRC, antenna, electrical) | 0 (0, 0, 0) |
+| setup and hold slack, slow | 1.054, 0.263 ns |
+| setup and hold slack, fast | 3.772, 0.110 ns |
+| Liberty power of the controller, typical | 99.72 uW |
+
+The worst setup path at slow runs from `mod` through the count window into the clock gate of the weight registers, which load the nominal weights when the bridge count of a power-up falls outside its window. The sequencer no longer waits on the window, since every run ends in conversion, and its old worst path (0.593 ns in the CI run of commit c0e946a) is gone. The power bench was not run on this controller, whose conversion logic lost the two arithmetic modes of its sequencer.
 
 ## Crossed corners
 
