@@ -45,15 +45,15 @@ Each failure met while designing, with its cause and the fix now in the design.
 
 - **A stuck modulator passed the count window.** With the chopped sequence a modulator stuck at 0 or at 1 counts exactly 32, inside the first window of 30 to 62. Fix: each half is checked on its own against 15 to 31 ones, and a count outside raises cal_err.
 - **Verilator saw 1027 failures after the split.** The gated held registers never saw the reset, because a two-state start gives the asynchronous reset no edge. Fix: the testbench asserts reset with an edge.
-- **The bridge count's S_RA would have raced the C_f connect switch.** The plan closed S_RA in every phase 1 and opened it in phase 2. Both controls leave the controller on the same clock edge, and in `phase_gen` at tt ra rises 0.10 ns and rab falls 0.22 ns before ci falls (0.17 ns before cib rises), because ci passes one more gate. S_RA would then start to pull a back to vcm, about 0.4 V away, while C_f is still in the loop, and take part of b3's charge back out of C_f in both halves, a loss that chopping does not cancel. Fix: S_RA holds a at vcm through the wake-up and the reset cycle and stays open while the bridge count counts, so a follows b3 back to its level in every phase 1. Attempts:
+- **The bridge count's S_RA would have raced the C_f connect switch.** S_RA closed in every phase 1 and opened in phase 2 was the first sequence. Both controls leave the controller on the same clock edge, and in `phase_gen` at tt ra rises 0.10 ns and rab falls 0.22 ns before ci falls (0.17 ns before cib rises), because ci passes one more gate. S_RA would then start to pull a back to vcm, about 0.4 V away, while C_f is still in the loop, and take part of b3's charge back out of C_f in both halves, a loss that chopping does not cancel. Fix: S_RA holds a at vcm through the wake-up and the reset cycle and stays open while the bridge count counts, so a follows b3 back to its level in every phase 1. Attempts:
   - `phase_gen` alone with p2_i and ra_i switched on the same edge (scratch deck, tt): the edge times above.
-  - `bridge` at tt on a scratch copy of commit aafec5f with S_RA closed in each phase 1 (12.7 minutes of ngspice): count 29, where the committed sequence counts 30 and the same static ratio gives 31, and the integrator's second half reached 0.696 V at a strobe against 0.622 V.
+  - `bridge` at tt on a scratch copy of commit aafec5f with S_RA closed in each phase 1 (15.2 minutes): count 29, where the committed sequence counts 30 and the same static ratio gives 31, and the integrator's second half reached 0.696 V at a strobe against 0.622 V.
 - **The bridge count read 30 where the bridge alone gives 23.** The first window of the bridge count, 8 to 15 ones a half, was set about 11.6 ones a half, from b3's weight on x (0.4977 of a unit in `lsbw`) against the reference. `bridge` at tt counted 30 against an ideal count of 31 on a static ratio of 0.4696, so a healthy converter would have sat at the window's upper edge and left it at ff_hot, where the fixed charge a cycle moves a half by up to 2.7. The extraction couples a to vg by 2.47 fF. S_X joins vg to x in the bridge count, so that coupling acts as a second bridge of about a quarter of the first, where in a conversion S_P holds vg at vcm. Fix: the window is 11 to 19 ones a half about the extracted 15.0, and the testbench's model has the coupling. Attempts:
   - Window from the bridge alone, 8 to 15 (commit 9cc3a34).
   - `bridge` at tt on commit 9cc3a34: count 30, ideal 31.
   - `lsbw` at tt again on the same layout: b3 weighs 0.4977 of a unit, as before, so the bridge itself had not moved.
   - The extracted network with a's coupling to vg gives a ratio of about 0.45, most of the difference.
-- **A failing controller bench was no catch for signoff.** `make rtl-bench` stopped when the testbench ended on its fatal error, so signoff saw a bench without a figure, which counts as a crash, not as a failed row, and the planted fault was not caught (`signoff run --only faults` on a scratch copy with that fault alone). Fix: `make rtl-bench` runs both simulators whatever they find, removes their old logs first and reads `failures` from the new ones, so a failed check is a figure and a bench that does not build still stops.
+- **A failing controller bench was no catch for signoff.** `make rtl-bench` stopped when the testbench ended on its fatal error, so signoff saw a bench without a figure, which counts as a crash, not as a failed row, and the planted fault was not caught (`signoff run --only faults` on a scratch copy with that fault alone). Fix: `make rtl-bench` runs both simulators whatever they find, removes their old logs first and reads `failures` from the new ones, so a failed check is a figure and a bench that does not build still stops. The same run then caught the fault, with 322 failed checks in `rtl_bench`.
 - **The testbench's walk through an MCT sequence did not end in Icarus.** A `break` out of a `forever` loop inside the walk task was not taken, and the walk began MCT 5 again until the bench was stopped after 12 minutes. Fix: a `for` loop whose end condition ends the walk.
 - **Synthesis of the split controller.** `read_slang` flattened the hierarchy (fixed with `--keep-hierarchy`), an instance named `cell` clashed with a SystemVerilog keyword, and renamed modules left instances on their old names until `chtype -map` mapped them.
 
