@@ -11,7 +11,7 @@ export TMPDIR ?= /tmp
 all: rtl synth
 
 # CONTROLLER FOR CO-SIMULATION
-rtl: $(BUILD)/rtl/thusar_ctrl.vvp $(BUILD)/rtl/mct_static.vvp
+rtl: $(BUILD)/rtl/thusar_ctrl.vvp $(BUILD)/rtl/mct_static.vvp $(BUILD)/rtl/bridge_static.vvp
 
 $(BUILD)/rtl/thusar_ctrl.vvp: $(RTL)
 	mkdir -p $(@D)
@@ -21,6 +21,11 @@ $(BUILD)/rtl/thusar_ctrl.vvp: $(RTL)
 $(BUILD)/rtl/mct_static.vvp: $(RTL) benches/mct_static.sv
 	mkdir -p $(@D)
 	iverilog -g2012 -s mct_static -Pmct_static.PRECHARGE=520 -Pmct_static.STEP=504 -o $@ $(RTL) benches/mct_static.sv
+
+# Bridge count: precharge b3, step to 0, a floating with the x-vg node
+$(BUILD)/rtl/bridge_static.vvp: $(RTL) benches/mct_static.sv
+	mkdir -p $(@D)
+	iverilog -g2012 -s mct_static -Pmct_static.PRECHARGE=8 -Pmct_static.STEP=0 -Pmct_static.FLOAT_A=1 -o $@ $(RTL) benches/mct_static.sv
 
 # SYNTHESIS TO KIT CELLS
 synth: $(BUILD)/synth/thusar_ctrl.spice
@@ -56,10 +61,15 @@ tb:
 	$(MAKE) -C tb all
 
 # Figures of the rtl sign-off bench: failed checks of both simulators, the rest from Icarus.
+# A failed check is a figure and not a stop, so both simulators always run and the
+# first failures are shown. Old logs go first, so that a bench that does not build or
+# ends without its figures stops here.
 rtl-bench:
 	@mkdir -p $(BUILD)
-	@$(MAKE) -s -C tb sim verilator > $(BUILD)/rtl-bench.log 2>&1 || { cat $(BUILD)/rtl-bench.log; exit 1; }
-	@$(PYTHON) -m thusar.rtlsum $(BUILD)/rtl/sim.log $(BUILD)/verilator/sim.log
+	@rm -f $(BUILD)/rtl/sim.log $(BUILD)/verilator/sim.log
+	@{ $(MAKE) -s -C tb sim; $(MAKE) -s -C tb verilator; } > $(BUILD)/rtl-bench.log 2>&1 || true
+	@$(PYTHON) -m thusar.rtlsum $(BUILD)/rtl/sim.log $(BUILD)/verilator/sim.log || { cat $(BUILD)/rtl-bench.log; exit 1; }
+	@grep -m 20 '^FAIL' $(BUILD)/rtl-bench.log >&2 || true
 
 # CHECKS
 deps:

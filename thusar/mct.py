@@ -1,8 +1,8 @@
-"""The mct bench: the transistor count of MCT 5 against an ideal ISD on static charges,
-and against the error model's count from its own block runs.
+"""The mct and bridge benches: the transistor count against an ideal ISD on static
+charges, and for MCT 5 against the error model's count from its own block runs.
 
-The deck floats the x-vg node and prints its voltage steps for the MCT code step and
-for the reference plate. Both charges land on the same node, so their ratio is the
+The deck floats the x-vg node and prints its voltage steps for the code step and for
+the reference plate. Both charges land on the same node, so their ratio is the
 ratio of the voltage steps, whatever the node's capacitance.
 """
 
