@@ -83,8 +83,8 @@ def inl_distribution(summary, parts, label):
     save(figure, "inl_draws.png")
 
 
-def estimate_curves(part, label):
-    estimate = linearity.from_counts(part.msb_counts, part.lsb_counts, part.bridge_count)
+def estimate_curves(part, share, label):
+    estimate = linearity.from_counts(part.msb_counts, part.lsb_counts, part.bridge_count, share)
     true = linearity.dnl_inl(list(part.levels))
     figure, axis = plt.subplots(figsize=FIGURE_SIZE)
     axis.plot(np.arange(1, 1024), true.inl, lw=0.6, label="true")
@@ -132,12 +132,13 @@ def main(argv):
     parser.add_argument("--label", default="")
     options = parser.parse_args(argv[1:])
 
-    summary = model.evaluate(parameters_of(options.model), keep_parts=True)
+    parameters = parameters_of(options.model)
+    summary = model.evaluate(parameters, keep_parts=True)
     part = typical(summary.parts)
     label = f"model, {options.model.name} {options.label}".strip()
     linearity_curves(part, label)
     inl_distribution(summary, summary.parts, label)
-    estimate_curves(part, label)
+    estimate_curves(part, parameters.bridge_share, label)
 
     hot = model.evaluate(parameters_of(options.hot), keep_parts=True)
     worst = sorted(hot.parts, key=lambda entry: entry.sndr_db)[len(hot.parts) // 20]

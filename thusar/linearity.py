@@ -109,12 +109,14 @@ def segment_weights(counts):
     return weights
 
 
-def weights_from_counts(msb_counts, lsb_counts, bridge_count=None):
+def weights_from_counts(msb_counts, lsb_counts, bridge_count=None, bridge_share=1.0):
     """Weights of b0 to b9 in LSB from MCT 0 to 5 (b4 to b9) and MCT 6 to 9 (b0 to b3).
 
     bridge_count is the count of b3 stepped with x at the virtual ground, which gives
-    the LSB segment's weight on x. Without it the LSB unit is taken as 1/16 of the MSB
-    unit on x. Note that half a count in about 23 leaves the scale uncertain by about
+    the LSB segment's weight on x. With x at the virtual ground, node a's coupling to
+    vg carries charge beside the bridge, so only bridge_share of the count's charge
+    is b3's weight on x in a conversion; the share is a figure of the drawn core
+    (datasheet). Without the count the LSB unit is taken as 1/16 of the MSB unit on x. Note that half a count in about 23 leaves the scale uncertain by about
     2 %, which is 0.3 LSB at the codes where b4 takes over from b3 to b0.
     """
     if len(msb_counts) != MSB_BITS or len(lsb_counts) != LSB_BITS:
@@ -134,7 +136,9 @@ def weights_from_counts(msb_counts, lsb_counts, bridge_count=None):
         if lsb[-1] <= 0 or isd.width(bridge_count) <= 0:
             raise ValueError(f"no positive LSB scale from the bridge count {bridge_count} "
                              f"and b3's weight {lsb[-1]:g}")
-        lsb_scale = isd.width(bridge_count) / lsb[-1]
+        if not bridge_share > 0:
+            raise ValueError(f"bridge share {bridge_share!r} is not positive")
+        lsb_scale = bridge_share * isd.width(bridge_count) / lsb[-1]
 
     # normalisation to the MSB full scale
     if sum(msb) <= 0:
@@ -143,9 +147,9 @@ def weights_from_counts(msb_counts, lsb_counts, bridge_count=None):
     return [weight * lsb_scale * scale for weight in lsb] + [weight * scale for weight in msb]
 
 
-def from_counts(msb_counts, lsb_counts, bridge_count=None):
+def from_counts(msb_counts, lsb_counts, bridge_count=None, bridge_share=1.0):
     """Linearity of the converter from its self-test counts (see weights_from_counts)."""
-    return dnl_inl(levels(weights_from_counts(msb_counts, lsb_counts, bridge_count)))
+    return dnl_inl(levels(weights_from_counts(msb_counts, lsb_counts, bridge_count, bridge_share)))
 
 
 # COUNTS FILE

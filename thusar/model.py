@@ -178,6 +178,17 @@ class Parameters:
             raise ParameterError("flip gain, hold offset or a noise figure out of range")
 
     @property
+    def bridge_share(self):
+        """Share of the bridge count's charge that is b3's weight on x in a conversion:
+        b3 over the MSB unit in conversion, against the bridge count's charge over the
+        MSB unit's in the MSB test."""
+        if math.isnan(self.bridge_mv):
+            return 1.0
+        conversion = self.conv[3] / self.conv[4]
+        counted = (self.bridge_mv / self.bridge_ref_mv) / (self.test_msb[4] / self.ref_mv)
+        return conversion / counted
+
+    @property
     def lsb_x_mv(self):
         """One LSB on x in the conversion setting."""
         return self.conv[4] / UNIT_LSB
@@ -545,8 +556,9 @@ def evaluate(parameters, draws=DRAWS, seed=SEED, keep_parts=False):
         full_scale.append(result.outputs[-1])
         clipped += result.outputs[-1] >= DOUT_MAX / 4.0
         errors_of_cal += result.cal_err
-        spread.append(estimate_spread(result))
-        spread_ideal.append(estimate_spread(result, *result.extra["ideal_counts"]))
+        spread.append(estimate_spread(result, parameters.bridge_share))
+        spread_ideal.append(estimate_spread(result, parameters.bridge_share,
+                                            *result.extra["ideal_counts"]))
         if keep_parts:
             parts.append(result)
     ideal = part(parameters, Errors.none(), noise, np.random.default_rng(seed), sine=False)
@@ -565,6 +577,7 @@ def evaluate(parameters, draws=DRAWS, seed=SEED, keep_parts=False):
         "inl_cal_nominal_lsb": float(np.max(np.abs(ideal.inl_cal))),
         "mct5_count": float(ideal.msb_counts[5]),
         "cx_ff": x_f * 1e15,
+        "bridge_share": parameters.bridge_share,
         "noise_quantization_uv": noise.quantization * parameters.vref / 1008 * 1e6,
         "noise_ktc_x_uv": noise.ktc_x * parameters.vref / 1008 * 1e6,
         "noise_ktc_vcmh_uv": noise.ktc_vcmh * parameters.vref / 1008 * 1e6,
@@ -575,13 +588,13 @@ def evaluate(parameters, draws=DRAWS, seed=SEED, keep_parts=False):
     return Summary(figures=figures, parts=parts)
 
 
-def estimate_spread(result, msb_counts=None, lsb_counts=None, bridge_count=None):
+def estimate_spread(result, share, msb_counts=None, lsb_counts=None, bridge_count=None):
     """Largest distance over the codes between the INL that the product code reads
     from the part's eleven counts and its true INL (both at transition levels,
     best-fit line over every code). Other counts (those of an ideal ISD) may be given."""
     if msb_counts is None:
         msb_counts, lsb_counts, bridge_count = result.msb_counts, result.lsb_counts, result.bridge_count
-    estimate = linearity.from_counts(msb_counts, lsb_counts, bridge_count)
+    estimate = linearity.from_counts(msb_counts, lsb_counts, bridge_count, share)
     true = linearity.dnl_inl(list(result.levels))
     return max(abs(a - b) for a, b in zip(estimate.inl, true.inl))
 

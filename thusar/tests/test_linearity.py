@@ -116,6 +116,16 @@ def test_bridge_count_sets_the_segment_boundary_widths():
     assert heavy.dnl_max == pytest.approx(0.1613, abs=1e-3)
 
 
+def test_bridge_share_scales_the_count():
+    # 0.77 of the count's charge: b3 = 0.77 x 8.086 = 6.226 LSB
+    shared = linearity.weights_from_counts(MSB, LSB, 24, bridge_share=0.77)
+    assert shared[3] == pytest.approx(0.77 * 8.086022, abs=1e-6)
+    assert shared[4:] == pytest.approx(linearity.NOMINAL[4:], abs=1e-9)
+    for share in (0.0, -0.5, float("nan")):
+        with pytest.raises(ValueError):
+            linearity.weights_from_counts(MSB, LSB, 24, bridge_share=share)
+
+
 def test_bad_bridge_count_fails():
     for count in (65, -1, 23.0, "23", 0):
         with pytest.raises(ValueError):
