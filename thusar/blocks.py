@@ -45,19 +45,21 @@ def log_errors(text):
 # changes with its voltage (junctions, the OTA's input pair), so a whole bit's step
 # of up to half a volt is not a charge. Each step is one major-carry transition (a
 # bit up, the bits below it down) or the reference plate, taken in a window of its
-# own: the reset switch holds the node while the code is preset, opens, and the step
-# comes 100 ns later. The node's drift is read over the 35 ns before the step and
-# taken off over the 40 ns of the step.
+# own: the reset switch holds the node while the code is preset, opens, and 100 ns
+# later the code steps and 40 ns after that steps back. Half the difference of the
+# two edges is the step, and a drift that is linear over the 80 ns drops out (it is
+# 2 mV in 100 ns at ff_hot, a third of a step).
 # Where a or x stays held at vcm (MSB and LSB test), the preset's charge pulls vcm,
 # which recovers with about 60 ns from its divider, and the held node couples that
 # through the bridge into the floating one, so those windows hold their reset 400 ns.
 FIRST_WINDOW_NS = 300.0
 PRESET_NS = 10.0
-EARLY_NS = 60.0                            # after the release
-BEFORE_NS = 95.0
+BEFORE_NS = 95.0                           # after the release
 STEP_NS = 100.0
-AFTER_NS = 135.0
-WINDOW_END_NS = 140.0
+MIDDLE_NS = 135.0
+RETURN_NS = 140.0
+AFTER_NS = 175.0
+WINDOW_END_NS = 180.0
 REFERENCE_BIT = 10
 
 # setting: switches while the node is reset, switches opened to float it, node read,
@@ -127,7 +129,8 @@ def dac_steps_deck():
         for bit in code_points:
             code_points[bit].append((start + PRESET_NS, int(bit in preset)))
             code_points[bit].append((release + STEP_NS, int(bit in step)))
-        for suffix, at in (("e", EARLY_NS), ("b", BEFORE_NS), ("a", AFTER_NS)):
+            code_points[bit].append((release + RETURN_NS, int(bit in preset)))
+        for suffix, at in (("b", BEFORE_NS), ("m", MIDDLE_NS), ("a", AFTER_NS)):
             measures.append(f"meas tran {name}_{suffix} find v({node}) at={release + at:g}n")
             measures.append(f"print {name}_{suffix}")
         start = release + WINDOW_END_NS
@@ -145,19 +148,21 @@ def dac_steps_deck():
 
 
 def dac_levels():
-    return [f"{name}_{suffix}" for name in DAC_STEPS for suffix in "eba"]
+    return [f"{name}_{suffix}" for name in DAC_STEPS for suffix in "bma"]
 
 
 def dac_figures(values):
-    """Each step in mV, less the drift: the level 35 ns before the step against 35 ns
-    before that, scaled to the 40 ns from the level before to the level after."""
+    """Each step in mV: half the rise over the step less the rise over the return,
+    both 40 ns long, so a linear drift drops out."""
     figures = {}
-    drift_scale = (AFTER_NS - BEFORE_NS) / (BEFORE_NS - EARLY_NS)
     for name in DAC_STEPS:
-        early, before, after = (values[f"{name}_{suffix}"] for suffix in "eba")
-        step = after - before - drift_scale * (before - early)
+        before, middle, after = (values[f"{name}_{suffix}"] for suffix in "bma")
+        step = 0.5 * ((middle - before) - (after - middle))
         if step <= 0:
             raise FigureError(f"{name} steps its node by {step * 1e3:.4g} mV, not upwards")
+        if abs((middle - before) + (after - middle)) > 0.5 * step:
+            raise FigureError(f"{name}: the node drifted {(after - before) * 1e3:.4g} mV "
+                              f"over a step of {step * 1e3:.4g} mV")
         figures[f"{name}_mv"] = step * 1e3
     return figures
 

@@ -35,35 +35,40 @@ def test_unknown_block_fails(tmp_path):
 
 
 # DAC
-def dac_values(steps_mv, drift_uv_per_35ns=-20.0, start=0.6):
-    """Levels early, before and after each window's step for the steps of steps_mv,
-    with a linear leakage drift."""
+def dac_values(steps_mv, drift_uv_per_40ns=-20.0, start=0.6):
+    """Levels before the step, after it and after the return for the steps of
+    steps_mv, with a linear leakage drift."""
     values = {}
-    creep = drift_uv_per_35ns * 1e-6
+    creep = drift_uv_per_40ns * 1e-6
     for name in blocks.DAC_STEPS:
-        values[f"{name}_e"] = start
-        values[f"{name}_b"] = start + creep
-        values[f"{name}_a"] = start + creep + steps_mv[name] * 1e-3 + creep * 40 / 35
+        values[f"{name}_b"] = start
+        values[f"{name}_m"] = start + steps_mv[name] * 1e-3 + creep
+        values[f"{name}_a"] = start + 2 * creep
     return values
 
 
 def known_steps():
-    return {name: 1.0 + index for index, name in enumerate(blocks.DAC_STEPS)}
+    return {name: 5.0 + index for index, name in enumerate(blocks.DAC_STEPS)}
 
 
 def test_known_steps_come_back_in_mv():
     figures = blocks.dac_figures(dac_values(known_steps()))
-    assert figures["conv_mct0_mv"] == pytest.approx(1.0, abs=1e-6)
-    assert figures["isd_ref_mv"] == pytest.approx(17.0, abs=1e-6)
-    assert figures["bridge_ref_mv"] == pytest.approx(24.0, abs=1e-6)
+    assert figures["conv_mct0_mv"] == pytest.approx(5.0, abs=1e-6)
+    assert figures["isd_ref_mv"] == pytest.approx(21.0, abs=1e-6)
+    assert figures["bridge_ref_mv"] == pytest.approx(28.0, abs=1e-6)
     assert len(figures) == 24
 
 
 def test_a_larger_drift_does_not_move_the_figures():
-    slow = blocks.dac_figures(dac_values(known_steps(), drift_uv_per_35ns=-5.0))
-    fast = blocks.dac_figures(dac_values(known_steps(), drift_uv_per_35ns=-500.0))
+    slow = blocks.dac_figures(dac_values(known_steps(), drift_uv_per_40ns=-5.0))
+    fast = blocks.dac_figures(dac_values(known_steps(), drift_uv_per_40ns=-400.0))
     for name in slow:
         assert fast[name] == pytest.approx(slow[name], abs=1e-6)
+
+
+def test_a_drift_larger_than_half_the_step_fails():
+    with pytest.raises(FigureError):
+        blocks.dac_figures(dac_values(known_steps(), drift_uv_per_40ns=3000.0))
 
 
 def test_a_step_that_lowers_its_node_fails():
@@ -88,9 +93,10 @@ def test_steps_deck_times_each_window():
     text = blocks.dac_steps_deck()
     assert text.count("meas tran") == 3 * len(blocks.DAC_STEPS)
     # the first window: reset from 300 ns, the code preset at 310, release at 410,
-    # the step at 510 ns and the levels at 470, 505 and 545 ns
-    assert "meas tran conv_mct0_e find v(xcore.x) at=470n" in text
-    assert "meas tran conv_mct0_a find v(xcore.x) at=545n" in text
+    # the step at 510 ns, the return at 550 and the levels at 505, 545 and 585 ns
+    assert "meas tran conv_mct0_b find v(xcore.x) at=505n" in text
+    assert "meas tran conv_mct0_m find v(xcore.x) at=545n" in text
+    assert "meas tran conv_mct0_a find v(xcore.x) at=585n" in text
     assert "v(xcore.vg)" in text and ".control" in text and ".endc" in text
 
 
