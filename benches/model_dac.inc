@@ -2,12 +2,15 @@
 * The core's own drive: every switch and code input of phase_gen comes from a logic
 * level through 100 Ohm with a 1 ns edge, cb tied to ca, and phase 2 never entered,
 * so ca sets the plates. Four windows follow one another, each with x floated,
-* 100 ns of leakage drift and then one plate edge every 40 ns:
-*  conversion (0.3 to 1.26 us): S_R and S_RA open, S_P holds vg, LSB code 1000
-*  MSB test (1.3 to 2.32 us): S_X joins x to vg, S_RA holds a, S_P opens at 1.6 us
-*  MCT 5 (2.36 to 3.14 us): the MSB test again, S_P open from 2.9 us
-*  bridge (3.18 to 3.94 us): as the MSB test, but S_RA opens with S_P at 3.7 us
-.param ts=40n tc=460n tm=1760n tk=3060n tb=3860n
+* 100 ns of leakage drift from 300 ns after the switch opens, then one plate edge
+* every 40 ns:
+*  conversion (0.3 to 1.51 us): S_R and S_RA open, S_P holds vg, LSB code 1000
+*  MSB test (1.55 to 2.82 us): S_X joins x to vg, S_RA holds a, S_P opens at 1.85 us
+*  MCT 5 (2.86 to 3.89 us): the MSB test again, S_P open from 3.4 us
+*  bridge (3.93 to 4.94 us): as the MSB test, but S_RA opens with S_P at 4.45 us
+* The node still settles for some time after a switch opens: with the drift read from
+* 50 ns after the opening, the MCT 5 ratio at ss_cold read 0.7251, from 300 ns 0.7266.
+.param ts=40n tc=710n tm=2260n tk=3810n tb=4860n
 
 * SUPPLIES AND SOURCES
 vdd vdd 0 {vdd}
@@ -19,10 +22,10 @@ xvcm vdd vcm 0 vcm_gen
 
 * SWITCH CONTROLS
 vrx rx_s 0 pwl(0 {vdd} 300n {vdd} 301n 0)
-vra ra_s 0 pwl(0 {vdd} 300n {vdd} 301n 0 1300n 0 1301n {vdd} 3700n {vdd} 3701n 0)
-vsx sx_s 0 pwl(0 0 1300n 0 1301n {vdd})
-vsp sp_s 0 pwl(0 {vdd} 1600n {vdd} 1601n 0 2360n 0 2361n {vdd} 2900n {vdd} 2901n 0
-+ 3180n 0 3181n {vdd} 3700n {vdd} 3701n 0)
+vra ra_s 0 pwl(0 {vdd} 300n {vdd} 301n 0 1550n 0 1551n {vdd} 4450n {vdd} 4451n 0)
+vsx sx_s 0 pwl(0 0 1550n 0 1551n {vdd})
+vsp sp_s 0 pwl(0 {vdd} 1850n {vdd} 1851n 0 2860n 0 2861n {vdd} 3400n {vdd} 3401n 0
++ 3930n 0 3931n {vdd} 4450n {vdd} 4451n 0)
 vlo lo_s 0 0
 vhi hi_s 0 {vdd}
 rrx rx_s rx 100
@@ -40,7 +43,7 @@ rhi hi_s hi 100
 * 60 ns time constant); with 200 ns the node still drifted 0.27 mV in 100 ns.
 vc9 c9_s 0 pwl(0 0 {tc} 0 {tc+1n} {vdd} {tc+ts} {vdd} {tc+ts+1n} 0
 + {tm} 0 {tm+1n} {vdd} {tm+ts} {vdd} {tm+ts+1n} 0
-+ 2400n 0 2401n {vdd} {tk} {vdd} {tk+1n} 0 {tk+ts} 0 {tk+ts+1n} {vdd} 3220n {vdd} 3221n 0)
++ 2900n 0 2901n {vdd} {tk} {vdd} {tk+1n} 0 {tk+ts} 0 {tk+ts+1n} {vdd} 3970n {vdd} 3971n 0)
 vc8 c8_s 0 pwl(0 0 {tc+2*ts} 0 {tc+2*ts+1n} {vdd} {tc+3*ts} {vdd} {tc+3*ts+1n} 0
 + {tm+2*ts} 0 {tm+2*ts+1n} {vdd} {tm+3*ts} {vdd} {tm+3*ts+1n} 0
 + {tk} 0 {tk+1n} {vdd} {tk+ts} {vdd} {tk+ts+1n} 0)
@@ -89,7 +92,7 @@ xcore vin vref vcm lo rx ra sx lo sp lo lo hi lo lo lo
 .control
 set numdgt=10
 save xcore.x
-tran 0.5n 3950n
+tran 0.5n 4950n
 
 * LEVELS OF X
 * Each level 5 ns before the next edge, the drift 100 ns apart before the first edge.
@@ -97,22 +100,22 @@ foreach index 0 1 2 3
   if $index = 0
     set setting = conv
     let edges = 20
-    let t = 350n
+    let t = 600n
   end
   if $index = 1
     set setting = isd
     let edges = 14
-    let t = 1650n
+    let t = 2150n
   end
   if $index = 2
     set setting = mct
     let edges = 2
-    let t = 2950n
+    let t = 3700n
   end
   if $index = 3
     set setting = bridge
     let edges = 2
-    let t = 3750n
+    let t = 4750n
   end
   meas tran level find v(xcore.x) at=$&t
   let {$setting}_drift_0 = level
