@@ -2,8 +2,8 @@
 * Conversion setting through phase_gen: S_R and S_RA open on a rising clock edge
 * (T1 = 305.7 ns, T2 = 1662.8 ns, T3 = 3020 ns) and close 15 clocks later. 10 ns
 * after each opening b9 and b5 (34 units) step down, stay or step up, which puts x
-* near vcm - 0.45 V, vcm and vcm + 0.45 V. The conversion comparator strobes in the
-* low half of every clock.
+* about 0.5 V below vcm, at vcm and 0.5 V above. The conversion comparator strobes
+* in the low half of every clock.
 .param tclk=71.428n t1={20n+4*tclk} t2={20n+23*tclk} t3={20n+42*tclk}
 
 * SUPPLIES AND SOURCES

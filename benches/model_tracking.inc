@@ -32,7 +32,7 @@ tran 1n 3100n 0 1n
 
 * WEIGHTED PLATE VOLTAGE
 * The sampled charge as a voltage referred to the input, sum 2^k (v(b_k) - vdd/2) / 63
-* over the MSB plates, on a uniform 1 ns grid. The node vcm carries about 24 mV of
+* over the MSB plates, on a uniform 1 ns grid. The node vcm carries about 20 mV of
 * ripple at the input frequency (the plates' current through the divider), which x
 * and vcmh both take at the sampling instant, so it is left out.
 linearize vin_s vdd xcore.b9 xcore.b8 xcore.b7 xcore.b6 xcore.b5 xcore.b4

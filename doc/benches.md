@@ -16,6 +16,7 @@ Every bench is a plain ngspice deck in `benches/` that `signoff` runs at the cor
 | `edges` | six conversions 0.2 LSB either side of the transitions into codes 256, 512 and 768, inputs from each corner's `dc8` gain and offset | the codes, `strobe_N_bK_mv` (x - vcmh at every strobe) |
 | `flip` | the integrator alone: one cycle, the flip clock, one more cycle, from the zero state and from one unit's state | `flip_gain`, `flip_offset_mv`, `fixed_mv` |
 | `comp` | both comparators at 0.1 mV and 2 mV overdrive, energy, noise estimate from .noise, kickback | `tres_ns`, `energy_fj`, `noise_uv`, `mod_tres_ns` |
+| `blocks` | command: five short runs of the core through `phase_gen` for the error model, three at a time (`thusar/blocks.py`, decks `benches/model_*.inc`) | static steps of the DAC, the integrator's fixed charges and flip, hold drift, comparator noise, tracking residual |
 
 `signoff run` runs the benches that carry a row (`dc8`, `mct`, `ota`, `power`, `rtl`, `flow`), and the drawn block's configuration runs `mct` again on its own, from `benches/mct_drawn.sp`, which includes the schematics of the blocks that are not drawn. The converter's benches simulate the extracted DAC core (`layout` key of `cdac`), the other blocks from their schematics. `make records` runs `hold`, `isd0`, `comp` and `edges` at every corner, and `make crossed` runs `hold`, `ota`, `comp` and `dc8` at the crossed corners of `benches/crossed.toml`.
 
@@ -161,3 +162,54 @@ What failed there:
 - `hold` at `ff_hot_lv` shows the leakage of x at its worst: x held 0.45 V below vcm (0.09 V) rises 18.1 mV in a frame through the off NMOS of S_X and S_R. `dc8` at the same corner still converts within 0.52 LSB, because x sits that far from vcm only during the first trials.
 - The first cut of the chopped integrator was not yet in when `ota` was first run at the crossings (commit 8bc542a): its margin was 59.3 degrees at `ss_cold_rcbest`, where the integrate loop with S_A crossed over higher with best-case capacitors. The flip switches of the chopped integrator add series resistance to the C_f path, and the same corner gives 66.6 degrees since.
 - `hold` on the schematic DAC stopped with a timestep too small at node vref at `ss_cold_rcbest`; on the extracted DAC it runs.
+
+## Block runs for the error model
+
+`python3 -m thusar.blocks` runs five short decks of the core at the corner it is given, each through `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST`, one ngspice thread each and three at a time. Every switch and code input of `phase_gen` comes from a logic level through 100 Ohm with a 1 ns edge, and the DAC is the extracted `cdac`. Any failed run, error line, failed measure or missing figure stops the command with a non-zero exit.
+
+| block | what it runs | figures |
+| --- | --- | --- |
+| `dac` | static steps of x in four windows: the conversion setting (each plate up and back, LSB code 1000), the MSB test setting (x and vg joined and floating, a held), MCT 5's code change from vcm, and b3 through the bridge with a floating; the drift of 100 ns before the first edge is taken off every 40 ns step | `conv_b9_mv` to `conv_b0_mv`, `isd_b9_mv` to `isd_b4_mv`, `isd_ref_mv`, `isd_mct5_mv`, `bridge_b3_mv` |
+| `integrator` | the MSB setting with the OTA on from the start: reset cycle, four cycles of the first half with the plates still, one cycle with the reference plate rising, the flip clock, four cycles of the second half; run twice, with and without that reference step | `fixed_h1`, `fixed_h2`, `fixed_h2_raised`, `flip_gain`, `flip_offset` (units of the reference step), `qref_mv`, `out_reset_v` |
+| `hold` | x held 0.5 V below vcm, at vcm and 0.5 V above for 14 clocks with the comparator strobing | `hold_lo_mv`, `hold_mid_mv`, `hold_hi_mv` (change of x - vcmh), `hold_dx_v` |
+| `noise` | `.noise` of a biased `sa_comp` replica, weighted by the integration window read from a strobe of the core's comparator (the method of `comp`) | `comp_noise_uv`, `comp_tint_ns` |
+| `tracking` | a 0 to 1.0 V sine of 490.196 kHz through 1 kOhm onto the MSB plates in the track setting, fitted over one period from 1 us with a gain, a delay and an offset | `track_residual_uv`, `track_peak_uv`, `track_delay_ps`, `track_gain` |
+
+The integrator figures follow the count's sense of `thusar.isd.count`. The count's state is s/Q_ref in the first half and -s/Q_ref in the second, with s = out - vg at the end of phase 2, so a fixed charge reads `fixed = -(change of s a cycle)/Q_ref` in both halves, and `isd.count(ratio, 1, fixed=fixed_h1, fixed_second=fixed_h2)` is the ideal count with them. Through the flip the state goes from b to `flip_gain` b + `flip_offset`, from the two runs. `qref_mv` is the size of the reference step, Q_ref/C_f. `fixed_h2` is taken with the state near the reset level, where the count keeps it, and `fixed_h2_raised` with the state about 1.5 Q_ref above it, after the reference cycle. The tracked quantity is sum 2^k (v(b_k) - vdd/2) / 63 over the MSB plates. Subtracting the node vcm instead read a delay of 14.2 ns at tt, about 20 mV of ripple that the plates' current puts on the divider, which x and vcmh both take at the sampling instant.
+
+Figures from `signoff sim signoff/thusar.toml blocks --corner CORNER` on commit 662453b at tt and ff_hot. The ss_cold column and ss at 125 C (`--corner ss_cold --at temp=125`) come from commit e763770, whose blocks other than `dac` are the same, and the ss_cold `dac` figures from `python3 -m thusar.blocks dac` with the deck of commit 662453b and that run's header and netlist. The `dac` of commit e763770 read its drift 50 ns after each switch opened (MCT 5 ratio 0.7285, 0.7251 and 0.7218), and its ss at 125 C figures are left out.
+
+| figure | tt | ss_cold | ff_hot | ss, 1.08 V, 125 C |
+| --- | --- | --- | --- | --- |
+| `conv_b9_mv` to `conv_b4_mv` | 469.235, 234.875, 117.330, 58.638, 29.292, 14.692 | 471.459, 235.967, 117.884, 58.917, 29.434, 14.759 | 466.521, 233.544, 116.654, 58.297, 29.119, 14.610 | |
+| `conv_b3_mv` to `conv_b0_mv` | 7.3142, 3.6506, 1.8291, 0.9140 | 7.4250, 3.7063, 1.8568, 0.9278 | 7.1833, 3.5838, 1.7962, 0.8975 | |
+| `isd_b9_mv` to `isd_b4_mv` | 199.878, 99.684, 49.798, 24.896, 12.441, 6.242 | 210.655, 105.652, 52.730, 26.289, 13.136, 6.587 | 188.274, 94.276, 47.185, 23.623, 11.817, 5.936 | |
+| `isd_ref_mv`, `isd_mct5_mv` | 8.4413, -6.1549 | 8.9229, -6.4833 | 7.9493, -5.7418 | |
+| MCT 5 ratio, its ideal count | 0.7291, 47 | 0.7266, 47 | 0.7223, 47 | |
+| `bridge_b3_mv` | 3.8666 | 4.0585 | 3.6817 | |
+| `fixed_h1`, `fixed_h2` | 0.0456, 0.0459 | 0.0229, 0.0229 | 0.0781, 0.0801 | 0.0343, 0.0354 |
+| `fixed_h2_raised` | 0.0530 | 0.0284 | 0.0962 | 0.0548 |
+| `flip_gain`, `flip_offset` | 1.357, 0.136 | 1.302, 0.087 | 1.419, 0.184 | 1.293, 0.100 |
+| `qref_mv`, `out_reset_v` | 175.70, 0.5995 | 175.41, 0.5396 | 175.67, 0.6589 | 174.42, 0.5393 |
+| `hold_lo_mv`, `hold_mid_mv`, `hold_hi_mv` | 0.007, -0.047, -0.423 | -0.015, -0.016, -0.138 | 2.118, -0.050, -3.654 | 3.093, 0.023, -0.996 |
+| `hold_dx_v` | 0.4986 | 0.5009 | 0.4957 | 0.5007 |
+| `comp_noise_uv` (`comp_tint_ns`) | 149.3 (5.44) | 109.8 (8.68) | 206.4 (4.41) | 180.8 (9.59) |
+| `track_residual_uv`, `track_peak_uv` | 263.5, 500.5 | 1035.5, 3386.4 | 101.8, 153.5 | 454.1, 955.2 |
+| `track_delay_ps`, `track_gain` | 1304, 0.99986 | 1989, 0.99975 | 1114, 0.99987 | 1836, 0.99978 |
+
+The ideal count is `isd.count` of the ratio with `fixed_h1` and `fixed_h2`. Against the other benches at the same corner:
+- `flip` (`signoff sim signoff/thusar.toml flip lsbw --corner tt`, then `--corner ss_cold,ff_hot`, whose decks these commits leave unchanged) reads a gain through the flip of 1.3705, 1.2782 and 1.4291 at tt, ss_cold and ff_hot, within 1 to 2 % of `flip_gain`. Its fixed charge a cycle is +0.62, +0.27 and -3.23 mV of s, where the blocks read -8.01, -4.02 and -13.73 mV (`fixed_h1` times `qref_mv`). Its switches are driven by ideal sources with 0.2 ns edges and without `phase_gen` or the modulator's strobe. The halves of `mct` (Self-test count by half) give 0.044 and 0.048 at tt and 0.067 and 0.090 at ff_hot, and `isd0` gives -509.7 aC a cycle in the first half at tt, about -8 mV on C_f, so the blocks agree with the controller's own runs in sign and size.
+- `lsbw` reads LSB weights of 0.4977, 0.2486, 0.1245, 0.0622 (tt), 0.5029, 0.2512, 0.1258, 0.0629 (ss_cold) and 0.4915, 0.2454, 0.1229, 0.0614 (ff_hot). `conv_b3_mv` to `conv_b0_mv` over `conv_b4_mv` give 0.4978, 0.2485, 0.1245, 0.0622, then 0.5031, 0.2511, 0.1258, 0.0629, then 0.4917, 0.2453, 0.1229, 0.0614, within 0.06 %. `conv_b4_mv` is 0.8 % below `lsbw`'s `step_b4_mv` (14.692 against 14.809 mV at tt), since x carries the whole core's loads here.
+- The MCT 5 ratio reads 0.7291, 0.7266 and 0.7223 against the static ratios of `mct`, 0.7276, 0.7348 and 0.7176. The floating node drifts by 2.0 mV in 100 ns at ff_hot, so the drift taken off is 14 % of the MCT step there. The mean of each step and its return, which needs no drift window, reads 0.7300, 0.7283 and 0.7294, so the ratio at ss_cold and ff_hot is known to about 1 % from a floating node.
+- The MSB steps of the test setting do not add up to the MCT 5 step (-6.82 mV from `isd_b8_mv` to `isd_b4_mv` less `isd_b9_mv` at tt, against -6.15 mV), although a linear network would give the sum. Each rises from vcm by up to 0.2 V, so the node's capacitance changes over that range, and the ratio is taken from the joint step.
+- `hold` drifts over 14 clocks where the `hold` bench reads nine, and agrees at ff_hot after that scaling (1.38 and -2.35 mV over nine clocks are 2.15 and -3.66 mV over 14).
+- The tracking residual is mostly second harmonic at tt (331 uV amplitude, 264 uV rms in all) and spreads over the second to sixth harmonics at ss_cold (1.04 mV rms). It is above the 0.15 mV of the noise budget at every corner but ff_hot.
+
+Run times of the whole command, three runs at a time on a machine shared with other work:
+
+| corner | whole command | `dac` | `integrator` (two runs) | `hold` | `noise` | `tracking` |
+| --- | --- | --- | --- | --- | --- | --- |
+| tt | 216 s | 109 s | 198 s | 191 s | 87 s | 23 s |
+| ff_hot | 185 s | 100 s | 183 s | 159 s | 82 s | 24 s |
+| ss_cold (commit e763770) | 231 s | 101 s | 229 s | 185 s | 122 s | 40 s |
+| ss at 125 C (commit e763770) | 241 s | 112 s | 218 s | 212 s | 113 s | 26 s |
