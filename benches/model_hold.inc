@@ -38,8 +38,10 @@ xcore vin vref vcm lo rx rx lo lo hi lo lo hi lo cstb lo
 
 .control
 set numdgt=10
+* Steps of at most 0.5 ns: with 1 ns the run at tt and 125 C stopped at 1.85 us with
+* a timestep too small at vref.
 save xcore.x xcore.vcmh
-tran 1n 4160n
+tran 0.5n 4160n
 
 * LEVELS
 * From just before the first strobe after the step to 14 clocks later.
