@@ -33,14 +33,19 @@ First review
      - The count-to-width offset had the wrong sign, k(n + 1/2), and clipped every
        input above 0.97 V.
      - serious
-     - k(n - 1/2), one convention in the controller and in ``thusar.isd.width``.
+     - k(n - 1/2), one convention in the controller, in ``thusar.isd.width`` and in
+       the error model's copy of the controller's arithmetic.
      - Unit test ``test_width_subtracts_half``; the controller testbench checks that
-       six equal counts give the nominal weights.
+       six equal counts give the nominal weights, and ``test_controller_weights``
+       that the model's arithmetic gives them too and the hand-computed weights of
+       a known set of counts.
    * - 3
      - The calibrated full scale clipped in almost half of the draws.
      - serious
      - The weights are scaled to sum to 1008 LSB in the controller.
-     - Controller testbench (weight sum). The model bench is not built yet.
+     - Controller testbench (weight sum). The ``model`` bench prints
+       ``clipped_share``, the share of its 200 draws whose corrected full scale
+       reaches the top code, and ``full_scale_max_lsb``.
    * - 4
      - ISD switch charge injection exceeded the one-count budget with a 4 fF unit.
      - serious
@@ -73,7 +78,10 @@ First review
      - serious
      - Cu of about 8 fF, C_h of at least 1 pF (1.2 pF is used), budget referred to the
        input at cap_bcs.
-     - The model bench is not built yet.
+     - The ``model`` bench prints each noise term referred to the input at its
+       corner (``noise_*_uv``), with C_x from the DAC's own step (``cx_ff``) and
+       C_h from its drawn size at the corner's capacitance, and ``sndr_cal`` runs it
+       at 125 C at every corner.
    * - 8
      - Conversion timing did not close at ss_cold (15 + 25 ns against 35.7 ns).
      - serious
@@ -88,7 +96,9 @@ First review
      - The first ISD decision came from the reset cycle.
      - minor
      - The first counted cycle uses decision 0.
-     - Controller testbench, with mod forced to 1 during the reset cycle.
+     - Controller testbench, with mod forced to 1 during the reset cycle, and the
+       planted fault ``isd_first_decision`` (the reset cycle's decision kept), which
+       the testbench must catch (``rtl_bench``).
    * - 10
      - The longest runs did not fit the CI aim.
      - minor
@@ -109,8 +119,12 @@ First review
    * - 13
      - A common count bias still moves the self-test's DNL.
      - minor
-     - The error model takes the measured bias as a parameter.
-     - The model bench is not built yet.
+     - The error model counts with the fixed charge a cycle of each half and the
+       flip's gain and offset, measured by its integrator-alone run.
+     - The ``model`` bench prints the spread of the INL read from each draw's
+       eleven counts by ``thusar.linearity`` against its true INL with those terms
+       (``estimate_spread_p95_lsb``) and with an ideal ISD
+       (``estimate_spread_ideal_isd_p95_lsb``).
 
 Second review
 -------------
@@ -144,13 +158,21 @@ Second review
      - serious
      - The model bench must also run Ron(vin) at ss, 1.08 V and 125 C and use the
        worst tracking error at 125 C in ``sndr_cal``.
-     - Not built yet (the model).
+     - ``sndr_cal`` runs the ``model`` bench at 125 C at every corner, so at ss and
+       1.08 V too, each run with its own tracking block (a full-scale sine near
+       Nyquist through the gates onto the MSB plates, ``track_residual_uv``).
    * - 4
      - The ten counts cannot see the bridge capacitor, so a bad bridge reads as linear.
      - serious
      - One more self-test measurement with S_X closed and S_RA open in phase 2,
        stepping b3, so that its charge passes through Cb, used for the LSB-to-MSB ratio.
-     - Not built yet (``bridge-self-test`` in ``signoff/pending``).
+       S_RA is held open for the whole count rather than toggled, because its drive
+       switches 0.1 to 0.2 ns before C_f's connect switch opens (``doc/failures.md``).
+     - Controller testbench (the bridge count at power-up and through the test
+       entry, its window, cal_ready at 934 clocks); ``bridge`` at tt outside CI
+       counts 30 against 31 ideal. With S_X joining vg to x, a's coupling to vg acts
+       beside the bridge, so ``thusar.linearity`` takes the share of the count that
+       is b3's weight on x in a conversion (``bridge_share`` of the ``model`` bench).
 
 Review of the second converter
 ------------------------------
@@ -333,8 +355,8 @@ Review of the milestone-3 plan
 ------------------------------
 
 The plan for the error model, the linearity code, the controller flow and the power
-bench was read before they were built. The findings on parts that have landed are
-kept here, with the run or test that covers each.
+bench was read before they were built. Each finding is kept here with the run or
+test that covers it.
 
 .. list-table::
    :header-rows: 1
@@ -359,6 +381,19 @@ kept here, with the run or test that covers each.
        cd1f9f1, 51.7 minutes and 220 minutes of processor time, with the power
        bench at the end of its longest chain. The aim of 30 minutes is not met
        (``ci-time`` in ``signoff/pending``).
+   * - 19
+     - Fed the transistor run's own static ratio, the model's count could differ from
+       the transistor count only through its ISD half, and a model that let the
+       coupling from b8 to a into the MCT charge (0.693 against 0.728) would still
+       agree.
+     - serious
+     - The ``mct`` bench runs the model's own block runs beside the transistor run:
+       the DAC's major-carry steps in the MSB test setting (a held, small steps
+       about vcm) and the integrator alone through ``phase_gen``. The model counts
+       MCT 5 from those and prints ``model_err`` against the transistor count.
+     - ``model_agreement`` at every corner; unit test
+       ``test_count_of_a_known_ratio``, in which the ratio 0.693 counts 45 against
+       47 and ``model_err`` is 2.
    * - 20
      - One output budget for every port could not time both the plate outputs,
        due 10 ns after the rising edge, and the strobes made on the falling edge.
@@ -380,3 +415,24 @@ kept here, with the run or test that covers each.
        against 174 and 2327 fF estimated at 0.7 fF a pin, which set the estimate
        to 1.0 fF a pin. The tree's buffers are not in the transistor frame; the
        Liberty estimate of the routed controller stands beside it.
+   * - 22
+     - At 125 C the model left out the leakage of x and vcmh, which moves x - vcmh
+       by millivolts over a frame with x far from vcm, so its INL and SNDR there
+       could not show the converter's own error.
+     - serious
+     - The ``model`` bench runs a hold frame at its corner with x 0.5 V below, at
+       and 0.5 V above vcm, fits the drift of x - vcmh to x - vcm, and adds it to
+       every decision from the input's own trial sequence.
+     - ``model`` bench: ``hold_*_mv`` and ``leakage_uv``, the largest shift of a
+       transition by leakage referred to the input, beside the noise terms; unit
+       test ``test_leakage_grows_with_the_strobes``.
+   * - minor
+     - Raw INL at p95 lies within the 1.0 LSB of ``inl_cal``, so that row alone
+       does not show that calibration works, and the INL definition decides the
+       0.5 LSB stretch row.
+     - minor
+     - The ``model`` bench prints ``inl_raw_p95_lsb`` beside ``inl_cal_p95_lsb``,
+       both at transition levels against a best-fit line over the inputs 0 to
+       1.0 V, and ``inl_cal_centres_p95_lsb`` at code centres.
+     - Planted fault ``bridge_one_size_short`` (the bridge drawn 2.25 um square in
+       the layout and the schematic, so LVS matches) must fail ``inl_cal``.
