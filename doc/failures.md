@@ -57,6 +57,14 @@ Each failure met while designing, with its cause and the fix now in the design.
 - **The testbench's walk through an MCT sequence did not end in Icarus.** A `break` out of a `forever` loop inside the walk task was not taken, and the walk began MCT 5 again until the bench was stopped after 12 minutes. Fix: a `for` loop whose end condition ends the walk.
 - **Synthesis of the split controller.** `read_slang` flattened the hierarchy (fixed with `--keep-hierarchy`), an instance named `cell` clashed with a SystemVerilog keyword, and renamed modules left instances on their old names until `chtype -map` mapped them.
 
+## Error model
+
+- **The model counted 52 where the transistors count 47.** Its first DAC run stepped each MSB bit of the test setting on its own from vcm and summed the steps for MCT 5, as the hardware's weights are built. b9 alone moves the floating x-vg node by about 200 mV, over which the node's capacitance changes (junctions on x, the OTA's input pair), so the single steps are not charges: their sum for MCT 5 was -6.82 mV against -6.15 mV for the code step itself, and the ratio 0.807 against 0.728 (`signoff sim signoff/thusar.toml mct --corner tt`, commit b18fac4, `model_err` 5). Fix: the DAC block measures every charge as a small step about vcm, one major-carry transition (a bit up, the bits below it down) or the reference plate in a window of its own, and the model builds the weights from the carries as the controller does. The model then counts 47 at tt.
+- **The carries of the test settings read 2 % off.** The first windows released the node 90 ns after the code's preset. The preset's charge pulls vcm, which recovers over about 60 ns, and a (held at vcm by S_RA) couples that through the bridge into the floating node, which drifted by 0.2 mV in 35 ns while the reference step is 8.4 mV; the ratio of MCT 5 read 0.745. Fix: the test-setting windows hold their reset 400 ns after the preset. The ratio then read 0.7316 against the `mct` static window's 0.7276, whose MCT step goes down and reference step up, where the block steps both up.
+- **A linear drift correction left 14 % of the step at ff_hot.** At ff_hot the floating node drifts about 2 mV in 100 ns. Fix: each window steps the code and steps it back 40 ns later, and half the difference of the two edges is the step, so a drift that is linear over the 80 ns drops out.
+- **The hold block stopped at tt and 125 C.** The run of `sndr_cal` at tt and 125 C stopped at 1.85 us with a timestep too small at vref. Copies with a largest step of 0.5 ns and with reltol 1e-3 both ran through and read 2.56, 0.02, -1.36 mV and 2.50, 0.09, -1.31 mV. Fix: the deck steps at 0.5 ns at most.
+- **The bridge count overstates the LSB segment on x.** With S_X joining vg to x, a's coupling to vg adds its charge to the bridge's, so the count's charge over the MSB unit's is about 0.62 where b3 weighs 0.49 of a unit in a conversion. `thusar.linearity` took the count as b3's weight and read the INL of the model's draws 2.1 LSB off at p95. Fix: the linearity code takes the share of the count that is b3's weight on x (`bridge_share`, a figure of the drawn core that the model bench prints at each corner).
+
 ## Power bench
 
 - **Timestep too small at 377 ns.** reltol had been loosened to 1e-3 for this bench alone (1330 kit cells of the controller), and ngspice stopped at node vref. Fix: the bench keeps the common 1e-4 and simulates one frame after the first valid code instead of two.
