@@ -143,7 +143,7 @@ def dac_steps_deck():
         lines.append(f"vc{bit} c{bit}_s 0 {pwl(points)}")
         lines.append(f"rc{bit} c{bit}_s c{bit} 100")
     # Steps of up to 2 ns: the levels are flat where they are read, and at ff_hot the
-    # figures matched those of 0.5 ns steps within 0.1 uV in a third of the time.
+    # MCT 5 and reference steps matched those of 0.5 ns steps within 0.5 uV.
     lines += ["", ".control", "set numdgt=10", "save xcore.x xcore.vg", f"tran 2n {stop:g}n"]
     lines += measures + [".endc", ""]
     return "\n".join(lines)
