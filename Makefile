@@ -6,7 +6,7 @@ RTL := rtl/thusar_ctrl.sv rtl/thusar_conversion.sv rtl/thusar_held.sv rtl/thusar
 CONFIGS := $(wildcard signoff/*.toml)
 export TMPDIR ?= /tmp
 
-.PHONY: all rtl synth flow layout layout-png tb rtl-bench unit dc8 records crossed power power-whole signoff test deps clean
+.PHONY: all rtl synth flow layout layout-png plots model tb rtl-bench unit dc8 records crossed power power-whole signoff test deps clean
 
 all: rtl synth
 
@@ -97,6 +97,15 @@ crossed: rtl layout
 
 power: rtl synth layout
 	signoff sim signoff/thusar.toml power --corner tt
+
+# The error model at every corner and at 125 C, without mismatch samples.
+model: rtl layout
+	signoff sim signoff/thusar.toml model --samples 0 --out $(BUILD)/signoff/model
+
+# The datasheet's curves from the runs of make model and make power.
+plots:
+	PYTHONPATH=. python3 doc/plots.py --model $(BUILD)/signoff/model/spec/model/tt \
+	  --hot $(BUILD)/signoff/model/spec/model/ff_hot --power $(BUILD)/signoff/thusar.sim.power/spec/power/tt
 
 # The same frame with the core and the logic in one deck, to check the split (about
 # 45 minutes of one thread).

@@ -1,7 +1,7 @@
 # Generates the datasheet's curves (doc/*.png) from named runs of the model and power
 # benches; the model's 200 draws are drawn again from the block figures that the run
 # printed, with the bench's seed:
-#   python3 doc/plots.py --model RUN --hot RUN --power RUN
+#   PYTHONPATH=. python3 doc/plots.py --model RUN --hot RUN --power RUN (make plots)
 # RUN is a run folder of signoff (build/signoff/NAME/spec/BENCH/CORNER).
 import argparse
 import math
