@@ -5,7 +5,8 @@ Every bench is a plain ngspice deck in `benches/` that `signoff` runs at the cor
 | bench | what it runs | figures |
 | --- | --- | --- |
 | `dc8` | whole converter and controller, eight DC inputs through 1 kOhm, cal_en low | `max_err_lsb`, the codes, `gain_codes_per_v`, `offset_codes`, `x_droop_mv`, `vcmh_droop_mv`, extremes of x, a and vg |
-| `mct` | static ratio of the MCT 5 charge to the reference charge on the floating x-vg node, then MCT 5 through the test entry with the chopped sequence | `count`, `count_ideal`, `count_err`, the integrator's range in each half, the flip's timing |
+| `mct` | command in `signoff/thusar.toml` (a deck with a post script in `signoff/thusar_cdac.toml`): static ratio of the MCT 5 charge to the reference charge on the floating x-vg node, then MCT 5 through the test entry with the chopped sequence, and beside it the `dac` and `integrator` blocks, from which the error model counts MCT 5 | `count`, `count_ideal`, `count_err`, `model_count`, `model_ratio`, `model_err`, the integrator's range in each half, the flip's timing |
+| `model` | command: the five blocks, then the error model over 200 seeded mismatch draws (`thusar/model.py`) | `inl_cal_p95_lsb`, `inl_raw_p95_lsb`, `inl_cal_centres_p95_lsb`, `sndr_cal_db`, the noise terms, `leakage_uv`, `estimate_spread_*`, `bridge_share` and the block figures |
 | `ota` | integrator loop gain in both phases with S_X and with S_A, in both C_f flip states, wake-up, settling | `pm_deg` and its parts, `gain_db`, `wake_ns` |
 | `power` | command: one conversion frame in two transistor runs side by side, the core with the controller in d_cosim and the conversion logic alone as kit cells with estimated wire loads, and the held logic's leakage from its operating point | `conv_uw`, `core_uw`, `ref_uw`, `logic_uw`, `clock_uw`, `held_uw`, `raw_code`, `logic_wire_ff` |
 | `flow` | command: the synthesised controller through ORFS to a routed design, then OpenSTA at the slow and the fast corner, one corner a session | `violations`, `slack_slow_ns`, `slack_fast_ns`, routed and estimated wire of the conversion logic, `liberty_power_uw` |
@@ -17,9 +18,9 @@ Every bench is a plain ngspice deck in `benches/` that `signoff` runs at the cor
 | `edges` | six conversions 0.2 LSB either side of the transitions into codes 256, 512 and 768, inputs from each corner's `dc8` gain and offset | the codes, `strobe_N_bK_mv` (x - vcmh at every strobe) |
 | `flip` | the integrator alone: one cycle, the flip clock, one more cycle, from the zero state and from one unit's state | `flip_gain`, `flip_offset_mv`, `fixed_mv` |
 | `comp` | both comparators at 0.1 mV and 2 mV overdrive, energy, noise estimate from .noise, kickback | `tres_ns`, `energy_fj`, `noise_uv`, `mod_tres_ns` |
-| `blocks` | command: five short runs of the core through `phase_gen` for the error model, three at a time (`thusar/blocks.py`, decks `benches/model_*.inc`) | static steps of the DAC, the integrator's fixed charges and flip, hold drift, comparator noise, tracking residual |
+| `blocks` | command: the five short runs of the core through `phase_gen` that feed the error model, three at a time (`thusar/blocks.py`, decks `benches/model_*.inc`) | major-carry steps of the DAC, the integrator's fixed charges and flip, hold drift, comparator noise, tracking residual |
 
-`signoff run` runs the benches that carry a row (`dc8`, `mct`, `ota`, `power`, `rtl`, `flow`), and the drawn block's configuration runs `mct` again on its own, from `benches/mct_drawn.sp`, which includes the schematics of the blocks that are not drawn. The converter's benches simulate the extracted DAC core (`layout` key of `cdac`), the other blocks from their schematics. `make records` runs `hold`, `isd0`, `comp` and `edges` at every corner, and `make crossed` runs `hold`, `ota`, `comp` and `dc8` at the crossed corners of `benches/crossed.toml`.
+`signoff run` runs the benches that carry a row (`dc8`, `mct`, `ota`, `power`, `rtl`, `flow`, `model`), and the drawn block's configuration runs `mct` again on its own, from `benches/mct_drawn.sp`, which includes the schematics of the blocks that are not drawn. The converter's benches simulate the extracted DAC core (`layout` key of `cdac`), the other blocks from their schematics. `make records` runs `hold`, `isd0`, `comp` and `edges` at every corner, and `make crossed` runs `hold`, `ota`, `comp` and `dc8` at the crossed corners of `benches/crossed.toml`.
 
 ## Run times
 
@@ -203,7 +204,7 @@ What failed there:
 
 | block | what it runs | figures |
 | --- | --- | --- |
-| `dac` | static steps of x in four windows: the conversion setting (each plate up and back, LSB code 1000), the MSB test setting (x and vg joined and floating, a held), MCT 5's code change from vcm, and b3 through the bridge with a floating; the drift of 100 ns before the first edge is taken off every 40 ns step | `conv_b9_mv` to `conv_b0_mv`, `isd_b9_mv` to `isd_b4_mv`, `isd_ref_mv`, `isd_mct5_mv`, `bridge_b3_mv` |
+| `dac` | 24 windows, each a small step about vcm: the reset switch holds the node while the code is preset, opens, and the code steps up and back 40 ns apart (half the difference of the two edges is the step). Major carries (a bit up, the bits below it in its segment down) in the conversion setting (x and a floating, LSB code 1000 under the MSB carries), in the MSB test setting (x and vg joined and floating, a held) and in the LSB test setting (a and vg joined, x held), each test setting with its reference step, and b3 through the bridge with a floating | `conv_mct0_mv` to `conv_mct5_mv`, `conv_lsb0_mv` to `conv_lsb3_mv`, `isd_mct0_mv` to `isd_mct5_mv`, `isd_ref_mv`, `lsb_mct0_mv` to `lsb_mct3_mv`, `lsb_ref_mv`, `bridge_b3_mv`, `bridge_ref_mv` |
 | `integrator` | the MSB setting with the OTA on from the start: reset cycle, four cycles of the first half with the plates still, one cycle with the reference plate rising, the flip clock, four cycles of the second half; run twice, with and without that reference step | `fixed_h1`, `fixed_h2`, `fixed_h2_raised`, `flip_gain`, `flip_offset` (units of the reference step), `qref_mv`, `out_reset_v` |
 | `hold` | x held 0.5 V below vcm, at vcm and 0.5 V above for 14 clocks with the comparator strobing | `hold_lo_mv`, `hold_mid_mv`, `hold_hi_mv` (change of x - vcmh), `hold_dx_v` |
 | `noise` | `.noise` of a biased `sa_comp` replica, weighted by the integration window read from a strobe of the core's comparator (the method of `comp`) | `comp_noise_uv`, `comp_tint_ns` |
@@ -211,16 +212,17 @@ What failed there:
 
 The integrator figures follow the count's sense of `thusar.isd.count`. The count's state is s/Q_ref in the first half and -s/Q_ref in the second, with s = out - vg at the end of phase 2, so a fixed charge reads `fixed = -(change of s a cycle)/Q_ref` in both halves, and `isd.count(ratio, 1, fixed=fixed_h1, fixed_second=fixed_h2)` is the ideal count with them. Through the flip the state goes from b to `flip_gain` b + `flip_offset`, from the two runs. `qref_mv` is the size of the reference step, Q_ref/C_f. `fixed_h2` is taken with the state near the reset level, where the count keeps it, and `fixed_h2_raised` with the state about 1.5 Q_ref above it, after the reference cycle. The tracked quantity is sum 2^k (v(b_k) - vdd/2) / 63 over the MSB plates. Subtracting the node vcm instead read a delay of 14.2 ns at tt, about 20 mV of ripple that the plates' current puts on the divider, which x and vcmh both take at the sampling instant.
 
-Figures from `signoff sim signoff/thusar.toml blocks --corner CORNER` on commit 662453b at tt and ff_hot. The ss_cold column and ss at 125 C (`--corner ss_cold --at temp=125`) come from commit e763770, whose blocks other than `dac` are the same, and the ss_cold `dac` figures from `python3 -m thusar.blocks dac` with the deck of commit 662453b and that run's header and netlist. The `dac` of commit e763770 read its drift 50 ns after each switch opened (MCT 5 ratio 0.7285, 0.7251 and 0.7218), and its ss at 125 C figures are left out.
+Figures from `signoff sim signoff/thusar.toml blocks --corner CORNER` on commit 662453b at tt and ff_hot. The ss_cold column and ss at 125 C (`--corner ss_cold --at temp=125`) come from commit e763770, whose blocks other than `dac` are the same. The `dac` figures are those of the `model` bench (`signoff sim signoff/thusar.toml model --samples 0`, commit 6f2d760), with the windows above. The first `dac` deck stepped every bit alone from vcm and read the MCT 5 ratio from the sum of the steps, 0.807 at tt (`doc/failures.md`).
 
 | figure | tt | ss_cold | ff_hot | ss, 1.08 V, 125 C |
 | --- | --- | --- | --- | --- |
-| `conv_b9_mv` to `conv_b4_mv` | 469.235, 234.875, 117.330, 58.638, 29.292, 14.692 | 471.459, 235.967, 117.884, 58.917, 29.434, 14.759 | 466.521, 233.544, 116.654, 58.297, 29.119, 14.610 | |
-| `conv_b3_mv` to `conv_b0_mv` | 7.3142, 3.6506, 1.8291, 0.9140 | 7.4250, 3.7063, 1.8568, 0.9278 | 7.1833, 3.5838, 1.7962, 0.8975 | |
-| `isd_b9_mv` to `isd_b4_mv` | 199.878, 99.684, 49.798, 24.896, 12.441, 6.242 | 210.655, 105.652, 52.730, 26.289, 13.136, 6.587 | 188.274, 94.276, 47.185, 23.623, 11.817, 5.936 | |
-| `isd_ref_mv`, `isd_mct5_mv` | 8.4413, -6.1549 | 8.9229, -6.4833 | 7.9493, -5.7418 | |
-| MCT 5 ratio, its ideal count | 0.7291, 47 | 0.7266, 47 | 0.7223, 47 | |
-| `bridge_b3_mv` | 3.8666 | 4.0585 | 3.6817 | |
+| `conv_mct0_mv` to `conv_mct5_mv` | 14.691, 14.600, 14.654, 14.710, 14.937, 14.482 | 14.759, 14.674, 14.724, 14.776, 14.985, 14.565 | 14.610, 14.509, 14.570, 14.632, 14.880, 14.382 | 14.754, 14.670, 14.720, 14.772, 14.980, 14.561 |
+| `conv_lsb0_mv` to `conv_lsb3_mv` | 0.9175, 0.9160, 0.9082, 0.9165 | 0.9308, 0.9300, 0.9226, 0.9302 | 0.9000, 0.8991, 0.8911, 0.9004 | 0.9304, 0.9289, 0.9215, 0.9293 |
+| `isd_mct0_mv` to `isd_mct5_mv` | 6.239, 6.200, 6.223, 6.247, 6.332, 6.160 | 6.583, 6.553, 6.573, 6.591, 6.671, 6.511 | 5.884, 5.850, 5.875, 5.899, 5.986, 5.826 | 6.426, 6.392, 6.413, 6.435, 6.513, 6.352 |
+| `isd_ref_mv` | 8.4449 | 8.9443 | 7.9304 | 8.7187 |
+| MCT 5 ratio, the model's count | 0.7294, 47 | 0.7280, 47 | 0.7347, 48 | 0.7285, 47 |
+| `lsb_mct0_mv` to `lsb_mct3_mv`, `lsb_ref_mv` | 9.030, 9.043, 8.992, 9.019, 12.313 | 9.698, 9.709, 9.659, 9.687, 13.254 | 8.326, 8.344, 8.303, 8.368, 11.323 | 9.388, 9.402, 9.359, 9.406, 12.825 |
+| `bridge_b3_mv`, `bridge_ref_mv` | 3.8602, 8.4474 | 4.0474, 8.9274 | 3.6614, 7.9384 | 3.9477, 8.7207 |
 | `fixed_h1`, `fixed_h2` | 0.0456, 0.0459 | 0.0229, 0.0229 | 0.0781, 0.0801 | 0.0343, 0.0354 |
 | `fixed_h2_raised` | 0.0530 | 0.0284 | 0.0962 | 0.0548 |
 | `flip_gain`, `flip_offset` | 1.357, 0.136 | 1.302, 0.087 | 1.419, 0.184 | 1.293, 0.100 |
@@ -233,9 +235,9 @@ Figures from `signoff sim signoff/thusar.toml blocks --corner CORNER` on commit 
 
 The ideal count is `isd.count` of the ratio with `fixed_h1` and `fixed_h2`. Against the other benches at the same corner:
 - `flip` (`signoff sim signoff/thusar.toml flip lsbw --corner tt`, then `--corner ss_cold,ff_hot`, whose decks these commits leave unchanged) reads a gain through the flip of 1.3705, 1.2782 and 1.4291 at tt, ss_cold and ff_hot, within 1 to 2 % of `flip_gain`. Its fixed charge a cycle is +0.62, +0.27 and -3.23 mV of s, where the blocks read -8.01, -4.02 and -13.73 mV (`fixed_h1` times `qref_mv`). Its switches are driven by ideal sources with 0.2 ns edges and without `phase_gen` or the modulator's strobe. The halves of `mct` (Self-test count by half) give 0.044 and 0.048 at tt and 0.067 and 0.090 at ff_hot, and `isd0` gives -509.7 aC a cycle in the first half at tt, about -8 mV on C_f, so the blocks agree with the controller's own runs in sign and size.
-- `lsbw` reads LSB weights of 0.4977, 0.2486, 0.1245, 0.0622 (tt), 0.5029, 0.2512, 0.1258, 0.0629 (ss_cold) and 0.4915, 0.2454, 0.1229, 0.0614 (ff_hot). `conv_b3_mv` to `conv_b0_mv` over `conv_b4_mv` give 0.4978, 0.2485, 0.1245, 0.0622, then 0.5031, 0.2511, 0.1258, 0.0629, then 0.4917, 0.2453, 0.1229, 0.0614, within 0.06 %. `conv_b4_mv` is 0.8 % below `lsbw`'s `step_b4_mv` (14.692 against 14.809 mV at tt), since x carries the whole core's loads here.
-- The MCT 5 ratio reads 0.7291, 0.7266 and 0.7223 against the static ratios of `mct`, 0.7276, 0.7348 and 0.7176. The floating node drifts by 2.0 mV in 100 ns at ff_hot, so the drift taken off is 14 % of the MCT step there. The mean of each step and its return, which needs no drift window, reads 0.7300, 0.7283 and 0.7294, so the ratio at ss_cold and ff_hot is known to about 1 % from a floating node.
-- The MSB steps of the test setting do not add up to the MCT 5 step (-6.82 mV from `isd_b8_mv` to `isd_b4_mv` less `isd_b9_mv` at tt, against -6.15 mV), although a linear network would give the sum. Each rises from vcm by up to 0.2 V, so the node's capacitance changes over that range, and the ratio is taken from the joint step.
+- `lsbw` reads LSB weights of 0.4977, 0.2486, 0.1245, 0.0622 at tt (0.5029 to 0.0629 at ss_cold, 0.4915 to 0.0614 at ff_hot). The conversion carries give b3 over b4 as 7.327 / 14.691 = 0.4987 at tt, 0.2 % above it.
+- The MCT 5 ratio of the carries reads 0.7294, 0.7280 and 0.7347 at tt, ss_cold and ff_hot against the static ratios of `mct`, 0.7276, 0.7348 and 0.7176. The `mct` deck steps the MCT code down and the reference up from one floating level and takes its drift as linear from a window before the steps, where the block steps both up from vcm and takes the drift out with the return. At ff_hot the node drifts by 2.0 mV in 100 ns, a third of a step, so the two methods differ most there, and the model counts 48 against the transistors' 47.
+- The first deck's single MSB steps of the test setting did not add up to the MCT 5 step (-6.82 mV against -6.15 mV at tt), although a linear network would give the sum. Each rose from vcm by up to 0.2 V, over which the node's capacitance changes, so the windows now step only major carries, a unit or less.
 - `hold` drifts over 14 clocks where the `hold` bench reads nine, and agrees at ff_hot after that scaling (1.38 and -2.35 mV over nine clocks are 2.15 and -3.66 mV over 14).
 - The tracking residual is mostly second harmonic at tt (331 uV amplitude, 264 uV rms in all) and spreads over the second to sixth harmonics at ss_cold (1.04 mV rms). It is above the 0.15 mV of the noise budget at every corner but ff_hot.
 
