@@ -665,6 +665,8 @@ def main(argv):
         return 1
     print("INL is taken at transition levels against a best-fit line over the input range;"
           " inl_cal_centres_p95_lsb is the same at code centres.")
+    print("sndr_cal_db is the 5th percentile of the draws' SNDR, so one part in twenty is"
+          " worse; sndr_cal_median_db is the median.")
     report(summary.figures)
     return 0
 
