@@ -59,6 +59,22 @@ Other figures of the same runs:
 
 The `hold` bench, run outside CI, shows what is left of the hold node's droop: with x at vcm, x and vcmh drift within 0.04 mV of each other over a frame at every corner, but with x held 0.45 V below or above vcm, x - vcmh moves by 1.38 and -2.35 mV at ff_hot (`signoff sim signoff/thusar.toml hold --corner ff_hot` on commit 62c6cab; `doc/failures.md`). `doc/benches.md` has the records and the crossed corners.
 
+## Error model
+
+`thusar/model.py` is the converter written as its equations, and the `model` bench runs it at each corner from block runs of that corner (`thusar/blocks.py`), never from another bench's output:
+
+| block | what it gives the model |
+| --- | --- |
+| `dac` | every major carry of the extracted DAC as a small step about vcm, in the conversion setting (the bit weights on x, the bridge with its parasitics) and in the MSB and LSB test settings with their reference steps (the charge ratios of the counts), and b3 through the bridge |
+| `integrator` | the integrator alone through `phase_gen` with the OTA on: the fixed charge a cycle in each half and the flip's gain and offset |
+| `hold` | the drift of x - vcmh over a frame with x 0.5 V below, at and above vcm |
+| `noise` | the conversion comparator's input noise from `.noise` over its measured integration window |
+| `tracking` | a full-scale sine near Nyquist through the sampling gates onto the MSB plates, less a fitted gain, delay and offset |
+
+Each of 200 seeded draws gives every unit, the bridge and C_sR their cap_cmim mismatch (1 % um over the square root of the area, 0.444 % for the unit), then converts with a binary SAR on those weights, each decision carrying the leakage drift of its own trial sequence. It counts the six MSB MCTs, the four LSB MCTs and the bridge count with the chopped ISD of the controller (first decision 0, the two halves, the flip, the fixed charges), builds the weights with the controller's integer arithmetic and takes the calibrated INL at transition levels against a best-fit line over the inputs 0 to 1.0 V. `inl_cal_p95_lsb` and `inl_raw_p95_lsb` are 95th percentiles of the largest INL of a draw, and `inl_cal_centres_p95_lsb` the same at code centres. `sndr_cal_db` is the 5th percentile of the SNDR of a full-scale sine at 499.8 kHz (2047 cycles in 4096 samples) through the calibrated transfer, with kT/C of x and vcmh, the comparator's noise at every decision and the tracking residual as noise. Each term is printed referred to the input. The model also reads each draw's eleven counts with `thusar/linearity.py` and prints the spread of that estimate against the draw's true INL. The `mct` bench runs the `dac` and `integrator` blocks beside its transistor run, and the model's count of MCT 5 from them is `model_err`'s (`model_agreement`).
+
+Not in the model: the OTA's finite gain (65.8 to 67.5 dB in `ota`) as a leak of the integrator, the level dependence of the fixed charge within a half, noise in the counts, and the LSB test setting's parasitics beyond its own carries.
+
 ## DAC core layout
 
 ![DAC core](doc/cdac_layout.png)
@@ -153,7 +169,7 @@ make dc8     # the whole converter on eight DC inputs at typical
 make test    # unit tests, controller testbench, then signoff run on each configuration
 ```
 
-`make test` installs the Python test runner from `requirements.txt` when it is missing, and runs the two configurations at once. `make layout` draws the DAC core into `build/layout/cdac.gds` (every bench needs it, and the bench targets make it first), and `make layout-png` the picture below. `make records` runs the benches that carry no row (`hold`, `isd0`, `comp`, `edges`) at every corner, `make crossed` each block's shortest bench at the crossed corners of `benches/crossed.toml`, `make power` the power bench alone, `make power-whole` the same frame with the core and the logic in one deck (the check of the two-run split), and `make flow` the controller's flow. The results are recorded in `doc/benches.md`.
+`make test` installs the Python test runner from `requirements.txt` when it is missing, and runs the two configurations at once. `make layout` draws the DAC core into `build/layout/cdac.gds` (every bench needs it, and the bench targets make it first), and `make layout-png` the picture below. `make records` runs the benches that carry no row (`hold`, `isd0`, `comp`, `edges`) at every corner, `make crossed` each block's shortest bench at the crossed corners of `benches/crossed.toml`, `make power` the power bench alone, `make power-whole` the same frame with the core and the logic in one deck (the check of the two-run split), `make model` the error model at every corner and at 125 C, `make plots` the datasheet's curves from the runs of `make model` and `make power`, and `make flow` the controller's flow. The results are recorded in `doc/benches.md`.
 
 On this machine one `mct` run takes about 19 to 22 minutes of ngspice beside ten others, and the locked rows need nine of them (three corners and three mismatch samples in `signoff/thusar.toml`, three corners in `signoff/thusar_cdac.toml`). The whole `.ci/run` of commit cd1f9f1 took 51.7 minutes on 8 cores and 220 minutes of processor time (see `doc/benches.md`).
 
@@ -165,8 +181,8 @@ On this machine one `mct` run takes about 19 to 22 minutes of ngspice beside ten
 | `layout/` | the Magic Tcl script that draws the DAC core, and the script of its picture |
 | `rtl/`, `tb/` | the controller (top, conversion logic, held logic, clock gate), its testbench and the frame bench of the flow's power estimate |
 | `benches/` | ngspice decks, the includes that wire the controller and the core, the schematics of the blocks not drawn yet for the drawn core's `mct` deck, the mct bench's controller and the crossed-corner configuration |
-| `thusar/` | Python measurements, the ideal chopped ISD, the power bench and the flow's figures, with their tests |
+| `thusar/` | the error model and its block runs, the product code that reads DNL and INL from the counts, Python measurements, the ideal chopped ISD, the power bench and the flow's figures, with their tests |
 | `flow/` | Yosys synthesis of the controller to kit cells, the ORFS configuration, SDC and scripts of its flow |
 | `signoff/` | the two configurations, the copies of the locked limits and `pending` |
 | `tests/faults/` | the planted faults, each a patch applied to a copy |
-| `doc/` | `design_review.rst`, `failures.md`, `benches.md`, the layout picture |
+| `doc/` | the datasheet, `design_review.rst`, `failures.md`, `benches.md`, the layout picture, the datasheet's curves and `plots.py`, which makes them |
