@@ -181,11 +181,20 @@ def read_counts(path):
 
 
 def main(argv):
+    # The bridge share of the drawn core at the part's corner comes from the datasheet.
+    share = 1.0
+    if len(argv) == 4 and argv[1] == "--bridge-share":
+        try:
+            share = float(argv[2])
+        except ValueError:
+            print(f"linearity: bridge share {argv[2]!r} is not a number", file=sys.stderr)
+            return 2
+        argv = [argv[0], argv[3]]
     if len(argv) != 2:
-        print("usage: python3 -m thusar.linearity COUNTS_FILE", file=sys.stderr)
+        print("usage: python3 -m thusar.linearity [--bridge-share SHARE] COUNTS_FILE", file=sys.stderr)
         return 2
     try:
-        result = from_counts(*read_counts(argv[1]))
+        result = from_counts(*read_counts(argv[1]), bridge_share=share)
     except (OSError, ValueError) as problem:
         print(f"linearity: {problem}", file=sys.stderr)
         return 1

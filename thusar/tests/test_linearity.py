@@ -227,6 +227,19 @@ def test_command_on_the_example():
     assert run.stdout.splitlines() == ["dnl_max_lsb = 0.829", "inl_max_lsb = 0.585"]
 
 
+def test_command_takes_the_bridge_share():
+    msb, lsb, bridge = linearity.read_counts(EXAMPLE)
+    expected = linearity.from_counts(msb, lsb, bridge, bridge_share=0.8)
+    run = subprocess.run([sys.executable, "-m", "thusar.linearity", "--bridge-share", "0.8", EXAMPLE],
+                         cwd=ROOT, capture_output=True, text=True)
+    assert run.returncode == 0, run.stderr
+    assert run.stdout.splitlines() == [f"dnl_max_lsb = {expected.dnl_max:.3f}",
+                                       f"inl_max_lsb = {expected.inl_max:.3f}"]
+    assert expected.inl_max != linearity.from_counts(msb, lsb, bridge).inl_max
+    assert linearity.main(["linearity", "--bridge-share", "0.8x", EXAMPLE]) == 2
+    assert linearity.main(["linearity", "--bridge-share", "-1", EXAMPLE]) == 1
+
+
 def test_command_fails_on_a_bad_file(tmp_path):
     path = tmp_path / "counts.txt"
     path.write_text(counts_text(count4=65))

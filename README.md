@@ -18,7 +18,7 @@ It runs from 1.08 to 1.32 V over -40 to 125 C, with a 14 MHz clock and a 1.0 V r
 
 ## Results
 
-The rows below are the specification's, as locked in `signoff/thusar.limits.toml` and `signoff/thusar_cdac.limits.toml`. The converter's figures come from transistor benches that simulate the extracted DAC core (Magic, capacitance only) with every other block from its schematic, the logic figures from the controller's logic simulation and its routed flow. The error model is not built yet. The figures are those of the whole `.ci/run` on a clean clone of commit cd1f9f1 (both configurations, 51.7 minutes on 8 cores), which ended SIGNOFF OPEN for the converter and SIGNOFF PASS for the drawn core. The CI run of commit c0e946a (52.0 minutes) gave the same figures and verdicts.
+The rows below are the specification's, as locked in `signoff/thusar.limits.toml` and `signoff/thusar_cdac.limits.toml`. The converter's transistor figures come from benches that simulate the extracted DAC core (Magic, capacitance only) with every other block from its schematic, the model's from the error model with its parameters from block runs of the same extracted core, and the logic figures from the controller's logic simulation and its routed flow. The figures are those of the whole `.ci/run` on a clean clone of commit 2e12f3f (both configurations, CI_MINUTES minutes on 8 cores), which ended CI_VERDICT.
 
 | row | limit | tt | ss_cold | ff_hot | source | status |
 | --- | --- | --- | --- | --- | --- | --- |
@@ -27,22 +27,28 @@ The rows below are the specification's, as locked in `signoff/thusar.limits.toml
 | `mct_count` (`mct.count_err`) | at most 1 count | 0 | 1 | 1 | extracted DAC | met |
 | `mct_count_mismatch`, three seeded samples at tt | at most 1 count | 1, 0, 1 | | | extracted DAC | met |
 | `mct_count` of the drawn core's configuration | at most 1 count | 0 | 1 | 1 | extracted DAC, judged on the layout | met |
+| `model_agreement` (`mct.model_err`) | at most 1 count | 0 | 0 | 1 | model against the transistors | met |
 | `ota_pm` (`ota.pm_deg`) | at least 60 deg | 70.5 | 71.1 | 67.5 | schematic (the OTA and integrator switches are not drawn) | met |
-| `power_conv` (`power.conv_uw`) (a) | at most 150 uW | 57.81 | | | extracted DAC, conversion logic as kit cells with estimated wires | met |
+| `power_conv` (`power.conv_uw`) (a) | at most 150 uW | 56.99 | | | extracted DAC, conversion logic as kit cells with estimated wires | met |
+| `inl_cal` (`model.inl_cal_p95_lsb`) (c) | at most 1.0 LSB | 0.545 | 0.507 | 0.684 | model | met |
+| `inl_cal_stretch` | at most 0.5 LSB | 0.545 | 0.507 | 0.684 | model | missed (stretch) |
+| `inl_raw` (`model.inl_raw_p95_lsb`) | printed | 0.795 | 0.840 | 0.967 | model | printed |
+| `sndr_cal` (`model.sndr_cal_db`) at 125 C (d) | at least 55 dB | 57.53 | 55.15 | 57.79 | model | met |
 | `rtl_bench` (`rtl.failures`) | 0 | 0 | | | RTL, Icarus and Verilator | met |
 | `rtl_reset` (`rtl.reset_unknowns`) | 0 | 0 | | | RTL, Icarus | met |
-| `cal_ready` (`rtl.cal_ready_clocks`) | at most 1000 | 934 | | | RTL, `make rtl-bench` on commit aafec5f | met |
+| `cal_ready` (`rtl.cal_ready_clocks`) | at most 1000 | 934 | | | RTL | met |
 | `flow_drc` (`flow.violations`) (b) | 0 | 0 | | | routed controller | met |
-| `flow_slack_slow` (`flow.slack_slow_ns`) (b) | at least 0 ns | 0.218 | | | routed controller, slow Liberty | met |
-| `flow_slack_fast` (`flow.slack_fast_ns`) (b) | at least 0 ns | 0.095 | | | routed controller, fast Liberty | met |
+| `flow_slack_slow` (`flow.slack_slow_ns`) (b) | at least 0 ns | 0.263 | | | routed controller, slow Liberty | met |
+| `flow_slack_fast` (`flow.slack_fast_ns`) (b) | at least 0 ns | 0.110 | | | routed controller, fast Liberty | met |
 | DRC and LVS of `cdac` | zero errors, match | 0 errors, match | | | layout | met |
-| `model_agreement`, `inl_cal`, `inl_raw`, `sndr_cal` | | | | | model | not built |
 
 Notes to the table:
 - (a) One frame at code 682 in two transistor runs side by side, the core with the controller in d_cosim and the conversion logic alone as kit cells, each of its nets with 0.5 fF plus 1.0 fF a pin of estimated wire and its clock through one kit buffer, plus the held logic's leakage (`doc/benches.md`). The routed controller's clock tree of 105 buffers is not in the frame (`power-clock-tree` in `signoff/pending`). The flow's Liberty estimate of the whole routed controller stands beside it (Controller flow).
 - (b) The flow script times the slow and fast Liberty corners itself, so the rows stand in the tt column.
+- (c) 95th percentile over 200 seeded mismatch draws of the largest INL of a draw, at transition levels against a best-fit line over the inputs 0 to 1.0 V. At code centres the same figure is 0.534, 0.547 and 0.631 LSB. The planted fault `bridge_one_size_short` takes it to about 1.8 LSB at tt.
+- (d) 5th percentile over the same draws, a full-scale sine at 499.8 kHz, each corner at 125 C (so ss at 1.08 V too, where the sampling gates track worst). At the corners' own temperatures the model gives 57.51 dB at tt and 50.06 dB at ss_cold (-40 C), where the gates' tracking residual is 1.04 mV rms (`tracking-budget` in `signoff/pending`).
 
-The self-test count is within 1 count at every corner and in the three mismatch samples. With the C_f flip between the halves in phase 1, it read 2 high at ff_hot (48 against 46), because the flip kept only a quarter to a third of the integrator state. The flip now takes a clock of its own with C_f in the integrating loop, and `mct` counts 47 at each corner against 47, 48 and 46. `doc/failures.md` has the figures read from the integrator's output.
+The self-test count is within 1 count at every corner and in the three mismatch samples, and the error model, from its own runs of the DAC and the integrator, counts within 1 of it. With the C_f flip between the halves in phase 1, it read 2 high at ff_hot (48 against 46), because the flip kept only a quarter to a third of the integrator state. The flip now takes a clock of its own with C_f in the integrating loop, and `mct` counts 47 at each corner against 47, 48 and 46. `doc/failures.md` has the figures read from the integrator's output.
 
 Other figures of the same runs:
 
@@ -55,7 +61,11 @@ Other figures of the same runs:
 | transistor count of MCT 5 (ideal count) | 47 (47) | 47 (48) | 47 (46) | `mct` |
 | OTA DC gain | 67.5 dB | 65.8 dB | 66.7 dB | `ota` |
 | OTA wake-up | 319 ns | 370 ns | 234 ns | `ota` |
-| power: core, reference, conversion logic, held logic | 15.64, 1.35, 40.63, 0.19 uW, 57.81 uW in all | | | `power` |
+| power: core, reference, conversion logic, held logic | 15.64, 1.35, 39.80, 0.21 uW, 56.99 uW in all | | | `power` |
+| the model's MCT 5 charge ratio and count | 0.7294, 47 | 0.7270, 47 | 0.7347, 48 | `mct` (model blocks) |
+| noise at the input: comparator, kT/C of x, kT/C of vcmh, tracking | | | 224, 115, 85, 102 uV rms | `model` |
+| leakage: largest shift of a transition | 78 uV | 18 uV | 519 uV | `model` |
+| spread of the INL read from the counts against the true INL, p95 | 0.30 LSB | 0.39 LSB | 0.47 LSB | `model` |
 
 The `hold` bench, run outside CI, shows what is left of the hold node's droop: with x at vcm, x and vcmh drift within 0.04 mV of each other over a frame at every corner, but with x held 0.45 V below or above vcm, x - vcmh moves by 1.38 and -2.35 mV at ff_hot (`signoff sim signoff/thusar.toml hold --corner ff_hot` on commit 62c6cab; `doc/failures.md`). `doc/benches.md` has the records and the crossed corners.
 

@@ -36,22 +36,87 @@ The sign-off corners are tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, -40 C, wcs resis
 
 ## Performance
 
-RESULTS
+Figures of the whole `.ci/run` on a clean clone of commit 2e12f3f. The source says whether a figure comes from a transistor bench on the extracted DAC core (every other block from its schematic), from the error model (its parameters from block runs of the same extracted core at the same corner), or from the logic.
+
+| figure | limit | tt | ss_cold | ff_hot | source |
+| --- | --- | --- | --- | --- | --- |
+| DC error of eight inputs, uncalibrated, after gain and offset | at most 2 LSB | 0.65 | 0.51 | 0.42 | transistors |
+| INL after calibration, 95th percentile of 200 draws | at most 1.0 LSB | 0.545 | 0.507 | 0.684 | model |
+| INL before calibration, 95th percentile | printed | 0.795 | 0.840 | 0.967 | model |
+| INL after calibration at code centres, 95th percentile | | 0.534 | 0.547 | 0.631 | model |
+| SNDR after calibration near Nyquist at 125 C, 5th percentile | at least 55 dB | 57.53 | 55.15 | 57.79 | model |
+| SNDR after calibration near Nyquist at the corner's temperature, 5th percentile | | 57.51 | 50.06 | 57.79 | model |
+| self-test count of MCT 5 against its static count | at most 1 count | 0 | 1 | 1 | transistors |
+| the same, three seeded mismatch samples at tt | at most 1 count | 1, 0, 1 | | | transistors |
+| the model's count of MCT 5 against the transistor count | at most 1 count | 0 | 0 | 1 | model, transistors |
+| integrator OTA phase margin | at least 60 deg | 70.5 | 71.1 | 67.5 | transistors |
+| conversion power at 1 MS/s | at most 150 uW | 56.99 | | | transistors |
+| calibration ready after reset release | at most 1000 clocks | 934 | | | logic |
+| controller slack, 5 % derate, slow and fast Liberty | at least 0 ns | 0.263, 0.110 | | | routed logic |
+
+The INL is taken at transition levels against a best-fit line over the inputs 0 to 1.0 V. The SNDR is that of a full-scale sine at 499.8 kHz (2047 cycles in 4096 samples) through the calibrated transfer, with the sampling kT/C of x and vcmh, the comparator's noise at every decision, the tracking residual of the sampling gates and the leakage of x during the frame. The 5th percentile is the figure for the worst one part in twenty. At ss_cold the sampling gates leave a tracking residual of 1.04 mV rms near Nyquist, so the SNDR there is 50 dB (the specification binds it at 125 C only).
+
+Terms at the input at ff_hot, from the `model` bench:
+
+| term | uV rms |
+| --- | --- |
+| quantization | 286 |
+| comparator (`.noise` estimate over its integration window) | 224 |
+| kT/C of x (C_x = 490 fF) | 115 |
+| kT/C of vcmh | 85 |
+| tracking residual of the sampling gates | 102 |
+| leakage of x, largest shift of a transition | 519 (peak) |
+
+Power at tt, 1 MS/s, code 682 (`power` bench, two transistor runs side by side):
+
+| supply | uW |
+| --- | --- |
+| core (DAC drivers, comparators, `phase_gen`, vcm divider, OTA off) | 15.64 |
+| reference | 1.35 |
+| conversion logic, kit cells with estimated wires | 39.80 |
+| held logic, leakage | 0.21 |
+| total | 56.99 |
+
+The transistor frame has one buffer of the routed clock tree. The flow's Liberty estimate of the whole routed controller with one frame's activity is 99.7 uW.
 
 ## Reading INL and DNL from the counts
 
 After a test entry with `mct_index` 15, the eleven counts are read through `count` with `mct_index` 0 to 9 and 12. Written one a line to a file (`count0 = 47` to `count9 = 46`, `bridge = 30`), they give the converter's DNL and INL against a best-fit line:
 
 ```
-python3 -m thusar.linearity counts.txt
+python3 -m thusar.linearity --bridge-share 0.806 counts.txt
 ```
 
 The widths are k(n - 1/2) of each count, the weights are built from them as the controller builds its own and scaled to 1008 LSB for the MSB segment. The bridge count places the LSB segment on x. With S_X joining vg to x in that count, node a's coupling to vg carries charge beside the bridge, so only part of the count's charge is b3's weight on x in a conversion:
 
-SHARE
+| corner | tt | ss_cold | ff_hot |
+| --- | --- | --- | --- |
+| bridge share | 0.806 | 0.818 | 0.792 |
 
-One count of an MSB MCT is about 0.34 LSB, so the estimate is good to a few tenths of an LSB (the spread of the estimate against the true INL over the model's draws is in the table above).
+The command takes the share of the part's corner with `--bridge-share` (0.806 at tt above), and `thusar.linearity.from_counts` as `bridge_share`. Over the model's 200 draws the INL read from the eleven counts is within 0.30, 0.39 and 0.47 LSB of the true INL at tt, ss_cold and ff_hot (95th percentile of the largest difference).
+
+One count of an MSB MCT is about 0.34 LSB, which sets that spread.
 
 ## Curves
 
-CURVES
+The curves are made by `doc/plots.py` (`make plots`) from the run folders of the CI run of commit 2e12f3f: the `model` bench at tt and at ff_hot and the `power` bench at tt. The model's draws are drawn again from the block figures that each run printed, with the bench's seed.
+
+INL and DNL of the median draw at tt, before and after calibration (the DNL is the change of INL from one transition to the next):
+
+![INL and DNL](inl_dnl.png)
+
+The largest INL of each of the 200 draws at tt, before and after calibration, with the 95th percentile after calibration and the 1.0 LSB limit:
+
+![INL over the draws](inl_draws.png)
+
+The INL that `thusar.linearity` reads from the median draw's eleven counts, against its true INL:
+
+![Self-test estimate](self_test.png)
+
+The calibrated output's spectrum at ff_hot (125 C) for the draw at the 5th percentile of SNDR:
+
+![Spectrum](spectrum.png)
+
+Conversion power by supply:
+
+![Power](power.png)
