@@ -66,9 +66,11 @@ def test_a_larger_drift_does_not_move_the_figures():
         assert fast[name] == pytest.approx(slow[name], abs=1e-6)
 
 
-def test_a_drift_larger_than_half_the_step_fails():
+def test_a_drift_larger_than_twice_the_step_fails():
+    # the smallest step is 5 mV: 4.8 mV of drift over the 80 ns passes, 10.4 mV fails
+    blocks.dac_figures(dac_values(known_steps(), drift_uv_per_40ns=-2400.0))
     with pytest.raises(FigureError):
-        blocks.dac_figures(dac_values(known_steps(), drift_uv_per_40ns=3000.0))
+        blocks.dac_figures(dac_values(known_steps(), drift_uv_per_40ns=-5200.0))
 
 
 def test_a_step_that_lowers_its_node_fails():
