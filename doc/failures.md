@@ -63,6 +63,7 @@ Each failure met while designing, with its cause and the fix now in the design.
 - **The carries of the test settings read 2 % off.** The first windows released the node 90 ns after the code's preset. The preset's charge pulls vcm, which recovers over about 60 ns, and a (held at vcm by S_RA) couples that through the bridge into the floating node, which drifted by 0.2 mV in 35 ns while the reference step is 8.4 mV; the ratio of MCT 5 read 0.745. Fix: the test-setting windows hold their reset 400 ns after the preset. The ratio then read 0.7316 against the `mct` static window's 0.7276, whose MCT step goes down and reference step up, where the block steps both up.
 - **A linear drift correction left 14 % of the step at ff_hot.** At ff_hot the floating node drifts about 2 mV in 100 ns. Fix: each window steps the code and steps it back 40 ns later, and half the difference of the two edges is the step, so a drift that is linear over the 80 ns drops out.
 - **The hold block stopped at tt and 125 C.** The run of `sndr_cal` at tt and 125 C stopped at 1.85 us with a timestep too small at vref. Copies with a largest step of 0.5 ns and with reltol 1e-3 both ran through and read 2.56, 0.02, -1.36 mV and 2.50, 0.09, -1.31 mV. Fix: the deck steps at 0.5 ns at most.
+- **The planted bridge fault was not caught at ff_hot.** In the CI run of commit 2e12f3f the fault's `model` run at ff_hot stopped: the DAC block's check failed a window whose drift over its 80 ns was more than half its step, and b3 through the one-size-short bridge stepped 3.19 mV with 1.61 mV of drift, so signoff saw no value rather than a failed row. In the clean run the same window drifted 0.44 of its 3.66 mV step. Fix: a window fails only on a drift over twice its step; the step and its return take a linear drift out whatever its size.
 - **The bridge count overstates the LSB segment on x.** With S_X joining vg to x, a's coupling to vg adds its charge to the bridge's, so the count's charge over the MSB unit's is about 0.62 where b3 weighs 0.49 of a unit in a conversion. `thusar.linearity` took the count as b3's weight and read the INL of the model's draws 2.1 LSB off at p95. Fix: the linearity code takes the share of the count that is b3's weight on x (`bridge_share`, a figure of the drawn core that the model bench prints at each corner).
 
 ## Power bench
