@@ -24,26 +24,30 @@ Every bench is a plain ngspice deck in `benches/` that `signoff` runs at the cor
 
 ## Run times
 
-Wall time of each run in the whole `.ci/run` of commit cd1f9f1 on a clean clone, on this machine (8 cores), with both configurations at once, so about eleven runs shared the cores at first, and the power bench's own run of the same frame beside them. The first figure in parentheses is the same run in the CI run of commit 5d215f6, the second that of commit a0e998a (`mct` still at reltol 1e-4). This machine is about four times slower than the one of the first converter's figures: `dc8` at ff_hot of commit 1bad4cc, which had taken 261 s there, took 1025 s here with a few runs beside it.
+Wall time of each run in the whole `.ci/run` of commit 2e12f3f on a clean clone, on this machine (8 cores), with both configurations at once, so up to fifteen runs shared the cores. The figure in parentheses is the same run in the CI run of commit cd1f9f1, before the error model. `mct` in `signoff/thusar.toml` is now a command that runs the `dac` and `integrator` blocks beside its transistor deck.
 
 | bench | tt | ss_cold | ff_hot |
 | --- | --- | --- | --- |
-| `dc8` | 940 s (1363, 1528) | 958 s (1342, 1484) | 931 s (1331, 1523) |
-| `mct` | 1159 s (1587, 2895) | 1194 s (1583, 2851) | 1113 s (1519, 2738) |
-| `mct`, mismatch samples at tt | 1149, 1132 and 902 s (825 to 1582, 1993 to 2847) | | |
-| `mct` in `signoff/thusar_cdac.toml` | 1328 s (1568, 2840) | 1315 s (1582, 2843) | 1336 s (1564, 2721) |
-| `ota` | 115 s (132, 151) | 147 s (129, 149) | 137 s (137, 171) |
-| `power` (two runs side by side) | 1852 s (stopped at 270 ns after 804 s, 1237 s) | | |
-| `flow` (ORFS on 3 cores, then OpenSTA) | 730 s | | |
-| `rtl` | 16 s | | |
+| `dc8` | 1279 s (940) | 1233 s (958) | 1240 s (931) |
+| `mct` with the model's blocks | 1613 s (1159) | 1576 s (1194) | 1433 s (1113) |
+| `mct`, mismatch samples at tt | 1514, 1530 and 1592 s (1149, 1132, 902) | | |
+| `mct` in `signoff/thusar_cdac.toml` | 1868 s (1328) | 1956 s (1315) | 1847 s (1336) |
+| `model` | 917 s | 877 s | 872 s |
+| `model` at 125 C (`sndr_cal`) | 829 s | 800 s | 794 s |
+| `ota` | 162 s (115) | 156 s (147) | 253 s (137) |
+| `power` (two runs side by side) | 2453 s (1852) | | |
+| `flow` (ORFS on 3 cores, then OpenSTA) | 603 s (730) | | |
+| `rtl` | 13 s (16) | | |
+
+A `model` run is its five blocks, three at a time, then 200 draws in about 50 s. In the CI run at tt the `dac` block ended after 516 s, the `integrator` after 784 s and the last block after 868 s. In CI the runs take 13 to 15 minutes, over the 10 minutes aimed for (`ci-time` in `signoff/pending`). The blocks with the first, shorter `dac` deck took 185 to 241 s a corner on a machine shared with other work (commit 662453b, above); the present blocks were not timed alone. The `dac` block of the CI run already stepped at 2 ns at most.
 
 ### CI budget
 
-The whole `.ci/run` of commit cd1f9f1 took 51.7 minutes (converter 2959 s of `spec`, drawn core 1344 s) and 220 minutes of processor time in all (user time of the run). The runs of the table add to 274 minutes of wall time, more than the processor time, because up to twelve runs shared eight cores. By wall time, the nine `mct` runs take 65 %, the three `dc8` runs 17 %, the power bench 11 %, the flow 4 % (on about two cores), `ota` 2 %. The planted fault's three `ota` runs took 93 s after the converter's rows, and the unit tests, controller testbenches, layout and LVS about 2 minutes before them.
+The whole `.ci/run` of commit 2e12f3f took 77.9 minutes (converter 3888 s of `spec` and 658 s of planted faults, drawn core 1956 s) and 423 minutes of processor time (user time of the run), against 51.7 and 220 minutes for commit cd1f9f1. The runs of the table add to 457 minutes of wall time. By wall time, the nine `mct` runs take 54 %, the six `model` runs 19 %, the three `dc8` runs 14 %, the power bench 9 %, the flow 2 %, `ota` 2 %. The error model added its six runs (about 85 minutes of wall time, each three ngspice threads at first), the two block runs beside each of the six `mct` runs of the converter's configuration, and three `model` runs of the planted bridge fault with its own layout.
 
-The longest chain is one `dc8` run, then `ota`, then the power bench, then the planted fault: signoff started the power bench at 18.4 minutes, when the `dc8` runs had ended, and it ended at 49.3 minutes, the last run of the converter's rows. The drawn core's three `mct` runs ended at 22.4 minutes. In every recorded CI run signoff started the power frame only after the `dc8` runs, whatever the order of the benches in the configuration.
+The longest chain is one `dc8` run, then `ota`, then the power bench, then the planted faults: signoff started the power bench at 26.0 minutes, when the first `dc8` and `ota` runs had ended, it ended at 66.9 minutes, and the faults ended at 77.8 minutes. The drawn core's three `mct` runs ended at 35.0 minutes.
 
-The run stays inside its 120-minute limit on this machine, with the chain at about half of it. It is not near the 30 minutes aimed for, and on a 2-core machine the 220 minutes of processor time would need at least 110 minutes, close to the limit (`ci-time` in `signoff/pending`). What would shorten it most: the `mct` deck (65 % of the runs' wall time, the same circuit at the same three corners in both configurations), and the logic run of the power bench, which sets the chain. `dc8` at reltol 1e-3 took about 5 minutes a corner beside two others, but stopped at ff_hot with a timestep too small at 2.56 us and moved the codes at tt (0.42 LSB against 0.65 LSB after the fit), so it keeps the common 1e-4.
+The run stays inside its 120-minute limit on this machine, with the chain at about two thirds of it, far from the 30 minutes aimed for. On a 2-core machine the 423 minutes of processor time would need at least 212 minutes, beyond the limit (`ci-time` in `signoff/pending`). What would shorten it most: the `mct` deck, which runs the same circuit at the same three corners in both configurations (54 % of the runs' wall time), the power bench's logic run, which sets the chain, and the `model` run at ff_hot and 125 C, which repeats the ff_hot run because `sndr_cal` is run at 125 C at every corner.
 
 The earlier CI runs: commit 5d215f6 took 40.4 minutes with the power frame stopped early (converter 2298 s of `spec`, drawn core 1584 s), commit a0e998a 61.3 minutes (3478 s and 2846 s) and commit 6e6f5d0 99.4 minutes.
 
@@ -197,6 +201,25 @@ What failed there:
 - `hold` at `ff_hot_lv` shows the leakage of x at its worst: x held 0.45 V below vcm (0.09 V) rises 18.1 mV in a frame through the off NMOS of S_X and S_R. `dc8` at the same corner still converts within 0.52 LSB, because x sits that far from vcm only during the first trials.
 - The first cut of the chopped integrator was not yet in when `ota` was first run at the crossings (commit 8bc542a): its margin was 59.3 degrees at `ss_cold_rcbest`, where the integrate loop with S_A crossed over higher with best-case capacitors. The flip switches of the chopped integrator add series resistance to the C_f path, and the same corner gives 66.6 degrees since.
 - `hold` on the schematic DAC stopped with a timestep too small at node vref at `ss_cold_rcbest`; on the extracted DAC it runs.
+
+## Error model
+
+The `model` bench's figures in the CI run of commit 2e12f3f, 200 seeded draws at each corner and at 125 C at each corner. INL is the largest of a draw at transition levels against a best-fit line over the inputs 0 to 1.0 V, at its 95th percentile over the draws, and SNDR is the 5th percentile.
+
+| figure | tt | ss_cold | ff_hot | tt, 125 C | ss, 1.08 V, 125 C |
+| --- | --- | --- | --- | --- | --- |
+| `inl_cal_p95_lsb` | 0.545 | 0.507 | 0.684 | 0.540 | 0.527 |
+| `inl_raw_p95_lsb` | 0.795 | 0.840 | 0.967 | 0.847 | 0.901 |
+| `inl_cal_centres_p95_lsb` | 0.534 | 0.547 | 0.631 | 0.561 | 0.546 |
+| `inl_cal_nominal_lsb` (no mismatch) | 0.211 | 0.238 | 0.418 | 0.149 | 0.209 |
+| `sndr_cal_db`, median | 57.51, 57.88 | 50.06, 50.22 | 57.79, 58.21 | 57.53, 57.88 | 55.15, 55.43 |
+| `estimate_spread_p95_lsb`, with an ideal ISD | 0.302, 0.319 | 0.387, 0.358 | 0.468, 0.392 | 0.348, 0.378 | 0.440, 0.445 |
+| `mct5_count` (nominal capacitors) | 47 | 47 | 48 | 47 | 47 |
+| `cx_ff`, `bridge_share` | 541.4, 0.806 | 592.8, 0.818 | 490.0, 0.792 | 541.5, 0.807 | 593.0, 0.820 |
+| comparator, kT/C of x, kT/C of vcmh (uV rms) | 161, 95, 69 | 118, 79, 58 | 224, 115, 85 | 211, 109, 80 | 195, 104, 76 |
+| tracking (uV rms), leakage (uV, largest shift) | 264, 78 | 1036, 18 | 102, 519 | 205, 353 | 454, 411 |
+
+`clipped_share` and `cal_err_share` are 0 in every run, and the corrected full scale is 1015 LSB (1008 of the MSB weights, 15 of the LSB bits, less the pedestal of 8). Even with nominal capacitors the calibrated INL is 0.15 to 0.42 LSB, because each count carries up to half a count of quantization into its weight and the MSB carries differ by up to 3 % in the extraction (b8's carry is 14.94 mV against 14.69 mV for b4 at tt). The planted fault `bridge_one_size_short` took `inl_cal_p95_lsb` to 1.81 LSB at tt (`signoff sim signoff/thusar.toml model --corner tt --samples 0` on a scratch copy of commit 6f2d760 with the patch applied).
 
 ## Block runs for the error model
 
