@@ -219,7 +219,7 @@ The `model` bench's figures in the CI run of commit 2e12f3f, 200 seeded draws at
 | comparator, kT/C of x, kT/C of vcmh (uV rms) | 161, 95, 69 | 118, 79, 58 | 224, 115, 85 | 211, 109, 80 | 195, 104, 76 |
 | tracking (uV rms), leakage (uV, largest shift) | 264, 78 | 1036, 18 | 102, 519 | 205, 353 | 454, 411 |
 
-`clipped_share` and `cal_err_share` are 0 in every run, and the corrected full scale is 1015 LSB (1008 of the MSB weights, 15 of the LSB bits, less the pedestal of 8). Even with nominal capacitors the calibrated INL is 0.15 to 0.42 LSB, because each count carries up to half a count of quantization into its weight and the MSB carries differ by up to 3 % in the extraction (b8's carry is 14.94 mV against 14.69 mV for b4 at tt). The planted fault `bridge_one_size_short` took `inl_cal_p95_lsb` to 1.81 LSB at tt (`signoff sim signoff/thusar.toml model --corner tt --samples 0` on a scratch copy of commit 6f2d760 with the patch applied).
+`clipped_share` and `cal_err_share` are 0 in every run, and the corrected full scale is 1015 LSB (1008 of the MSB weights, 15 of the LSB bits, less the pedestal of 8). Even with nominal capacitors the calibrated INL is 0.15 to 0.42 LSB, because each count carries up to half a count of quantization into its weight and the MSB carries differ by up to 3 % in the extraction (b8's carry is 14.94 mV against 14.69 mV for b4 at tt). The planted fault `bridge_one_size_short` took `inl_cal_p95_lsb` to 1.81 LSB at tt (`signoff sim signoff/thusar.toml model --corner tt --samples 0` on a scratch copy of commit c56f377 with the patch applied).
 
 ## Block runs for the error model
 
