@@ -378,9 +378,9 @@ test that covers it.
        chain.
      - The two runs against one run of the whole frame (53.11 against 53.79 uW at
        the earlier wire estimate, ``doc/benches.md``); the CI run of commit
-       cd1f9f1, 51.7 minutes and 220 minutes of processor time, with the power
-       bench at the end of its longest chain. The aim of 30 minutes is not met
-       (``ci-time`` in ``signoff/pending``).
+       2e12f3f, with every locked row in it, 77.9 minutes and 423 minutes of
+       processor time, with the power bench on its longest chain. The aim of 30
+       minutes is not met (``ci-time`` in ``signoff/pending``).
    * - 19
      - Fed the transistor run's own static ratio, the model's count could differ from
        the transistor count only through its ISD half, and a model that let the
