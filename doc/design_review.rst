@@ -374,8 +374,10 @@ test that covers it.
      - serious
      - The power bench runs the core with the controller in d_cosim and the
        conversion logic alone as kit cells side by side and adds their supplies.
-       ``doc/benches.md`` keeps the CI budget in core-minutes and its longest
-       chain.
+       The integrator figures of the model and of ``mct`` come from a run of the
+       integrator alone through ``phase_gen`` with the OTA already on, not from a
+       zero-step run through the whole controller. ``doc/benches.md`` keeps the CI
+       budget in core-minutes and its longest chain.
      - The two runs against one run of the whole frame (53.11 against 53.79 uW at
        the earlier wire estimate, ``doc/benches.md``); the CI run of commit
        2e12f3f, with every locked row in it, 77.9 minutes and 423 minutes of
