@@ -128,20 +128,20 @@ The SDC (`flow/thusar_ctrl.sdc`) has the 14 MHz clock, a 5 % derate early and la
 
 The clock tree may use sg13g2_buf_2 and sg13g2_buf_4 only. With the flow's default choice of sg13g2_buf_8 the clock group took 52.8 of 118.8 uW of Liberty power (commit 7212b69), with the smaller buffers 32.7 of 98.2 uW, and the tree is now 105 sg13g2_buf_4.
 
-Figures of the CI run of commit c0e946a (the same as in that of commit cd1f9f1, whose frame for the Liberty power was at code 600 and gave 98.24 uW):
+Figures of the CI run of commit 2e12f3f, with the bridge count's controller:
 
 | figure | value |
 | --- | --- |
 | violations (DRC, antenna, electrical) | 0 (0, 0, 0) |
-| setup and hold slack, slow | 0.593, 0.218 ns |
-| setup and hold slack, fast | 3.579, 0.095 ns |
-| conversion clock nets, routed wire | 52 nets, 299.1 fF |
-| conversion clock nets, estimate at 1.0 fF a pin | 238.0 fF |
-| conversion nets, routed wire | 819 nets, 3254.3 fF |
-| conversion nets, estimate at 1.0 fF a pin | 3148.5 fF |
-| mean routed wire of the other conversion nets | 3.85 fF |
-| Liberty power of the controller, typical | 100.27 uW (clock group 32.98 uW) |
-| ORFS run time, 3 cores, in CI | 636 s |
+| setup and hold slack, slow | 1.054, 0.263 ns |
+| setup and hold slack, fast | 3.772, 0.110 ns |
+| conversion clock nets, routed wire | 54 nets, 273.6 fF |
+| conversion clock nets, estimate at 1.0 fF a pin | 237.0 fF |
+| conversion nets, routed wire | 773 nets, 2928.5 fF |
+| conversion nets, estimate at 1.0 fF a pin | 2958.5 fF |
+| mean routed wire of the other conversion nets | 3.69 fF |
+| Liberty power of the controller, typical | 99.72 uW |
+| ORFS run time, 3 cores, in CI | 596 s |
 
 The flow's parasitics come from one set of extraction rules, used at both corners, so the slow corner is not timed with the worst-case wire resistance and capacitance, nor the fast one with the best case. The Liberty power is that of the whole controller with its clock tree and one frame's activity at code 682. The transistor frame of `power` has the conversion logic with one buffer of the tree, so the two are not the same figure (`doc/benches.md`).
 
@@ -181,7 +181,7 @@ make test    # unit tests, controller testbench, then signoff run on each config
 
 `make test` installs the Python test runner from `requirements.txt` when it is missing, and runs the two configurations at once. `make layout` draws the DAC core into `build/layout/cdac.gds` (every bench needs it, and the bench targets make it first), and `make layout-png` the picture below. `make records` runs the benches that carry no row (`hold`, `isd0`, `comp`, `edges`) at every corner, `make crossed` each block's shortest bench at the crossed corners of `benches/crossed.toml`, `make power` the power bench alone, `make power-whole` the same frame with the core and the logic in one deck (the check of the two-run split), `make model` the error model at every corner and at 125 C, `make plots` the datasheet's curves from the runs of `make model` and `make power`, and `make flow` the controller's flow. The results are recorded in `doc/benches.md`.
 
-On this machine one `mct` run takes about 19 to 22 minutes of ngspice beside ten others, and the locked rows need nine of them (three corners and three mismatch samples in `signoff/thusar.toml`, three corners in `signoff/thusar_cdac.toml`). The whole `.ci/run` of commit cd1f9f1 took 51.7 minutes on 8 cores and 220 minutes of processor time (see `doc/benches.md`).
+On this machine one `mct` run takes about 24 to 33 minutes of ngspice beside a dozen others, and the locked rows need nine of them (three corners and three mismatch samples in `signoff/thusar.toml`, three corners in `signoff/thusar_cdac.toml`), and six `model` runs of 13 to 15 minutes. The whole `.ci/run` of commit 2e12f3f took 77.9 minutes on 8 cores and 423 minutes of processor time (see `doc/benches.md`).
 
 ## Layout of the repository
 
