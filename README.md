@@ -18,7 +18,7 @@ It runs from 1.08 to 1.32 V over -40 to 125 C, with a 14 MHz clock and a 1.0 V r
 
 ## Results
 
-The rows below are the specification's, as locked in `signoff/thusar.limits.toml` and `signoff/thusar_cdac.limits.toml`. The converter's transistor figures come from benches that simulate the extracted DAC core (Magic, capacitance only) with every other block from its schematic, the model's from the error model with its parameters from block runs of the same extracted core, and the logic figures from the controller's logic simulation and its routed flow. The figures are those of the whole `.ci/run` on a clean clone of commit 2e12f3f (both configurations, CI_MINUTES minutes on 8 cores), which ended CI_VERDICT.
+The rows below are the specification's, as locked in `signoff/thusar.limits.toml` and `signoff/thusar_cdac.limits.toml`. The converter's transistor figures come from benches that simulate the extracted DAC core (Magic, capacitance only) with every other block from its schematic, the model's from the error model with its parameters from block runs of the same extracted core, and the logic figures from the controller's logic simulation and its routed flow. The figures are those of the whole `.ci/run` on a clean clone of commit 2e12f3f (both configurations, 77.9 minutes on 8 cores), whose rows all passed, while its planted bridge fault's run at ff_hot stopped (`doc/failures.md`). The CI run of commit 71edfb2, with that fixed, gave the same figures in 78.2 minutes and ended SIGNOFF PASS for both configurations, with the three planted faults of the converter caught (the bridge fault's `inl_cal` at 1.81, 1.73 and 1.93 LSB).
 
 | row | limit | tt | ss_cold | ff_hot | source | status |
 | --- | --- | --- | --- | --- | --- | --- |
@@ -45,7 +45,7 @@ The rows below are the specification's, as locked in `signoff/thusar.limits.toml
 Notes to the table:
 - (a) One frame at code 682 in two transistor runs side by side, the core with the controller in d_cosim and the conversion logic alone as kit cells, each of its nets with 0.5 fF plus 1.0 fF a pin of estimated wire and its clock through one kit buffer, plus the held logic's leakage (`doc/benches.md`). The routed controller's clock tree of 105 buffers is not in the frame (`power-clock-tree` in `signoff/pending`). The flow's Liberty estimate of the whole routed controller stands beside it (Controller flow).
 - (b) The flow script times the slow and fast Liberty corners itself, so the rows stand in the tt column.
-- (c) 95th percentile over 200 seeded mismatch draws of the largest INL of a draw, at transition levels against a best-fit line over the inputs 0 to 1.0 V. At code centres the same figure is 0.534, 0.547 and 0.631 LSB. The planted fault `bridge_one_size_short` took it to 1.81 LSB at tt (outside CI, `doc/benches.md`).
+- (c) 95th percentile over 200 seeded mismatch draws of the largest INL of a draw, at transition levels against a best-fit line over the inputs 0 to 1.0 V. At code centres the same figure is 0.534, 0.547 and 0.631 LSB. The planted fault `bridge_one_size_short` takes it to 1.81, 1.73 and 1.93 LSB (CI run of commit 71edfb2).
 - (d) 5th percentile over the same draws, a full-scale sine at 499.8 kHz, each corner at 125 C (so ss at 1.08 V too, where the sampling gates track worst). At the corners' own temperatures the model gives 57.51 dB at tt and 50.06 dB at ss_cold (-40 C), where the gates' tracking residual is 1.04 mV rms (`tracking-budget` in `signoff/pending`).
 
 The self-test count is within 1 count at every corner and in the three mismatch samples, and the error model, from its own runs of the DAC and the integrator, counts within 1 of it. With the C_f flip between the halves in phase 1, it read 2 high at ff_hot (48 against 46), because the flip kept only a quarter to a third of the integrator state. The flip now takes a clock of its own with C_f in the integrating loop, and `mct` counts 47 at each corner against 47, 48 and 46. `doc/failures.md` has the figures read from the integrator's output.

@@ -43,7 +43,7 @@ A `model` run is its five blocks, three at a time, then 200 draws in about 50 s.
 
 ### CI budget
 
-The whole `.ci/run` of commit 2e12f3f took 77.9 minutes (converter 3888 s of `spec` and 658 s of planted faults, drawn core 1956 s) and 423 minutes of processor time (user time of the run), against 51.7 and 220 minutes for commit cd1f9f1. The runs of the table add to 457 minutes of wall time. By wall time, the nine `mct` runs take 54 %, the six `model` runs 19 %, the three `dc8` runs 14 %, the power bench 9 %, the flow 2 %, `ota` 2 %. The error model added its six runs (about 85 minutes of wall time, each three ngspice threads at first), the two block runs beside each of the six `mct` runs of the converter's configuration, and three `model` runs of the planted bridge fault with its own layout.
+The CI run of commit 71edfb2 took 78.2 minutes and 414 minutes of processor time, and ended SIGNOFF PASS on both configurations. The whole `.ci/run` of commit 2e12f3f took 77.9 minutes (converter 3888 s of `spec` and 658 s of planted faults, drawn core 1956 s) and 423 minutes of processor time (user time of the run), against 51.7 and 220 minutes for commit cd1f9f1. The runs of the table add to 457 minutes of wall time. By wall time, the nine `mct` runs take 54 %, the six `model` runs 19 %, the three `dc8` runs 14 %, the power bench 9 %, the flow 2 %, `ota` 2 %. The error model added its six runs (about 85 minutes of wall time, each three ngspice threads at first), the two block runs beside each of the six `mct` runs of the converter's configuration, and three `model` runs of the planted bridge fault with its own layout.
 
 The longest chain is one `dc8` run, then `ota`, then the power bench, then the planted faults: signoff started the power bench at 26.0 minutes, when the first `dc8` and `ota` runs had ended, it ended at 66.9 minutes, and the faults ended at 77.8 minutes. The drawn core's three `mct` runs ended at 35.0 minutes.
 
@@ -219,7 +219,7 @@ The `model` bench's figures in the CI run of commit 2e12f3f, 200 seeded draws at
 | comparator, kT/C of x, kT/C of vcmh (uV rms) | 161, 95, 69 | 118, 79, 58 | 224, 115, 85 | 211, 109, 80 | 195, 104, 76 |
 | tracking (uV rms), leakage (uV, largest shift) | 264, 78 | 1036, 18 | 102, 519 | 205, 353 | 454, 411 |
 
-`clipped_share` and `cal_err_share` are 0 in every run, and the corrected full scale is 1015 LSB (1008 of the MSB weights, 15 of the LSB bits, less the pedestal of 8). Even with nominal capacitors the calibrated INL is 0.15 to 0.42 LSB, because each count carries up to half a count of quantization into its weight and the MSB carries differ by up to 3 % in the extraction (b8's carry is 14.94 mV against 14.69 mV for b4 at tt). The planted fault `bridge_one_size_short` took `inl_cal_p95_lsb` to 1.81 LSB at tt (`signoff sim signoff/thusar.toml model --corner tt --samples 0` on a scratch copy of commit c56f377 with the patch applied).
+`clipped_share` and `cal_err_share` are 0 in every run, and the corrected full scale is 1015 LSB (1008 of the MSB weights, 15 of the LSB bits, less the pedestal of 8). Even with nominal capacitors the calibrated INL is 0.15 to 0.42 LSB, because each count carries up to half a count of quantization into its weight and the MSB carries differ by up to 3 % in the extraction (b8's carry is 14.94 mV against 14.69 mV for b4 at tt). The planted fault `bridge_one_size_short` takes `inl_cal_p95_lsb` to 1.81, 1.73 and 1.93 LSB at tt, ss_cold and ff_hot (CI run of commit 71edfb2, which gave the clean figures above again).
 
 ## Block runs for the error model
 

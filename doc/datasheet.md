@@ -36,7 +36,7 @@ The sign-off corners are tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, -40 C, wcs resis
 
 ## Performance
 
-Figures of the whole `.ci/run` on a clean clone of commit 2e12f3f. The source says whether a figure comes from a transistor bench on the extracted DAC core (every other block from its schematic), from the error model (its parameters from block runs of the same extracted core at the same corner), or from the logic.
+Figures of the whole `.ci/run` on a clean clone of commit 2e12f3f; the CI run of commit 71edfb2 gave the same figures and ended SIGNOFF PASS. The source says whether a figure comes from a transistor bench on the extracted DAC core (every other block from its schematic), from the error model (its parameters from block runs of the same extracted core at the same corner), or from the logic.
 
 | figure | limit | tt | ss_cold | ff_hot | source |
 | --- | --- | --- | --- | --- | --- |
