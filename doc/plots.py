@@ -4,7 +4,6 @@
 #   PYTHONPATH=. python3 doc/plots.py --model RUN --hot RUN --power RUN (make plots)
 # RUN is a run folder of signoff (build/signoff/NAME/spec/BENCH/CORNER).
 import argparse
-import math
 import re
 import sys
 from pathlib import Path

@@ -101,12 +101,18 @@ def check_count(count, name):
         raise ValueError(f"{name} = {count} is outside 0 to {isd.CYCLES}")
 
 
+def carry_weights(carries):
+    """Bit weights from the widths of a segment's major carries, lowest bit first:
+    W_0 = V_0 and W_i = V_i + W_0 + ... + W_(i-1)."""
+    weights = []
+    for carry in carries:
+        weights.append(carry + sum(weights))
+    return weights
+
+
 def segment_weights(counts):
     """Bit weights of one segment in count units, lowest bit first."""
-    weights = []
-    for count in counts:
-        weights.append(isd.width(count) + sum(weights))
-    return weights
+    return carry_weights([isd.width(count) for count in counts])
 
 
 def weights_from_counts(msb_counts, lsb_counts, bridge_count=None, bridge_share=1.0):

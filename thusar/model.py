@@ -80,15 +80,6 @@ def require_steps(figures, names):
         raise ParameterError(f"steps not positive: {', '.join(wrong)}")
 
 
-def carry_weights(carries):
-    """Bit weights from the major-carry steps, lowest bit first: W_0 = V_0 and
-    W_i = V_i + W_0 + ... + W_(i-1)."""
-    weights = []
-    for carry in carries:
-        weights.append(carry + sum(weights))
-    return weights
-
-
 class ParameterError(ValueError):
     pass
 
@@ -134,7 +125,7 @@ class Parameters:
 
     @staticmethod
     def msb_charges(figures):
-        return dict(zip(MSB_BITS[::-1], carry_weights([figures[name] for name in TEST_MSB])))
+        return dict(zip(MSB_BITS[::-1], linearity.carry_weights([figures[name] for name in TEST_MSB])))
 
     @classmethod
     def agreement(cls, figures):
@@ -151,13 +142,13 @@ class Parameters:
     def from_figures(cls, figures, temp_c, cap_scale, vref):
         require(figures, ALL_FIGURES)
         require_steps(figures, DAC_FIGURES)
-        conv = dict(zip(MSB_BITS[::-1], carry_weights([figures[name] for name in CONV_MSB])))
-        conv.update(zip(LSB_BITS[::-1], carry_weights([figures[name] for name in CONV_LSB])))
+        conv = dict(zip(MSB_BITS[::-1], linearity.carry_weights([figures[name] for name in CONV_MSB])))
+        conv.update(zip(LSB_BITS[::-1], linearity.carry_weights([figures[name] for name in CONV_LSB])))
         parameters = cls(
             conv=conv, test_msb=cls.msb_charges(figures), ref_mv=figures["isd_ref_mv"],
             fixed_h1=figures["fixed_h1"], fixed_h2=figures["fixed_h2"],
             flip_gain=figures["flip_gain"], flip_offset=figures["flip_offset"],
-            test_lsb=dict(zip(LSB_BITS[::-1], carry_weights([figures[name] for name in TEST_LSB]))),
+            test_lsb=dict(zip(LSB_BITS[::-1], linearity.carry_weights([figures[name] for name in TEST_LSB]))),
             lsb_ref_mv=figures["lsb_ref_mv"], bridge_mv=figures["bridge_b3_mv"],
             bridge_ref_mv=figures["bridge_ref_mv"],
             hold_mv=(figures["hold_lo_mv"], figures["hold_mid_mv"], figures["hold_hi_mv"]),
