@@ -438,3 +438,10 @@ test that covers it.
        1.0 V, and ``inl_cal_centres_p95_lsb`` at code centres.
      - Planted fault ``bridge_one_size_short`` (the bridge drawn 2.25 um square in
        the layout and the schematic, so LVS matches) must fail ``inl_cal``.
+   * - minor
+     - The README and datasheet, as built, gave 56.99 uW of conversion power, without
+       the controller's clock tree.
+     - minor
+     - They give 116.7 uW with the flow's Liberty estimate of the whole controller, the
+       frame beside it.
+     - ``flow`` bench's ``liberty_power_uw``.

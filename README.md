@@ -29,7 +29,7 @@ The rows below are the specification's, as locked in `signoff/thusar.limits.toml
 | `mct_count` of the drawn core's configuration | at most 1 count | 0 | 1 | 1 | extracted DAC, judged on the layout | met |
 | `model_agreement` (`mct.model_err`) | at most 1 count | 0 | 0 | 1 | model against the transistors | met |
 | `ota_pm` (`ota.pm_deg`) | at least 60 deg | 70.5 | 71.1 | 67.5 | schematic (the OTA and integrator switches are not drawn) | met |
-| `power_conv` (`power.conv_uw`) (a) | at most 150 uW | 56.99 | | | extracted DAC, conversion logic as kit cells with estimated wires | met |
+| `power_conv` (`power.conv_uw`) (a) | at most 150 uW | 116.7 (56.99, transistor frame without the controller's clock tree) | | | core and reference on transistors, whole routed controller from the flow's Liberty estimate | met |
 | `inl_cal` (`model.inl_cal_p95_lsb`) (c) | at most 1.0 LSB | 0.545 | 0.507 | 0.684 | model | met |
 | `inl_cal_stretch` | at most 0.5 LSB | 0.545 | 0.507 | 0.684 | model | missed (stretch) |
 | `inl_raw` (`model.inl_raw_p95_lsb`) | printed | 0.795 | 0.840 | 0.967 | model | printed |

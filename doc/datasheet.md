@@ -50,7 +50,7 @@ Figures of the whole `.ci/run` on a clean clone of commit 2e12f3f; the CI run of
 | the same, three seeded mismatch samples at tt | at most 1 count | 1, 0, 1 | | | transistors |
 | the model's count of MCT 5 against the transistor count | at most 1 count | 0 | 0 | 1 | model, transistors |
 | integrator OTA phase margin | at least 60 deg | 70.5 | 71.1 | 67.5 | transistors |
-| conversion power at 1 MS/s | at most 150 uW | 56.99 | | | transistors |
+| conversion power at 1 MS/s | at most 150 uW | 116.7 (56.99, transistor frame without the controller's clock tree) | | | core and reference on transistors, whole routed controller from the flow's Liberty estimate |
 | calibration ready after reset release | at most 1000 clocks | 934 | | | logic |
 | controller slack, 5 % derate, slow and fast Liberty | at least 0 ns | 0.263, 0.110 | | | routed logic |
 
@@ -76,6 +76,7 @@ Power at tt, 1 MS/s, code 682 (`power` bench, two transistor runs side by side):
 | conversion logic, kit cells with estimated wires | 39.80 |
 | held logic, leakage | 0.21 |
 | total | 56.99 |
+| total with the whole routed controller (flow's Liberty estimate, 99.7 uW) in place of the two logic rows | 116.7 |
 
 The transistor frame has one buffer of the routed clock tree. The flow's Liberty estimate of the whole routed controller with one frame's activity is 99.7 uW.
 
