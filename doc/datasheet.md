@@ -78,7 +78,7 @@ Power at tt, 1 MS/s, code 682 (`power` bench, two transistor runs side by side):
 | total | 56.99 |
 | total with the whole routed controller (flow's Liberty estimate, 99.7 uW) in place of the two logic rows | 116.7 |
 
-The transistor frame has one buffer of the routed clock tree. The flow's Liberty estimate of the whole routed controller with one frame's activity is 99.7 uW.
+The transistor frame has one buffer of the routed clock tree, and the flow's estimate has the activity of the same frame.
 
 ## Reading INL and DNL from the counts
 
