@@ -89,7 +89,7 @@ records: rtl layout
 	signoff sim signoff/thusar.toml edges
 
 # Each block's shortest bench at the crossed corners of benches/crossed.toml.
-CROSSED := ss_cold_hv ff_hot_lv ss_cold_rcbest ff_hot_rcworst
+CROSSED := ss_cold_hv ss_cold_rcbest ff_hot_rcworst
 crossed: rtl layout
 	for bench in hold ota comp dc8; do \
 	  for corner in $(CROSSED); do signoff sim benches/crossed.toml $$bench --corner $$corner; done; \

@@ -177,16 +177,17 @@ The worst setup path at slow runs from `mod` through the count window into the c
 
 ## Crossed corners
 
-The sign-off corners pair slow transistors with cold, low supply and worst-case passives, and fast ones with hot, high supply and best-case passives. `benches/crossed.toml` adds the crossings that the specification's ranges allow, and `make crossed` runs each block's shortest bench there. None of this runs in CI.
+The sign-off corners pair slow transistors with cold, low supply and worst-case passives, and fast ones with hot, best-case passives and either supply (`ff_hot` at 1.32 V, `ff_hot_lv` at 1.08 V). `benches/crossed.toml` adds the crossings that the specification's ranges allow, and `make crossed` runs each block's shortest bench there. None of this runs in CI.
 
 | corner | process | vdd | temp | res, cap |
 | --- | --- | --- | --- | --- |
 | `ss_cold_hv` | ss | 1.32 V | -40 C | wcs |
-| `ff_hot_lv` | ff | 1.08 V | 125 C | bcs |
 | `ss_cold_rcbest` | ss | 1.08 V | -40 C | bcs |
 | `ff_hot_rcworst` | ff | 1.32 V | 125 C | wcs |
 
 Figures from `signoff sim benches/crossed.toml BENCH --corner CORNER`. The `ota` and `hold` figures come from commit 30e56b2 (chopped ISD, extracted DAC), the `comp` figures from commit 8bc542a (the comparators have not changed since), the `dc8` figures from commit a0e998a (the slimmer `phase_gen`; 0.4151, 0.5158, 0.6513 and 0.6729 LSB, the same to two decimals as on commits 30e56b2 and 3fb6e98 with the kit delay gates).
+
+The `ff_hot_lv` column below was run while that corner was still a crossed one, and it is a sign-off corner now.
 
 | bench, figure | ss_cold_hv | ff_hot_lv | ss_cold_rcbest | ff_hot_rcworst |
 | --- | --- | --- | --- | --- |

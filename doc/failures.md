@@ -65,6 +65,7 @@ Each failure met while designing, with its cause and the fix now in the design.
 - **The hold block stopped at tt and 125 C.** The run of `sndr_cal` at tt and 125 C stopped at 1.85 us with a timestep too small at vref. Copies with a largest step of 0.5 ns and with reltol 1e-3 both ran through and read 2.56, 0.02, -1.36 mV and 2.50, 0.09, -1.31 mV. Fix: the deck steps at 0.5 ns at most.
 - **The planted bridge fault was not caught at ff_hot.** In the CI run of commit 2e12f3f the fault's `model` run at ff_hot stopped: the DAC block's check failed a window whose drift over its 80 ns was more than half its step, and b3 through the one-size-short bridge stepped 3.19 mV with 1.61 mV of drift, so signoff saw no value rather than a failed row. In the clean run the same window drifted 0.44 of its 3.66 mV step. Fix: a window fails only on a drift over twice its step; the step and its return take a linear drift out whatever its size.
 - **The bridge count overstates the LSB segment on x.** With S_X joining vg to x, a's coupling to vg adds its charge to the bridge's, so the count's charge over the MSB unit's is about 0.62 where b3 weighs 0.49 of a unit in a conversion. `thusar.linearity` took the count as b3's weight and read the INL of the model's draws 2.1 LSB off at p95. Fix: the linearity code takes the share of the count that is b3's weight on x (`bridge_share`, a figure of the drawn core that the model bench prints at each corner).
+- **INL and SNDR after calibration missed at ff, 1.08 V and 125 C (open).** At `ff_hot_lv` the `model` bench gives 1.387 LSB of `inl_cal` at p95 and 53.99 dB of `sndr_cal` at p5 (signoff sim on the tree of commit 284d757), against 0.684 LSB and 57.79 dB at `ff_hot`. Its hold block moves x - vcmh by 24.7 mV with x 0.49 V below vcm and by -6.8 mV above it, against about 1.4 and -2.3 mV at `ff_hot`, so a transition shifts by up to 3.17 mV, and nominal capacitors alone give 1.305 LSB. The low supply starts the first trials with x nearest ground, where the off NMOS of S_X and S_R leak most (the note on x leaking towards vcm, above). Fix: none yet. `mct` at the same corner counts 48 against an ideal 47 and the model 48, within its rows.
 
 ## Power bench
 
