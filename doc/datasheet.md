@@ -32,7 +32,7 @@ The common mode `vcm` (vdd/2) comes from the macro's own divider. Codes are vali
 | input | 0 to 1.0 V, single-ended |
 | calibration | 934 clocks from reset release (66.7 us) |
 
-The sign-off corners are tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, -40 C, wcs resistors and capacitors) and ff_hot (ff, 1.32 V, 125 C, bcs).
+The sign-off corners are tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, -40 C, wcs resistors and capacitors), ff_hot (ff, 1.32 V, 125 C, bcs) and ff_hot_lv (ff, 1.08 V, 125 C, bcs).
 
 ## Performance
 
