@@ -18,54 +18,54 @@ It runs from 1.08 to 1.32 V over -40 to 125 C, with a 14 MHz clock and a 1.0 V r
 
 ## Results
 
-The rows below are the specification's, as locked in `signoff/thusar.limits.toml` and `signoff/thusar_cdac.limits.toml`. The converter's transistor figures come from benches that simulate the extracted DAC core (Magic, capacitance only) with every other block from its schematic, the model's from the error model with its parameters from block runs of the same extracted core, and the logic figures from the controller's logic simulation and its routed flow. The figures are those of the whole `.ci/run` on a clean clone of commit 2e12f3f (both configurations, 77.9 minutes on 8 cores), whose rows all passed, while its planted bridge fault's run at ff_hot stopped (`doc/failures.md`). The CI run of commit 71edfb2, with that fixed, gave the same figures in 78.2 minutes and ended SIGNOFF PASS for both configurations, with the three planted faults of the converter caught (the bridge fault's `inl_cal` at 1.81, 1.73 and 1.93 LSB).
+The rows below are the specification's, as locked in `signoff/thusar.limits.toml` and `signoff/thusar_cdac.limits.toml`. The converter's transistor figures come from benches that simulate the extracted DAC core (Magic, capacitance only) with every other block from its schematic, the model's from the error model with its parameters from block runs of the same extracted core, and the logic figures from the controller's logic simulation and its routed flow. The figures are those of the whole `.ci/run` on a clean clone of commit 98ccfce (both configurations, 40.9 minutes on 8 cores), the first with the fourth corner `ff_hot_lv` (ff, 1.08 V, 125 C). It ended SIGNOFF PASS for the drawn core and SIGNOFF OPEN for the converter: `inl_cal` and `sndr_cal` miss their limits at `ff_hot_lv`, and the planted bridge fault can catch nothing while `inl_cal` fails without it. All three stand in `signoff/pending`. At tt, ss_cold and ff_hot every figure is the same as in the CI run of commit 71edfb2, which ended SIGNOFF PASS on three corners.
 
-| row | limit | tt | ss_cold | ff_hot | source | status |
-| --- | --- | --- | --- | --- | --- | --- |
-| `function_tt` (`dc8.max_err_lsb`) | at most 2 LSB | 0.65 | | | extracted DAC | met |
-| `dc_linearity` (`dc8.max_err_lsb`) | at most 2 LSB | 0.65 | 0.51 | 0.42 | extracted DAC | met |
-| `mct_count` (`mct.count_err`) | at most 1 count | 0 | 1 | 1 | extracted DAC | met |
-| `mct_count_mismatch`, three seeded samples at tt | at most 1 count | 1, 0, 1 | | | extracted DAC | met |
-| `mct_count` of the drawn core's configuration | at most 1 count | 0 | 1 | 1 | extracted DAC, judged on the layout | met |
-| `model_agreement` (`mct.model_err`) | at most 1 count | 0 | 0 | 1 | model against the transistors | met |
-| `ota_pm` (`ota.pm_deg`) | at least 60 deg | 70.5 | 71.1 | 67.5 | schematic (the OTA and integrator switches are not drawn) | met |
-| `power_conv` (`power.conv_uw`) (a) | at most 150 uW | 116.7 (56.99, transistor frame without the controller's clock tree) | | | core and reference on transistors, whole routed controller from the flow's Liberty estimate | met |
-| `inl_cal` (`model.inl_cal_p95_lsb`) (c) | at most 1.0 LSB | 0.545 | 0.507 | 0.684 | model | met |
-| `inl_cal_stretch` | at most 0.5 LSB | 0.545 | 0.507 | 0.684 | model | missed (stretch) |
-| `inl_raw` (`model.inl_raw_p95_lsb`) | printed | 0.795 | 0.840 | 0.967 | model | printed |
-| `sndr_cal` (`model.sndr_cal_db`) at 125 C (d) | at least 55 dB | 57.53 | 55.15 | 57.79 | model | met |
-| `rtl_bench` (`rtl.failures`) | 0 | 0 | | | RTL, Icarus and Verilator | met |
-| `rtl_reset` (`rtl.reset_unknowns`) | 0 | 0 | | | RTL, Icarus | met |
-| `cal_ready` (`rtl.cal_ready_clocks`) | at most 1000 | 934 | | | RTL | met |
-| `flow_drc` (`flow.violations`) (b) | 0 | 0 | | | routed controller | met |
-| `flow_slack_slow` (`flow.slack_slow_ns`) (b) | at least 0 ns | 0.263 | | | routed controller, slow Liberty | met |
-| `flow_slack_fast` (`flow.slack_fast_ns`) (b) | at least 0 ns | 0.110 | | | routed controller, fast Liberty | met |
-| DRC and LVS of `cdac` | zero errors, match | 0 errors, match | | | layout | met |
+| row | limit | tt | ss_cold | ff_hot | ff_hot_lv | source | status |
+| --- | --- | --- | --- | --- | --- | --- | --- |
+| `function_tt` (`dc8.max_err_lsb`) | at most 2 LSB | 0.65 | | | | extracted DAC | met |
+| `dc_linearity` (`dc8.max_err_lsb`) | at most 2 LSB | 0.65 | 0.51 | 0.42 | 0.52 | extracted DAC | met |
+| `mct_count` (`mct.count_err`) | at most 1 count | 0 | 1 | 1 | 1 | extracted DAC | met |
+| `mct_count_mismatch`, three seeded samples at tt | at most 1 count | 1, 0, 1 | | | | extracted DAC | met |
+| `mct_count` of the drawn core's configuration | at most 1 count | 0 | 1 | 1 | | extracted DAC, judged on the layout | met |
+| `model_agreement` (`mct.model_err`) | at most 1 count | 0 | 0 | 1 | 0 | model against the transistors | met |
+| `ota_pm` (`ota.pm_deg`) | at least 60 deg | 70.5 | 71.1 | 67.5 | 67.9 | schematic (the OTA and integrator switches are not drawn) | met |
+| `power_conv` (`power.conv_uw`) (a) | at most 150 uW | 116.7 (56.99, transistor frame without the controller's clock tree) | | | | core and reference on transistors, whole routed controller from the flow's Liberty estimate | met |
+| `inl_cal` (`model.inl_cal_p95_lsb`) (c) | at most 1.0 LSB | 0.545 | 0.507 | 0.684 | 1.387 | model | missed at ff_hot_lv (pending) |
+| `inl_cal_stretch` | at most 0.5 LSB | 0.545 | 0.507 | 0.684 | 1.387 | model | missed (stretch) |
+| `inl_raw` (`model.inl_raw_p95_lsb`) | printed | 0.795 | 0.840 | 0.967 | 1.770 | model | printed |
+| `sndr_cal` (`model.sndr_cal_db`) at 125 C (d) | at least 55 dB | 57.53 | 55.15 | 57.79 | 54.00 | model | missed at ff_hot_lv (pending) |
+| `rtl_bench` (`rtl.failures`) | 0 | 0 | | | | RTL, Icarus and Verilator | met |
+| `rtl_reset` (`rtl.reset_unknowns`) | 0 | 0 | | | | RTL, Icarus | met |
+| `cal_ready` (`rtl.cal_ready_clocks`) | at most 1000 | 934 | | | | RTL | met |
+| `flow_drc` (`flow.violations`) (b) | 0 | 0 | | | | routed controller | met |
+| `flow_slack_slow` (`flow.slack_slow_ns`) (b) | at least 0 ns | 0.263 | | | | routed controller, slow Liberty | met |
+| `flow_slack_fast` (`flow.slack_fast_ns`) (b) | at least 0 ns | 0.110 | | | | routed controller, fast Liberty | met |
+| DRC and LVS of `cdac` | zero errors, match | 0 errors, match | | | | layout | met |
 
 Notes to the table:
 - (a) One frame at code 682 in two transistor runs side by side, the core with the controller in d_cosim and the conversion logic alone as kit cells, each of its nets with 0.5 fF plus 1.0 fF a pin of estimated wire and its clock through one kit buffer, plus the held logic's leakage (`doc/benches.md`). The routed controller's clock tree of 105 buffers is not in the frame (`power-clock-tree` in `signoff/pending`). The flow's Liberty estimate of the whole routed controller stands beside it (Controller flow).
 - (b) The flow script times the slow and fast Liberty corners itself, so the rows stand in the tt column.
-- (c) 95th percentile over 200 seeded mismatch draws of the largest INL of a draw, at transition levels against a best-fit line over the inputs 0 to 1.0 V. At code centres the same figure is 0.534, 0.547 and 0.631 LSB. The planted fault `bridge_one_size_short` takes it to 1.81, 1.73 and 1.93 LSB (CI run of commit 71edfb2).
-- (d) 5th percentile over the same draws, a full-scale sine at 499.8 kHz, each corner at 125 C (so ss at 1.08 V too, where the sampling gates track worst). At the corners' own temperatures the model gives 57.51 dB at tt and 50.06 dB at ss_cold (-40 C), where the gates' tracking residual is 1.04 mV rms (`tracking-budget` in `signoff/pending`).
+- (c) 95th percentile over 200 seeded mismatch draws of the largest INL of a draw, at transition levels against a best-fit line over the inputs 0 to 1.0 V. At code centres the same figure is 0.534, 0.547, 0.631 and 1.384 LSB. The planted fault `bridge_one_size_short` takes it to 1.81, 1.73, 1.93 and 2.67 LSB. At `ff_hot_lv` the leakage of x far from vcm sets the figure, 1.305 LSB with nominal capacitors (`doc/failures.md`).
+- (d) 5th percentile over the same draws, a full-scale sine at 499.8 kHz, each corner at 125 C (so ss at 1.08 V too, where the sampling gates track worst). At the corners' own temperatures the model gives 57.51 dB at tt and 50.06 dB at ss_cold (-40 C), and 54.00 dB at `ff_hot_lv`, from the same leakage as its INL, where the gates' tracking residual is 1.04 mV rms (`tracking-budget` in `signoff/pending`).
 
-The self-test count is within 1 count at every corner and in the three mismatch samples, and the error model, from its own runs of the DAC and the integrator, counts within 1 of it. With the C_f flip between the halves in phase 1, it read 2 high at ff_hot (48 against 46), because the flip kept only a quarter to a third of the integrator state. The flip now takes a clock of its own with C_f in the integrating loop, and `mct` counts 47 at each corner against 47, 48 and 46. `doc/failures.md` has the figures read from the integrator's output.
+The self-test count is within 1 count at every corner and in the three mismatch samples, and the error model, from its own runs of the DAC and the integrator, counts within 1 of it. With the C_f flip between the halves in phase 1, it read 2 high at ff_hot (48 against 46), because the flip kept only a quarter to a third of the integrator state. The flip now takes a clock of its own with C_f in the integrating loop, and `mct` counts 47 at tt, ss_cold and ff_hot against 47, 48 and 46, and 48 at ff_hot_lv against 47. `doc/failures.md` has the figures read from the integrator's output.
 
 Other figures of the same runs:
 
-| figure | tt | ss_cold | ff_hot | run |
-| --- | --- | --- | --- | --- |
-| raw code at 0.015 V and 0.98 V | 25, 998 | 24, 997 | 25, 998 | `dc8` |
-| gain and offset of the eight codes | 1008.2 codes/V, 9.60 | 1008.2 codes/V, 8.96 | 1008.2 codes/V, 9.87 | `dc8` |
-| droop of x and vcmh over a frame, x near vcm | -0.046, -0.001 mV | -0.041, -0.002 mV | 0.568, 0.539 mV | `dc8` |
-| static MCT 5 to reference charge ratio | 0.7276 | 0.7348 | 0.7176 | `mct` |
-| transistor count of MCT 5 (ideal count) | 47 (47) | 47 (48) | 47 (46) | `mct` |
-| OTA DC gain | 67.5 dB | 65.8 dB | 66.7 dB | `ota` |
-| OTA wake-up | 319 ns | 370 ns | 234 ns | `ota` |
-| power: core, reference, conversion logic, held logic | 15.64, 1.35, 39.80, 0.21 uW, 56.99 uW in all | | | `power` |
-| the model's MCT 5 charge ratio and count | 0.7294, 47 | 0.7270, 47 | 0.7347, 48 | `mct` (model blocks) |
-| noise at the input: comparator, kT/C of x, kT/C of vcmh, tracking | | | 224, 115, 85, 102 uV rms | `model` |
-| leakage: largest shift of a transition | 78 uV | 18 uV | 519 uV | `model` |
-| spread of the INL read from the counts against the true INL, p95 | 0.30 LSB | 0.39 LSB | 0.47 LSB | `model` |
+| figure | tt | ss_cold | ff_hot | ff_hot_lv | run |
+| --- | --- | --- | --- | --- | --- |
+| raw code at 0.015 V and 0.98 V | 25, 998 | 24, 997 | 25, 998 | 25, 996 | `dc8` |
+| gain and offset of the eight codes | 1008.2 codes/V, 9.60 | 1008.2 codes/V, 8.96 | 1008.2 codes/V, 9.87 | 1006.7 codes/V, 9.83 | `dc8` |
+| droop of x and vcmh over a frame, x near vcm | -0.046, -0.001 mV | -0.041, -0.002 mV | 0.568, 0.539 mV | 0.480, 0.445 mV | `dc8` |
+| static MCT 5 to reference charge ratio | 0.7276 | 0.7348 | 0.7176 | 0.7217 | `mct` |
+| transistor count of MCT 5 (ideal count) | 47 (47) | 47 (48) | 47 (46) | 48 (47) | `mct` |
+| OTA DC gain | 67.5 dB | 65.8 dB | 66.7 dB | 62.2 dB | `ota` |
+| OTA wake-up | 319 ns | 370 ns | 234 ns | 256 ns | `ota` |
+| power: core, reference, conversion logic, held logic | 15.64, 1.35, 39.80, 0.21 uW, 56.99 uW in all | | | | `power` |
+| the model's MCT 5 charge ratio and count | 0.7294, 47 | 0.7270, 47 | 0.7347, 48 | 0.7333, 48 | `mct` (model blocks) |
+| noise at the input: comparator, kT/C of x, kT/C of vcmh, tracking | | | 224, 115, 85, 102 uV rms | 213, 115, 85, 164 uV rms | `model` |
+| leakage: largest shift of a transition | 78 uV | 18 uV | 519 uV | 3166 uV | `model` |
+| spread of the INL read from the counts against the true INL, p95 | 0.30 LSB | 0.39 LSB | 0.47 LSB | 1.47 LSB | `model` |
 
 The `hold` bench, run outside CI, shows what is left of the hold node's droop: with x at vcm, x and vcmh drift within 0.04 mV of each other over a frame at every corner, but with x held 0.45 V below or above vcm, x - vcmh moves by 1.38 and -2.35 mV at ff_hot (`signoff sim signoff/thusar.toml hold --corner ff_hot` on commit 62c6cab; `doc/failures.md`). `doc/benches.md` has the records and the crossed corners.
 
@@ -181,7 +181,7 @@ make test    # unit tests, controller testbench, then signoff run on each config
 
 `make test` installs the Python test runner from `requirements.txt` when it is missing, and runs the two configurations at once. `make layout` draws the DAC core into `build/layout/cdac.gds` (every bench needs it, and the bench targets make it first), and `make layout-png` the picture below. `make records` runs the benches that carry no row (`hold`, `isd0`, `comp`, `edges`) at every corner, `make crossed` each block's shortest bench at the crossed corners of `benches/crossed.toml`, `make power` the power bench alone, `make power-whole` the same frame with the core and the logic in one deck (the check of the two-run split), `make model` the error model at every corner and at 125 C, `make plots` the datasheet's curves from the runs of `make model` and `make power`, and `make flow` the controller's flow. The results are recorded in `doc/benches.md`.
 
-On this machine one `mct` run takes about 24 to 33 minutes of ngspice beside a dozen others, and the locked rows need nine of them (three corners and three mismatch samples in `signoff/thusar.toml`, three corners in `signoff/thusar_cdac.toml`), and six `model` runs of 13 to 15 minutes. The whole `.ci/run` of commit 2e12f3f took 77.9 minutes on 8 cores and 423 minutes of processor time (see `doc/benches.md`).
+The locked rows need ten `mct` runs (four corners and three mismatch samples in `signoff/thusar.toml`, three corners in `signoff/thusar_cdac.toml`) and eight `model` runs. In the CI run of commit 98ccfce an `mct` run took 12 to 17 minutes and a `model` run 5 to 7 minutes, and the whole `.ci/run` took 40.9 minutes on 8 cores and 247 minutes of processor time (see `doc/benches.md`).
 
 ## Layout of the repository
 

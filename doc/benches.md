@@ -43,6 +43,8 @@ A `model` run is its five blocks, three at a time, then 200 draws in about 50 s.
 
 ### CI budget
 
+The CI run of commit 98ccfce, the first with the fourth corner `ff_hot_lv`, took 40.9 minutes and 247 minutes of processor time on 8 cores. It ended SIGNOFF OPEN for the converter, with `inl_cal`, `sndr_cal` and the planted bridge fault in `signoff/pending`, and SIGNOFF PASS for the drawn core. Its runs took about half as long as those of the runs below: `dc8` 10 to 11 minutes a corner, `mct` 12 to 15 (the drawn core's 16 to 17), `model` 5 to 7, `ota` about 2, the power bench 23 and the flow 4. The longest chain was one `dc8` run, `ota`, the power bench (from 13 to 35 minutes) and the planted faults, which ended at 40.9 minutes. `ff_hot_lv` is at 125 C already, so its `sndr_cal` run repeats its `model` run, as at ff_hot.
+
 The CI run of commit 71edfb2 took 78.2 minutes and 414 minutes of processor time, and ended SIGNOFF PASS on both configurations. The whole `.ci/run` of commit 2e12f3f took 77.9 minutes (converter 3888 s of `spec` and 658 s of planted faults, drawn core 1956 s) and 423 minutes of processor time (user time of the run), against 51.7 and 220 minutes for commit cd1f9f1. The runs of the table add to 457 minutes of wall time. By wall time, the nine `mct` runs take 54 %, the six `model` runs 19 %, the three `dc8` runs 14 %, the power bench 9 %, the flow 2 %, `ota` 2 %. The error model added its six runs (about 85 minutes of wall time, each three ngspice threads at first), the two block runs beside each of the six `mct` runs of the converter's configuration, and three `model` runs of the planted bridge fault with its own layout.
 
 The longest chain is one `dc8` run, then `ota`, then the power bench, then the planted faults: signoff started the power bench at 26.0 minutes, when the first `dc8` and `ota` runs had ended, it ended at 66.9 minutes, and the faults ended at 77.8 minutes. The drawn core's three `mct` runs ended at 35.0 minutes.

@@ -36,36 +36,36 @@ The sign-off corners are tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, -40 C, wcs resis
 
 ## Performance
 
-Figures of the whole `.ci/run` on a clean clone of commit 2e12f3f; the CI run of commit 71edfb2 gave the same figures and ended SIGNOFF PASS. The source says whether a figure comes from a transistor bench on the extracted DAC core (every other block from its schematic), from the error model (its parameters from block runs of the same extracted core at the same corner), or from the logic.
+Figures of the whole `.ci/run` on a clean clone of commit 98ccfce. At tt, ss_cold and ff_hot they are the same as in the CI run of commit 71edfb2, which ended SIGNOFF PASS on those three corners. The source says whether a figure comes from a transistor bench on the extracted DAC core (every other block from its schematic), from the error model (its parameters from block runs of the same extracted core at the same corner), or from the logic.
 
-| figure | limit | tt | ss_cold | ff_hot | source |
-| --- | --- | --- | --- | --- | --- |
-| DC error of eight inputs, uncalibrated, after gain and offset | at most 2 LSB | 0.65 | 0.51 | 0.42 | transistors |
-| INL after calibration, 95th percentile of 200 draws | at most 1.0 LSB | 0.545 | 0.507 | 0.684 | model |
-| INL before calibration, 95th percentile | printed | 0.795 | 0.840 | 0.967 | model |
-| INL after calibration at code centres, 95th percentile | | 0.534 | 0.547 | 0.631 | model |
-| SNDR after calibration near Nyquist at 125 C, 5th percentile | at least 55 dB | 57.53 | 55.15 | 57.79 | model |
-| SNDR after calibration near Nyquist at the corner's temperature, 5th percentile | | 57.51 | 50.06 | 57.79 | model |
-| self-test count of MCT 5 against its static count | at most 1 count | 0 | 1 | 1 | transistors |
-| the same, three seeded mismatch samples at tt | at most 1 count | 1, 0, 1 | | | transistors |
-| the model's count of MCT 5 against the transistor count | at most 1 count | 0 | 0 | 1 | model, transistors |
-| integrator OTA phase margin | at least 60 deg | 70.5 | 71.1 | 67.5 | transistors |
-| conversion power at 1 MS/s | at most 150 uW | 116.7 (56.99, transistor frame without the controller's clock tree) | | | core and reference on transistors, whole routed controller from the flow's Liberty estimate |
-| calibration ready after reset release | at most 1000 clocks | 934 | | | logic |
-| controller slack, 5 % derate, slow and fast Liberty | at least 0 ns | 0.263, 0.110 | | | routed logic |
+| figure | limit | tt | ss_cold | ff_hot | ff_hot_lv | source |
+| --- | --- | --- | --- | --- | --- | --- |
+| DC error of eight inputs, uncalibrated, after gain and offset | at most 2 LSB | 0.65 | 0.51 | 0.42 | 0.52 | transistors |
+| INL after calibration, 95th percentile of 200 draws | at most 1.0 LSB | 0.545 | 0.507 | 0.684 | 1.387 (missed) | model |
+| INL before calibration, 95th percentile | printed | 0.795 | 0.840 | 0.967 | 1.770 | model |
+| INL after calibration at code centres, 95th percentile | | 0.534 | 0.547 | 0.631 | 1.384 | model |
+| SNDR after calibration near Nyquist at 125 C, 5th percentile | at least 55 dB | 57.53 | 55.15 | 57.79 | 54.00 (missed) | model |
+| SNDR after calibration near Nyquist at the corner's temperature, 5th percentile | | 57.51 | 50.06 | 57.79 | 54.00 | model |
+| self-test count of MCT 5 against its static count | at most 1 count | 0 | 1 | 1 | 1 | transistors |
+| the same, three seeded mismatch samples at tt | at most 1 count | 1, 0, 1 | | | | transistors |
+| the model's count of MCT 5 against the transistor count | at most 1 count | 0 | 0 | 1 | 0 | model, transistors |
+| integrator OTA phase margin | at least 60 deg | 70.5 | 71.1 | 67.5 | 67.9 | transistors |
+| conversion power at 1 MS/s | at most 150 uW | 116.7 (56.99, transistor frame without the controller's clock tree) | | | | core and reference on transistors, whole routed controller from the flow's Liberty estimate |
+| calibration ready after reset release | at most 1000 clocks | 934 | | | | logic |
+| controller slack, 5 % derate, slow and fast Liberty | at least 0 ns | 0.263, 0.110 | | | | routed logic |
 
-The INL is taken at transition levels against a best-fit line over the inputs 0 to 1.0 V. The SNDR is that of a full-scale sine at 499.8 kHz (2047 cycles in 4096 samples) through the calibrated transfer, with the sampling kT/C of x and vcmh, the comparator's noise at every decision, the tracking residual of the sampling gates and the leakage of x during the frame. The 5th percentile is the figure for the worst one part in twenty. At ss_cold the sampling gates leave a tracking residual of 1.04 mV rms near Nyquist, so the SNDR there is 50 dB (the specification binds it at 125 C only).
+The INL is taken at transition levels against a best-fit line over the inputs 0 to 1.0 V. The SNDR is that of a full-scale sine at 499.8 kHz (2047 cycles in 4096 samples) through the calibrated transfer, with the sampling kT/C of x and vcmh, the comparator's noise at every decision, the tracking residual of the sampling gates and the leakage of x during the frame. The 5th percentile is the figure for the worst one part in twenty. At ss_cold the sampling gates leave a tracking residual of 1.04 mV rms near Nyquist, so the SNDR there is 50 dB (the specification binds it at 125 C only). At ff_hot_lv the INL and SNDR after calibration miss their limits. There x comes nearest ground in the first trials, where the off switches S_X and S_R leak most, and a transition shifts by up to 3.17 mV, so nominal capacitors alone give 1.305 LSB of INL. No fix is in the design yet.
 
-Terms at the input at ff_hot, from the `model` bench:
+Terms at the input at ff_hot and ff_hot_lv, from the `model` bench:
 
-| term | uV rms |
-| --- | --- |
-| quantization | 286 |
-| comparator (`.noise` estimate over its integration window) | 224 |
-| kT/C of x (C_x = 490 fF) | 115 |
-| kT/C of vcmh | 85 |
-| tracking residual of the sampling gates | 102 |
-| leakage of x, largest shift of a transition | 519 (peak) |
+| term | ff_hot, uV rms | ff_hot_lv, uV rms |
+| --- | --- | --- |
+| quantization | 286 | 286 |
+| comparator (`.noise` estimate over its integration window) | 224 | 213 |
+| kT/C of x (C_x = 490 fF) | 115 | 115 |
+| kT/C of vcmh | 85 | 85 |
+| tracking residual of the sampling gates | 102 | 164 |
+| leakage of x, largest shift of a transition | 519 (peak) | 3166 (peak) |
 
 Power at tt, 1 MS/s, code 682 (`power` bench, two transistor runs side by side):
 
@@ -90,11 +90,11 @@ python3 -m thusar.linearity --bridge-share 0.806 counts.txt
 
 The widths are k(n - 1/2) of each count, the weights are built from them as the controller builds its own and scaled to 1008 LSB for the MSB segment. The bridge count places the LSB segment on x. With S_X joining vg to x in that count, node a's coupling to vg carries charge beside the bridge, so only part of the count's charge is b3's weight on x in a conversion:
 
-| corner | tt | ss_cold | ff_hot |
-| --- | --- | --- | --- |
-| bridge share | 0.806 | 0.818 | 0.792 |
+| corner | tt | ss_cold | ff_hot | ff_hot_lv |
+| --- | --- | --- | --- | --- |
+| bridge share | 0.806 | 0.818 | 0.792 | 0.792 |
 
-The command takes the share of the part's corner with `--bridge-share` (0.806 at tt above), and `thusar.linearity.from_counts` as `bridge_share`. Over the model's 200 draws the INL read from the eleven counts is within 0.30, 0.39 and 0.47 LSB of the true INL at tt, ss_cold and ff_hot (95th percentile of the largest difference).
+The command takes the share of the part's corner with `--bridge-share` (0.806 at tt above), and `thusar.linearity.from_counts` as `bridge_share`. Over the model's 200 draws the INL read from the eleven counts is within 0.30, 0.39 and 0.47 LSB of the true INL at tt, ss_cold and ff_hot (95th percentile of the largest difference), and within 1.47 LSB at ff_hot_lv, where the leakage of x moves the transitions away from the weights that the counts measure.
 
 One count of an MSB MCT is about 0.34 LSB, which sets that spread.
 
