@@ -46,7 +46,7 @@ Notes to the table:
 - (a) One frame at code 682 in two transistor runs side by side, the core with the controller in d_cosim and the conversion logic alone as kit cells, each of its nets with 0.5 fF plus 1.0 fF a pin of estimated wire and its clock through one kit buffer, plus the held logic's leakage (`doc/benches.md`). The routed controller's clock tree of 105 buffers is not in the frame (`power-clock-tree` in `signoff/pending`). The flow's Liberty estimate of the whole routed controller stands beside it (Controller flow).
 - (b) The flow script times the slow and fast Liberty corners itself, so the rows stand in the tt column.
 - (c) 95th percentile over 200 seeded mismatch draws of the largest INL of a draw, at transition levels against a best-fit line over the inputs 0 to 1.0 V. At code centres the same figure is 0.534, 0.547, 0.631 and 1.384 LSB. The planted fault `bridge_one_size_short` takes it to 1.81, 1.73, 1.93 and 2.67 LSB. At `ff_hot_lv` the leakage of x far from vcm sets the figure, 1.305 LSB with nominal capacitors (`doc/failures.md`).
-- (d) 5th percentile over the same draws, a full-scale sine at 499.8 kHz, each corner at 125 C (so ss at 1.08 V too, where the sampling gates track worst). At the corners' own temperatures the model gives 57.51 dB at tt and 50.06 dB at ss_cold (-40 C), and 54.00 dB at `ff_hot_lv`, from the same leakage as its INL, where the gates' tracking residual is 1.04 mV rms (`tracking-budget` in `signoff/pending`).
+- (d) 5th percentile over the same draws, a full-scale sine at 499.8 kHz, each corner at 125 C (so ss at 1.08 V too, where the sampling gates track worst). At the corners' own temperatures the model gives 57.51 dB at tt, 50.06 dB at ss_cold (-40 C), where the gates' tracking residual is 1.04 mV rms (`tracking-budget` in `signoff/pending`), and 54.00 dB at `ff_hot_lv`, from the same leakage as its INL.
 
 The self-test count is within 1 count at every corner and in the three mismatch samples, and the error model, from its own runs of the DAC and the integrator, counts within 1 of it. With the C_f flip between the halves in phase 1, it read 2 high at ff_hot (48 against 46), because the flip kept only a quarter to a third of the integrator state. The flip now takes a clock of its own with C_f in the integrating loop, and `mct` counts 47 at tt, ss_cold and ff_hot against 47, 48 and 46, and 48 at ff_hot_lv against 47. `doc/failures.md` has the figures read from the integrator's output.
 
